@@ -1,0 +1,24 @@
+* four 25 % phases, 25 ps edges from 10 to 90 %, each behind 100 ohm
+.subckt lo_phases lo_0 lo_90 lo_180 lo_270 vss f_lo=2.44e9 vhi=1.2
+.param period={1/f_lo} edge={25p/0.8} width={period/4-edge}
+v0 s0 vss pulse(0 {vhi} 0 {edge} {edge} {width} {period})
+v90 s90 vss pulse(0 {vhi} {period/4} {edge} {edge} {width} {period})
+v180 s180 vss pulse(0 {vhi} {period/2} {edge} {edge} {width} {period})
+v270 s270 vss pulse(0 {vhi} {3*period/4} {edge} {edge} {width} {period})
+r0 s0 lo_0 100
+r90 s90 lo_90 100
+r180 s180 lo_180 100
+r270 s270 lo_270 100
+.ends lo_phases
+
+* input of the later complex filter, on each IF output
+.subckt if_load out vcm vss
+xr out vcm vss rppd w=1u l=76u
+xc out vss cap_cmim w=25.8u l=25.8u
+.ends if_load
+
+* common mode of the later filter
+.subckt filter_cm vcm vdd vss
+xr1 vdd vcm vss rppd w=1u l=76u
+xr2 vcm vss vss rppd w=1u l=76u
+.ends filter_cm

@@ -1,0 +1,6 @@
+package ifneeded impaq 0.1 [list apply {{dir} {
+    foreach file {raw.tcl signal.tcl zeroif.tcl timing.tcl} {
+        source [file join $dir $file]
+    }
+    package provide impaq 0.1
+}} $dir]

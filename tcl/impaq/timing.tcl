@@ -1,0 +1,112 @@
+namespace eval ::impaq::timing {
+    namespace export crossings pulses handovers lo
+}
+
+# Times at which y crosses level, as {time direction} with direction rise or
+# fall, linearly interpolated.
+proc ::impaq::timing::crossings {t y level} {
+    if {[llength $t] != [llength $y]} {
+        error "time and value vectors differ in length"
+    }
+    set result {}
+    for {set index 1} {$index < [llength $t]} {incr index} {
+        set ya [expr {[lindex $y $index-1] - $level}]
+        set yb [expr {[lindex $y $index] - $level}]
+        if {($ya < 0 && $yb >= 0) || ($ya >= 0 && $yb < 0)} {
+            set ta [lindex $t $index-1]
+            set tb [lindex $t $index]
+            set time [expr {$ta + ($tb - $ta) * $ya / ($ya - $yb)}]
+            lappend result [list $time [expr {$yb >= 0 ? "rise" : "fall"}]]
+        }
+    }
+    return $result
+}
+
+# Whole pulses above level that start at or after t0, as {start end}.
+proc ::impaq::timing::pulses {t y level t0} {
+    set result {}
+    set start ""
+    foreach crossing [crossings $t $y $level] {
+        lassign $crossing time direction
+        if {$time < $t0} {
+            continue
+        }
+        if {$direction eq "rise"} {
+            set start $time
+        } elseif {$start ne ""} {
+            lappend result [list $start $time]
+            set start ""
+        }
+    }
+    return $result
+}
+
+# Gaps between the end of each pulse of one phase and the start of the next
+# phase's following pulse. A negative gap is an overlap.
+proc ::impaq::timing::handovers {pulse_lists} {
+    set phases [llength $pulse_lists]
+    set gaps {}
+    for {set phase 0} {$phase < $phases} {incr phase} {
+        set next [lindex $pulse_lists [expr {($phase + 1) % $phases}]]
+        foreach pulse [lindex $pulse_lists $phase] {
+            set end [lindex $pulse 1]
+            set middle [expr {([lindex $pulse 0] + $end) / 2.0}]
+            foreach candidate $next {
+                if {([lindex $candidate 0] + [lindex $candidate 1]) / 2.0 > $middle} {
+                    lappend gaps [expr {[lindex $candidate 0] - $end}]
+                    break
+                }
+            }
+        }
+    }
+    if {[llength $gaps] == 0} {
+        error "no handover between phases found"
+    }
+    return $gaps
+}
+
+# LO figures of the four switch gates (in phase order) from t0: widths at the
+# middle level in percent of the period (the one furthest from target), edge
+# time from 10 to 90 % of the swing (the slowest), and the least gap and the
+# longest dead time at the switch threshold, in seconds.
+proc ::impaq::timing::lo {t gates swing threshold period t0 {target 24.0}} {
+    if {[llength $gates] != 4} {
+        error "four gates expected, [llength $gates] given"
+    }
+    set widths {}
+    set edges {}
+    set at_threshold {}
+    foreach gate $gates {
+        set middle [pulses $t $gate [expr {$swing / 2.0}] $t0]
+        if {[llength $middle] < 2} {
+            error "fewer than two whole pulses at a switch gate"
+        }
+        foreach pulse $middle {
+            lappend widths [expr {100.0 * ([lindex $pulse 1] - [lindex $pulse 0]) / $period}]
+        }
+        set low [crossings $t $gate [expr {0.1 * $swing}]]
+        set high [crossings $t $gate [expr {0.9 * $swing}]]
+        foreach crossing $low {
+            lassign $crossing time direction
+            if {$time < $t0 || $direction ne "rise"} {
+                continue
+            }
+            foreach other $high {
+                if {[lindex $other 1] eq "rise" && [lindex $other 0] > $time} {
+                    lappend edges [expr {[lindex $other 0] - $time}]
+                    break
+                }
+            }
+        }
+        lappend at_threshold [pulses $t $gate $threshold $t0]
+    }
+    if {[llength $edges] == 0} {
+        error "no whole rising edge at a switch gate"
+    }
+    set gaps [handovers $at_threshold]
+    return [dict create \
+        width_pct [::impaq::furthest $widths $target] \
+        edge [::impaq::worst $edges max] \
+        gap [::impaq::worst $gaps min] \
+        dead [::impaq::worst $gaps max]]
+}
