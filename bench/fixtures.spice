@@ -22,3 +22,16 @@ xc out vss cap_cmim w=25.8u l=25.8u
 xr1 vdd vcm vss rppd w=1u l=76u
 xr2 vcm vss vss rppd w=1u l=76u
 .ends filter_cm
+
+* the front end between its 50 ohm source and the filter's input
+.subckt testbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd vss
+* source resistor at 290 K wherever noise is read
+rsource src rf_in 50 temp=16.85
+xpad rf_in vss cap_cmim w=7.3u l=7.3u
+xfe rf_in lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd vss frontend
+xcm vcm vdd vss filter_cm
+xload_ip if_i_p vcm vss if_load
+xload_in if_i_n vcm vss if_load
+xload_qp if_q_p vcm vss if_load
+xload_qn if_q_n vcm vss if_load
+.ends testbed

@@ -1,10 +1,18 @@
-.subckt frontend rf_in lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd vss
+.subckt frontend_input rf_in rf ibias vdd vss
 * input match
-xcdc rf_in gate_ext cap_cmim w=40u l=40u
-xlg gate_ext gate coil l=4.7n
-xls source vss coil l=0.9n
-xld vdd drain coil l=5n
-xlna gate source drain rf ibias_lna vdd vss lna
+xcdc rf_in gate_ext cap_cmim w=60u l=60u
+xlg gate_ext gate coil l=6.2n
+xls source vss coil l=0.85n
+xld vdd drain coil l=8n
+xlna gate source drain rf ibias vdd vss lna
+
+* wire loads between the LNA and the core
+xw_drain drain vss cparasitic c=20f
+xw_rf rf vss cparasitic c=20f
+.ends frontend_input
+
+.subckt frontend rf_in lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd vss
+xinput rf_in rf ibias_lna vdd vss frontend_input
 
 * one separate chain for each phase
 xlo_0 lo_0 sw_0 vdd vss lo_buffer
@@ -14,8 +22,4 @@ xlo_270 lo_270 sw_270 vdd vss lo_buffer
 
 xcore rf sw_0 sw_90 sw_180 sw_270 if_i_p if_i_n if_q_p if_q_n vcm_out ibias_i ibias_q ibleed_i ibleed_q vdd vss core
 xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out vdd vss bias
-
-* wire loads between the LNA and the core
-xw_drain drain vss cparasitic c=20f
-xw_rf rf vss cparasitic c=20f
 .ends frontend

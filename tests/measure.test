@@ -57,6 +57,13 @@ test raw-points "a point count that is not a number fails" -body {
     impaq::raw::read $path
 } -returnCodes error -match glob -result {*No. Points is "two"*}
 
+test raw-let "a vector made by let is found under its own name" -body {
+    set path [file join $scratch let.raw]
+    write_raw $path "Operating Point" {v(vdd) v(threshold) i(current)} {{1.2} {0.75} {-0.01}}
+    set plot [impaq::raw::plot $path]
+    list [impaq::raw::vector $plot threshold] [impaq::raw::vector $plot current]
+} -result {0.75 -0.01}
+
 test raw-missing "a missing raw file fails" -body {
     impaq::raw::read [file join $scratch none.raw]
 } -returnCodes error -match glob -result {*missing*}
@@ -75,6 +82,29 @@ test raw-ngspice "a tone written by ngspice reads with its amplitude and phase" 
     lassign [impaq::tone $t [impaq::raw::vector $plot v(b)] 1e6 1e-6 2] amplitude phase
     list [near $amplitude 0.125 2e-4] [near $phase -60 0.2]
 } -result {1 1}
+
+# deck parameters
+
+test deck-number "SPICE numbers with their suffixes" -body {
+    lmap text {2.44e9 1.5n 3meg 20k 25p 0.28 1e-3m} {format %.6g [impaq::deck::number $text]}
+} -result {2.44e+09 1.5e-09 3e+06 20000 2.5e-11 0.28 1e-06}
+
+test deck-number-bad "a word is not a SPICE number" -body {
+    impaq::deck::number vdd
+} -returnCodes error -match glob -result {*not a SPICE number*}
+
+test deck-params "numeric params of a deck, the last one winning" -body {
+    set path [file join $scratch deck.sp]
+    set channel [open $path w]
+    puts $channel "title\n.param f_lo=2.44e9 f_if=2meg\n.param span={1/f_lo} vdd=1.2\n.param vdd=1.08\n.end"
+    close $channel
+    set params [impaq::deck::params $path]
+    list [dict get $params f_lo] [dict get $params f_if] [dict get $params vdd] [dict exists $params span]
+} -result {2440000000.0 2000000.0 1.08 0}
+
+test deck-param-missing "a missing parameter fails" -body {
+    impaq::deck::param {f_lo 1} f_if
+} -returnCodes error -match glob -result {*no numeric .param f_if*}
 
 # tones and sidebands
 

@@ -169,8 +169,15 @@ proc ::impaq::raw::plot {path {index 0}} {
     return [lindex $plots $index]
 }
 
+# A vector by name; ngspice writes a vector made by let as v(name) or
+# i(name).
 proc ::impaq::raw::vector {plot name} {
     set data [dict get $plot data]
+    foreach written [list v($name) i($name)] {
+        if {![dict exists $data $name] && [dict exists $data $written]} {
+            set name $written
+        }
+    }
     if {![dict exists $data $name]} {
         error "raw plot \"[dict get $plot plotname]\": no vector $name"
     }

@@ -1,0 +1,29 @@
+IMPAQ chain, wanted tone 2 MHz above the LO
+.include spice/coil.spice
+.include spice/frontend.spice
+.include bench/fixtures.spice
+
+.param f_lo=2.44e9 f_if=2e6 rf_amp=2m settle=100n
+
+vsupply vdd 0 {vdd}
+vrf src 0 sin(0 {rf_amp} {f_lo+f_if})
+xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
+xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
+
+* start the RF node at the TIA input common mode, which the switches hold once
+* the LO runs, so the first settling is short
+.ic v(xbed.xfe.rf)={0.28*vdd}
+
+.save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vsupply) v(vdd)
+.tran 20p {settle+1/f_if}
+
+.control
+set filetype=binary
+run
+let if_i = v(if_i_p) - v(if_i_n)
+let if_q = v(if_q_p) - v(if_q_n)
+let supply = v(vdd)
+let current = i(vsupply)
+write chain.raw if_i if_q current supply
+.endc
+.end

@@ -1,0 +1,40 @@
+IMPAQ LO timing at the switch gates
+.include spice/coil.spice
+.include spice/frontend.spice
+.include bench/fixtures.spice
+
+.param f_lo=2.44e9 settle=20n periods=8 threshold_current=20u
+
+vsupply vdd 0 {vdd}
+vrf src 0 0
+xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
+xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
+.ic v(xbed.xfe.rf)={0.28*vdd}
+
+* switch threshold: one switch of a spare mixer at a constant current, its
+* source at the RF node's mean voltage
+vreplica source 0 0.3
+ireplica vdd gate {threshold_current}
+xreplica source gate 0 0 0 gate source source source 0 mixer
+
+.save v(xbed.xfe.sw_0) v(xbed.xfe.sw_90) v(xbed.xfe.sw_180) v(xbed.xfe.sw_270) v(xbed.xfe.rf)
+.save v(gate) v(vdd)
+.tran 1p {settle+periods/f_lo} 0 2p
+
+.control
+set filetype=binary
+run
+let gate_0 = v(xbed.xfe.sw_0)
+let gate_90 = v(xbed.xfe.sw_90)
+let gate_180 = v(xbed.xfe.sw_180)
+let gate_270 = v(xbed.xfe.sw_270)
+let rf = v(xbed.xfe.rf)
+write lo_timing.raw gate_0 gate_90 gate_180 gate_270 rf
+let rf_mean = mean(v(xbed.xfe.rf))
+alter vreplica dc = $&rf_mean
+op
+let threshold = v(gate)
+let supply = v(vdd)
+write lo_threshold.raw threshold supply
+.endc
+.end

@@ -1,0 +1,139 @@
+IMPAQ cascade noise figure, estimate with the switches held in each LO phase
+.include spice/coil.spice
+.include spice/frontend.spice
+.include bench/fixtures.spice
+
+.param f_lo=2.44e9 f_if=2e6 running_impedance=450 pulse=0.24
+.csparam f_lo={f_lo} f_if={f_if} pulse={pulse} supply={vdd}
+
+vsupply vdd 0 {vdd}
+
+* held phases, each behind 100 ohm
+vhold_0 hold_0 0 {vdd}
+vhold_90 hold_90 0 0
+vhold_180 hold_180 0 0
+vhold_270 hold_270 0 0
+rlo_0 hold_0 lo_0 100
+rlo_90 hold_90 lo_90 100
+rlo_180 hold_180 lo_180 100
+rlo_270 hold_270 lo_270 100
+
+* 50 ohm source at 290 K and the pad
+vrf src 0 dc 0 ac 1
+rsource src rf_in 50 temp=16.85
+xpad rf_in 0 cap_cmim w=7.3u l=7.3u
+
+* the front end's blocks, with an ammeter between the LNA and the core
+xinput rf_in lna_out ibias_lna vdd 0 frontend_input
+vprobe lna_out rf 0
+xlo_0 lo_0 sw_0 vdd 0 lo_buffer
+xlo_90 lo_90 sw_90 vdd 0 lo_buffer
+xlo_180 lo_180 sw_180 vdd 0 lo_buffer
+xlo_270 lo_270 sw_270 vdd 0 lo_buffer
+xcore rf sw_0 sw_90 sw_180 sw_270 if_i_p if_i_n if_q_p if_q_n vcm_out ibias_i ibias_q ibleed_i ibleed_q vdd 0 core
+xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out vdd 0 bias
+xcm vcm vdd 0 filter_cm
+xload_ip if_i_p vcm 0 if_load
+xload_in if_i_n vcm 0 if_load
+xload_qp if_q_p vcm 0 if_load
+xload_qn if_q_n vcm 0 if_load
+
+* the source impedance that each TIA input sees with the LO running, AC only
+* and noiseless, so that the held bench gives the running OTA noise gain
+rrun_0 xcore.bb_0 run_0 {running_impedance} noisy=0
+rrun_90 xcore.bb_90 run_90 {running_impedance} noisy=0
+rrun_180 xcore.bb_180 run_180 {running_impedance} noisy=0
+rrun_270 xcore.bb_270 run_270 {running_impedance} noisy=0
+crun_0 run_0 0 1
+crun_90 run_90 0 1
+crun_180 run_180 0 1
+crun_270 run_270 0 1
+
+* differential test current for the transimpedance, off except in its own run
+itest_0 0 xcore.bb_0 dc 0 ac 0
+itest_180 xcore.bb_180 0 dc 0 ac 0
+itest_90 0 xcore.bb_90 dc 0 ac 0
+itest_270 xcore.bb_270 0 dc 0 ac 0
+
+.control
+set filetype=binary
+let boltzmann = 1.380649e-23
+setplot new
+set results = $curplot
+let mixer = 2 / pi * sin(pi * pulse)
+let figures = vector(2)
+
+* phase 0 feeds I, phase 90 feeds Q
+let channel = 0
+while channel < 2
+  if channel = 1
+    alter vhold_0 dc = 0
+    alter vhold_90 dc = $&supply
+  end
+
+  * LNA noise factor at the RF node
+  noise v(rf) vrf lin 1 $&f_lo $&f_lo
+  set analysis = $curplot
+  setplot $results
+  let lna_factor = {$analysis}.inoise_spectrum^2 / (4 * boltzmann * 290 * 50)
+  setplot $analysis
+  destroy
+
+  * current into the core per pin volt, the pin being half the source
+  ac lin 1 $&f_lo $&f_lo
+  set analysis = $curplot
+  setplot $results
+  let transconductance = abs({$analysis}.vprobe#branch) / 0.5
+  setplot $analysis
+  destroy
+
+  * transimpedance for a differential baseband current
+  alter vrf acmag = 0
+  if channel = 0
+    alter itest_0 acmag = 1
+    alter itest_180 acmag = 1
+    ac lin 1 $&f_if $&f_if
+    set analysis = $curplot
+    setplot $results
+    let transimpedance = abs({$analysis}.if_i_p - {$analysis}.if_i_n) / 2
+    alter itest_0 acmag = 0
+    alter itest_180 acmag = 0
+  else
+    alter itest_90 acmag = 1
+    alter itest_270 acmag = 1
+    ac lin 1 $&f_if $&f_if
+    set analysis = $curplot
+    setplot $results
+    let transimpedance = abs({$analysis}.if_q_p - {$analysis}.if_q_n) / 2
+    alter itest_90 acmag = 0
+    alter itest_270 acmag = 0
+  end
+  setplot $analysis
+  destroy
+  alter vrf acmag = 1
+
+  * back-end noise at the IF output
+  if channel = 0
+    noise v(if_i_p, if_i_n) vrf lin 1 $&f_if $&f_if
+  else
+    noise v(if_q_p, if_q_n) vrf lin 1 $&f_if $&f_if
+  end
+  set analysis = $curplot
+  setplot $results
+  let back_end = {$analysis}.onoise_spectrum^2
+  setplot $analysis
+  destroy
+  setplot $results
+
+  let gain = transconductance * mixer * transimpedance
+  let factor = lna_factor + back_end / (gain^2 * boltzmann * 290 * 50)
+  let figures[channel] = 10 * log10(factor)
+  echo "channel $&channel: lna factor $&lna_factor, gm $&transconductance, zt $&transimpedance, back end $&back_end"
+  let channel = channel + 1
+end
+
+let cascade = vecmax(figures)
+echo "cascade_nf_db = $&cascade"
+write noise.raw figures
+.endc
+.end

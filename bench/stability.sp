@@ -1,0 +1,187 @@
+tia stability, differential and common-mode loop gain with the lo held in each phase
+.include spice/coil.spice
+.include spice/mixer.spice
+.include spice/ota.spice
+.include spice/tia.spice
+.include spice/frontend.spice
+.include bench/fixtures.spice
+
+.param phase=0
+
+vsupply vdd 0 {vdd}
+
+* antenna port, then the lna with its coils as in the front end
+rport rf_in 0 50
+xpad rf_in 0 cparasitic c=80f
+xinput rf_in rf ibias_lna vdd 0 frontend_input
+
+xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out vdd 0 bias
+
+* held lo, one phase high
+vhold_0 hold_0 0 {phase == 0 ? vdd : 0}
+vhold_90 hold_90 0 {phase == 1 ? vdd : 0}
+vhold_180 hold_180 0 {phase == 2 ? vdd : 0}
+vhold_270 hold_270 0 {phase == 3 ? vdd : 0}
+rhold_0 hold_0 lo_0 100
+rhold_90 hold_90 lo_90 100
+rhold_180 hold_180 lo_180 100
+rhold_270 hold_270 lo_270 100
+xbuffer_0 lo_0 sw_0 vdd 0 lo_buffer
+xbuffer_90 lo_90 sw_90 vdd 0 lo_buffer
+xbuffer_180 lo_180 sw_180 vdd 0 lo_buffer
+xbuffer_270 lo_270 sw_270 vdd 0 lo_buffer
+
+* core from its parts, connected as in core
+xmixer rf sw_0 sw_90 sw_180 sw_270 bb_0 bb_90 bb_180 bb_270 0 mixer
+xamp_i gate_180 gate_0 if_i_p if_i_n cmfb_gate_i ibias_i vdd 0 ota_amp
+xcmfb_i if_i_p if_i_n vcm_out cmfb_i ibias_i vdd 0 ota_cmfb
+xfeedback_i bb_0 bb_180 if_i_p if_i_n ibleed_i 0 tia_feedback
+xamp_q gate_270 gate_90 if_q_p if_q_n cmfb_gate_q ibias_q vdd 0 ota_amp
+xcmfb_q if_q_p if_q_n vcm_out cmfb_q ibias_q vdd 0 ota_cmfb
+xfeedback_q bb_90 bb_270 if_q_p if_q_n ibleed_q 0 tia_feedback
+xw_rf rf 0 cparasitic c=30f
+xw_lo0 sw_0 0 cparasitic c=10f
+xw_lo90 sw_90 0 cparasitic c=10f
+xw_lo180 sw_180 0 cparasitic c=10f
+xw_lo270 sw_270 0 cparasitic c=10f
+xw_bb0 bb_0 0 cparasitic c=15f
+xw_bb90 bb_90 0 cparasitic c=15f
+xw_bb180 bb_180 0 cparasitic c=15f
+xw_bb270 bb_270 0 cparasitic c=15f
+
+* differential breaks at the ota inputs, closed until a run opens one: the
+* inductor keeps the dc path and the capacitor injects from its source
+lbreak_0 bb_0 gate_0 1e-12
+lbreak_180 bb_180 gate_180 1e-12
+lbreak_90 bb_90 gate_90 1e-12
+lbreak_270 bb_270 gate_270 1e-12
+cinject_0 gate_0 inject_0 1e-18
+cinject_180 gate_180 inject_180 1e-18
+cinject_90 gate_90 inject_90 1e-18
+cinject_270 gate_270 inject_270 1e-18
+vinject_0 inject_0 0 dc 0 ac 0
+vinject_180 inject_180 0 dc 0 ac 0
+vinject_90 inject_90 0 dc 0 ac 0
+vinject_270 inject_270 0 dc 0 ac 0
+
+* common-mode probes at the cmfb gate node. a plain break there leaves the cmfb diode
+* without the gate load of the output sources and reads about 25 degrees high, so the
+* loop gain comes from one voltage and one current injection (tian's method)
+vprobe_i cmfb_gate_i cmfb_i dc 0 ac 0
+vprobe_q cmfb_gate_q cmfb_q dc 0 ac 0
+iprobe_i 0 cmfb_gate_i dc 0 ac 0
+iprobe_q 0 cmfb_gate_q dc 0 ac 0
+
+* if loads
+xload_ip if_i_p vcm_filter 0 if_load
+xload_in if_i_n vcm_filter 0 if_load
+xload_qp if_q_p vcm_filter 0 if_load
+xload_qn if_q_n vcm_filter 0 if_load
+xfilter_cm vcm_filter vdd 0 filter_cm
+
+* starting values, because the operating point at ss_cold needs source stepping
+.nodeset v(sw_0)={phase == 0 ? vdd : 0} v(sw_90)={phase == 1 ? vdd : 0}
++ v(sw_180)={phase == 2 ? vdd : 0} v(sw_270)={phase == 3 ? vdd : 0}
++ v(rf)={0.28*vdd} v(bb_0)={0.28*vdd} v(bb_90)={0.28*vdd} v(bb_180)={0.28*vdd} v(bb_270)={0.28*vdd}
++ v(if_i_p)={vdd/2} v(if_i_n)={vdd/2} v(if_q_p)={vdd/2} v(if_q_n)={vdd/2} v(vcm_out)={vdd/2}
+
+.save v(bb_0) v(bb_90) v(bb_180) v(bb_270) v(gate_0) v(gate_90) v(gate_180) v(gate_270)
++ v(cmfb_i) v(cmfb_q) v(cmfb_gate_i) v(cmfb_gate_q) i(vprobe_i) i(vprobe_q)
+
+.control
+set filetype=binary
+set appendwrite
+shell rm -f stability.raw
+let pm_worst = 1e3
+let cm_pm_worst = 1e3
+let failures = 0
+
+foreach held 0 1 2 3
+  alterparam phase = $held
+  reset
+
+  foreach side 0 1
+    if $side = 0
+      set name = i
+      set pos = 0
+      set neg = 180
+    else
+      set name = q
+      set pos = 90
+      set neg = 270
+    end
+
+    * differential loop, injected antisymmetrically at the two ota inputs
+    alter lbreak_{$pos} 1e3
+    alter lbreak_{$neg} 1e3
+    alter cinject_{$pos} 1
+    alter cinject_{$neg} 1
+    alter @vinject_{$pos}[acmag] 0.5
+    alter @vinject_{$neg}[acmag] 0.5
+    alter @vinject_{$neg}[acphase] 180
+    ac dec 40 1k 1g
+    let loop_gain = -(v(bb_{$pos}) - v(bb_{$neg}))/(v(gate_{$pos}) - v(gate_{$neg}))
+    let loop_db = db(loop_gain)
+    let loop_deg = 180/pi*cph(loop_gain)
+    let crossing = -1
+    let margin = -1e3
+    meas ac crossing when loop_db=0 fall=1
+    meas ac margin find loop_deg when loop_db=0 fall=1
+    if crossing > 0 & margin > -1e3
+      let margin = margin + 180
+      echo "differential $name held $held: crossing $&crossing Hz margin $&margin deg"
+      if margin < pm_worst
+        let pm_worst = margin
+      end
+    else
+      let failures = failures + 1
+    end
+    let dm_{$name}_held{$held} = loop_gain
+    write stability.raw dm_{$name}_held{$held}
+    alter lbreak_{$pos} 1e-12
+    alter lbreak_{$neg} 1e-12
+    alter cinject_{$pos} 1e-18
+    alter cinject_{$neg} 1e-18
+    alter @vinject_{$pos}[acmag] 0
+    alter @vinject_{$neg}[acmag] 0
+
+    * common-mode loop, voltage then current injection at the cmfb gate
+    alter @vprobe_{$name}[acmag] 1
+    ac dec 40 1k 1g
+    let voltage_ratio = -v(cmfb_{$name})/v(cmfb_gate_{$name})
+    set voltage_plot = $curplot
+    alter @vprobe_{$name}[acmag] 0
+    alter @iprobe_{$name}[acmag] 1
+    ac dec 40 1k 1g
+    let current_ratio = i(vprobe_{$name})/(1 - i(vprobe_{$name}))
+    let voltage_ratio = {$voltage_plot}.voltage_ratio
+    alter @iprobe_{$name}[acmag] 0
+    let loop_gain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+    let loop_db = db(loop_gain)
+    let loop_deg = 180/pi*cph(loop_gain)
+    let crossing = -1
+    let margin = -1e3
+    meas ac crossing when loop_db=0 fall=1
+    meas ac margin find loop_deg when loop_db=0 fall=1
+    if crossing > 0 & margin > -1e3
+      let margin = margin + 180
+      echo "common mode $name held $held: crossing $&crossing Hz margin $&margin deg"
+      if margin < cm_pm_worst
+        let cm_pm_worst = margin
+      end
+    else
+      let failures = failures + 1
+    end
+    let cm_{$name}_held{$held} = loop_gain
+    write stability.raw cm_{$name}_held{$held}
+  end
+end
+
+if failures = 0
+  echo "phase_margin_deg = $&pm_worst"
+  echo "cm_phase_margin_deg = $&cm_pm_worst"
+else
+  echo "stability: $&failures loop gain measurements failed, no figure"
+end
+.endc
+.end

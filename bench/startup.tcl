@@ -1,0 +1,53 @@
+source [file join [file dirname [info script]] post.tcl]
+
+# expected output currents of the bias at each corner, from its operating point
+set expected {
+    tt      {i(vlna) 101.6e-6 i(vota_i) 20.40e-6 i(vota_q) 20.40e-6 i(vbleed_i) 55.07e-6 i(vbleed_q) 55.07e-6}
+    ss_cold {i(vlna) 62.26e-6 i(vota_i) 12.45e-6 i(vota_q) 12.45e-6 i(vbleed_i) 45.29e-6 i(vbleed_q) 45.29e-6}
+    ff_hot  {i(vlna) 171.8e-6 i(vota_i) 35.06e-6 i(vota_q) 35.06e-6 i(vbleed_i) 66.79e-6 i(vbleed_q) 66.79e-6}
+}
+
+guarded {
+    if {![info exists env(SIGNOFF_CORNER)] || ![dict exists $expected $env(SIGNOFF_CORNER)]} {
+        error "no expected bias currents for corner [array get env SIGNOFF_CORNER]"
+    }
+    set currents [dict get $expected $env(SIGNOFF_CORNER)]
+
+    set times {}
+    foreach case {fast slow zero tia} {
+        set plot [impaq::raw::plot [file join [run_folder] startup_$case.raw]]
+        set t [impaq::raw::vector $plot time]
+        set supply [impaq::raw::vector $plot vdd]
+
+        # the ramp ends where the supply first reaches its final value
+        set final_supply [lindex $supply end]
+        set ramp_end ""
+        foreach time $t value $supply {
+            if {$value >= 0.999 * $final_supply} {
+                set ramp_end $time
+                break
+            }
+        }
+
+        set finals {}
+        set values {}
+        dict for {name value} $currents {
+            lappend finals [lindex [impaq::raw::vector $plot $name] end]
+            lappend values $value
+        }
+        impaq::started $finals $values 0.4
+        dict for {name value} $currents {
+            lappend times [impaq::settle $t [impaq::raw::vector $plot $name] $ramp_end 0.02]
+        }
+
+        # both TIAs must come back to half the supply, also from outputs at vdd
+        foreach name {cm_i cm_q} {
+            set cm [impaq::raw::vector $plot $name]
+            impaq::started [list [lindex $cm end]] [list [expr {$final_supply / 2}]] 0.1
+            if {[impaq::settle $t $cm $ramp_end 0.02] > [lindex $t end] - $ramp_end - 1e-6} {
+                error "$name of the $case start has not settled a microsecond before the end"
+            }
+        }
+    }
+    figure settle_us [expr {1e6 * [impaq::worst $times max]}]
+}
