@@ -31,7 +31,7 @@ while point <= 5
   run
   let if_i = v(if_i_p) - v(if_i_n)
   let if_q = v(if_q_p) - v(if_q_n)
-  write gain_pvt_$&point.raw if_i if_q
+  write gain_pvt_{$&point}.raw if_i if_q
   let point = point + 1
 end
 .endc

@@ -79,6 +79,22 @@ xload_qp if_q_p vcm_filter 0 if_load
 xload_qn if_q_n vcm_filter 0 if_load
 xfilter_cm vcm_filter vdd 0 filter_cm
 
+* bias replica loop, a separate copy of the bias's parts broken at the driver
+* gate; a second bleed stage keeps the amplifier's own gate load
+xreplica_reference replica_pgate replica_pcas replica_ngate replica_ncas vdd 0 bias_reference
+xreplica_divider replica_vcm replica_ref vdd 0 bias_divider
+xreplica_amp replica_ref replica_sense replica_out replica_pgate vdd 0 bias_replica_amp
+xreplica_bleed replica_gate replica_sense replica_pcas replica_bleed_i replica_bleed_q vdd 0 bias_bleed
+xreplica_load replica_gate_load replica_sense_load replica_pcas replica_load_i replica_load_q vdd 0 bias_bleed
+rreplica_tie replica_out replica_gate_load 1
+lreplica_break replica_out replica_gate 1g
+creplica_inject replica_gate replica_drive 1
+vreplica_test replica_drive 0 dc 0 ac 0
+xreplica_sink_i replica_bleed_i replica_bleed_i 0 0 sg13_lv_nmos w=10u l=1u ng=2
+xreplica_sink_q replica_bleed_q replica_bleed_q 0 0 sg13_lv_nmos w=10u l=1u ng=2
+xreplica_sink_load_i replica_load_i replica_load_i 0 0 sg13_lv_nmos w=10u l=1u ng=2
+xreplica_sink_load_q replica_load_q replica_load_q 0 0 sg13_lv_nmos w=10u l=1u ng=2
+
 * starting values, because the operating point at ss_cold needs source stepping
 .nodeset v(sw_0)={phase == 0 ? vdd : 0} v(sw_90)={phase == 1 ? vdd : 0}
 + v(sw_180)={phase == 2 ? vdd : 0} v(sw_270)={phase == 3 ? vdd : 0}
@@ -87,6 +103,7 @@ xfilter_cm vcm_filter vdd 0 filter_cm
 
 .save v(bb_0) v(bb_90) v(bb_180) v(bb_270) v(gate_0) v(gate_90) v(gate_180) v(gate_270)
 + v(cmfb_i) v(cmfb_q) v(cmfb_gate_i) v(cmfb_gate_q) i(vprobe_i) i(vprobe_q)
++ v(replica_out) v(replica_gate)
 
 .control
 set filetype=binary
@@ -125,8 +142,8 @@ foreach held 0 1 2 3
     let loop_deg = 180/pi*cph(loop_gain)
     let crossing = -1
     let margin = -1e3
-    meas ac crossing when loop_db=0 fall=1
-    meas ac margin find loop_deg when loop_db=0 fall=1
+    meas ac crossing when loop_db=0 fall=1 > /dev/null
+    meas ac margin find loop_deg when loop_db=0 fall=1 > /dev/null
     if crossing > 0 & margin > -1e3
       let margin = margin + 180
       echo "differential $name held $held: crossing $&crossing Hz margin $&margin deg"
@@ -161,8 +178,8 @@ foreach held 0 1 2 3
     let loop_deg = 180/pi*cph(loop_gain)
     let crossing = -1
     let margin = -1e3
-    meas ac crossing when loop_db=0 fall=1
-    meas ac margin find loop_deg when loop_db=0 fall=1
+    meas ac crossing when loop_db=0 fall=1 > /dev/null
+    meas ac margin find loop_deg when loop_db=0 fall=1 > /dev/null
     if crossing > 0 & margin > -1e3
       let margin = margin + 180
       echo "common mode $name held $held: crossing $&crossing Hz margin $&margin deg"
@@ -177,7 +194,29 @@ foreach held 0 1 2 3
   end
 end
 
+* bias replica loop, with the lo held in phase 0
+alterparam phase = 0
+reset
+alter @vreplica_test[acmag] 1
+ac dec 50 10 10g
+let loop_gain = -v(replica_out)/v(replica_gate)
+let loop_db = db(loop_gain)
+let loop_deg = 180/pi*cph(loop_gain)
+let crossing = -1
+let margin = -1e3
+meas ac crossing when loop_db=0 fall=1 > /dev/null
+meas ac margin find loop_deg when loop_db=0 fall=1 > /dev/null
+if crossing > 0 & margin > -1e3
+  let bias_pm = margin + 180
+  echo "bias replica: crossing $&crossing Hz margin $&bias_pm deg"
+else
+  let failures = failures + 1
+end
+let bias_replica = loop_gain
+write stability.raw bias_replica
+
 if failures = 0
+  echo "bias_phase_margin_deg = $&bias_pm"
   echo "phase_margin_deg = $&pm_worst"
   echo "cm_phase_margin_deg = $&cm_pm_worst"
 else
