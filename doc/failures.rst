@@ -60,3 +60,14 @@ LO period and every timepoint evaluates about 140 PSP transistors. With the
 step limit dropped, a 20 ps print step and the default relative tolerance the
 same 20 ns took 28 s. The RF node now starts at the TIA input common mode
 (``.ic``), so less of each run is spent settling.
+
+Zero-IF window past the end of the trace
+----------------------------------------
+
+The first full sign-off run gave no zero-IF figure at all. The last segment
+ends on the last timepoint, and the end computed in Tcl
+(``first + 2 * segment``) came out 1e-22 s later than ngspice's own last
+time, so the window was refused as lying outside the trace. A window that
+misses the trace by a rounding error (a billionth of its length) is now taken
+to the trace's end. The tcltest cases ``window-rounding`` and
+``window-outside`` hold both sides of that rule.

@@ -116,6 +116,17 @@ test tone-amplitude "tone amplitude and phase, to well within a factor of 2" -bo
     list [near $amplitude 0.3 1e-6] [near $phase 40 1e-4]
 } -result {1 1}
 
+test window-rounding "a window that ends a rounding error past the trace reads to its end" -body {
+    set tr [case_grid 3.5e-7 1e-10]
+    set y [lrepeat [llength $tr] 0.25]
+    near [impaq::mean $tr $y 3.3e-7 [expr {3.5e-7 + 1e-22}]] 0.25 1e-12
+} -result 1
+
+test window-outside "a window that ends well past the trace fails" -body {
+    set tr [case_grid 3.5e-7 1e-10]
+    impaq::mean $tr $tr 3.3e-7 3.6e-7
+} -returnCodes error -match glob -result {*outside the trace*}
+
 test tone-periods "a tone is read over whole periods only" -body {
     impaq::tone $t $t 2e6 0 1.5
 } -returnCodes error -match glob -result {*whole number of periods*}

@@ -41,6 +41,15 @@ proc ::impaq::Window {t y t0 t1} {
     if {$count != [llength $y]} {
         error "time and value vectors differ in length"
     }
+
+    # a window computed to end on the last sample may miss it by rounding
+    set slack [expr {1e-9 * abs($t1 - $t0)}]
+    if {$t0 < [lindex $t 0] && $t0 >= [lindex $t 0] - $slack} {
+        set t0 [lindex $t 0]
+    }
+    if {$t1 > [lindex $t end] && $t1 <= [lindex $t end] + $slack} {
+        set t1 [lindex $t end]
+    }
     if {$count < 2 || $t0 < [lindex $t 0] || $t1 > [lindex $t end] || $t1 <= $t0} {
         error "window $t0 to $t1 lies outside the trace\
             ([lindex $t 0] to [lindex $t end])"
