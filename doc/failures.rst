@@ -10,23 +10,41 @@ LO pulses lost at ss_cold
 
 The first LO chain, four inverters tapered by about 2.5, passed the 25 %
 phases at tt (23.6 % at the switch gate, 26 ps edges) but gave no pulse at all
-at the switch gate at ss_cold. At ss, -40 C and 1.08 V each stage took 45 to
-60 ps and its edges about 80 ps, so the 100 ps pulse shrank at every stage and
-the third inverter never completed its fall. A lower fan-out (1.7) and a
-chain skewed to widen the active pulse were tried in a block bench: the skew
-kept the pulse alive at ss_cold but widened it to 30 % and more at tt and
-ff_hot, where the phases then overlap. The chain is left as first cut, so the
-LO rows and every transistor row at ss_cold stay on the pending list until the
-chain is redesigned.
+at the switch gate at ss_cold, and none at 1.08 V and -40 C in the typical
+process either. At ss, -40 C and 1.08 V each stage took 45 to 60 ps with edges
+of about 80 ps, so the 100 ps pulse shrank to 90 ps after the first stage, to
+67 ps after the second and then vanished. A lower fan-out of 1.7 did not
+help. Skewing the chain to widen the active pulse kept it alive at ss_cold but
+widened it to 30 % and more at tt and ff_hot, where the phases then overlap.
+
+The chain now has a weak PMOS in its first stage, which lowers the trip point
+and widens the pulse most where the edges are slowest, and a weak pull-up in
+its last stage, which delays each switch's turn-on past its neighbour's
+turn-off at ff_hot. It passes a whole pulse at every corner (25.3 % at tt,
+25.5 % at ss_cold, about 25.2 % at ff_hot) at the cost of slower gate edges
+(55 ps at tt).
 
 Dead time above 8 ps
 --------------------
 
-With 24 % pulses at vdd/2 and 26 ps edges the switch threshold
-(vcm_in + Vth, about 0.77 V at tt) lies 0.17 V above the middle of the swing,
-so each pulse is about 9 ps shorter there than at vdd/2 and every handover
-has about 13 ps with no switch on. Sharper edges or a pulse near 25 % at
-vdd/2 are needed. ``lo_dead`` stays pending.
+The switch threshold (vcm_in + Vth, about 0.77 V at tt) lies well above the
+middle of the gate swing, so each pulse is shorter there than at vdd/2 by
+about 0.3 of its edge time, and every handover has an interval with no switch
+on. The first chain had 13 ps of it at tt. The present one has 9.4 ps at tt,
+28.5 ps at ss_cold and 3.4 ps at ff_hot. A narrower window is set by overlap at
+ff_hot, whose threshold is near vdd/2, and by mismatch, which moves the gap by
+up to 4.5 ps over 12 samples. Faster edges from a lighter switch gate are the
+next step. ``lo_dead`` stays pending.
+
+Stability bench without an operating point at ss_cold
+-----------------------------------------------------
+
+At ss_cold the stability bench needs source stepping for its operating
+point. With the copy of the bias's replica loop added to the same deck, the
+first loop analysis still converges, but the operating points of the later
+analyses fail (gmin and source stepping both give up), so the bench gives no
+figure there. Node sets on the replica's nodes made the first operating point
+fail as well. The three stability rows stay pending at ss_cold.
 
 Undefined ``pi`` in the coil
 ----------------------------
@@ -71,3 +89,27 @@ time, so the window was refused as lying outside the trace. A window that
 misses the trace by a rounding error (a billionth of its length) is now taken
 to the trace's end. The tcltest cases ``window-rounding`` and
 ``window-outside`` hold both sides of that rule.
+
+TIA input common mode above its range at ff_hot
+-----------------------------------------------
+
+The TIA inputs should sit at 0.28 vdd, 0.30 to 0.37 V over the corners. At
+ff_hot they sit at 0.39 to 0.40 V. The output common mode is 17 mV high there,
+because the CMFB's balance point scales with its bias current (12.5 to 35 uA
+over the corners) while the bleed does not, and the bleed runs 3 % low from a
+drain-voltage mismatch between the sinks and their reference. Both move the
+input common mode up. The fix is open: a CMFB bias that tracks the bleed, or a
+cascoded bleed mirror.
+
+LNA transconductance drifts with supply and temperature
+-------------------------------------------------------
+
+Within the typical process the LNA's transconductance into the RF node moves
+from 59 to 78 mS over 1.08 to 1.32 V and -40 to 105 C, 2.4 dB against the
+1.0 dB that the gain-spread budget gives it. The bias's constant-gm core uses
+2 um devices at a much higher current density than the LNA's replica, so the
+replica's gm does not stay constant (the bias current rises from 73 to
+134 uA from -40 to 105 C). M1 also sees vdd less the cascode's gate-source
+voltage, so its current against the replica's moves from 37 to 42 times
+between 1.08 and 1.32 V. Building the constant-gm core from units of the
+LNA's replica is the fix, and the gain-spread row stays pending until then.
