@@ -29,6 +29,14 @@ test raw-complex "a complex plot gives re im pairs" -body {
     impaq::raw::vector [impaq::raw::plot $path] v(b)
 } -result {{0.5 -0.5} {0.25 1.0}}
 
+test raw-ascii "an ASCII plot reads back as the binary one" -body {
+    set path [file join $scratch ascii.raw]
+    set channel [open $path w]
+    puts -nonewline $channel "Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n0\t0.0\n\t0.5\n1\t1e-9\n\t-0.25\n"
+    close $channel
+    impaq::raw::vector [impaq::raw::plot $path] v(a)
+} -result {0.5 -0.25}
+
 test raw-truncated "a truncated raw file fails" -body {
     set path [file join $scratch cut.raw]
     write_raw $path "Transient Analysis" {time v(a)} {{0 1e-9 2e-9} {0.5 -0.25 0.125}}

@@ -33,12 +33,7 @@ proc ::impaq::raw::ParsePlot {path bytes offset} {
 
     # header lines up to Binary: or Values:
     while 1 {
-        set end [string first "\n" $bytes $offset]
-        if {$end < 0} {
-            error "raw file $path: truncated header"
-        }
-        set line [string trimright [string range $bytes $offset [expr {$end - 1}]] "\r"]
-        set offset [expr {$end + 1}]
+        set line [string trimright [NextLine $path $bytes offset header] "\r"]
         if {$line eq "Binary:" || $line eq "Values:"} {
             set format [expr {$line eq "Binary:" ? "binary" : "ascii"}]
             break
@@ -57,12 +52,7 @@ proc ::impaq::raw::ParsePlot {path bytes offset} {
                     error "raw file $path: variables listed before their count"
                 }
                 for {set index 0} {$index < $variables} {incr index} {
-                    set end [string first "\n" $bytes $offset]
-                    if {$end < 0} {
-                        error "raw file $path: truncated variable list"
-                    }
-                    set entry [string trim [string range $bytes $offset [expr {$end - 1}]]]
-                    set offset [expr {$end + 1}]
+                    set entry [string trim [NextLine $path $bytes offset "variable list"]]
                     if {[llength $entry] < 3 || [lindex $entry 0] ne $index} {
                         error "raw file $path: unreadable variable line \"$entry\""
                     }
@@ -123,6 +113,18 @@ proc ::impaq::raw::ParsePlot {path bytes offset} {
     return [list $header $offset]
 }
 
+# The text line at offset, which is moved past it.
+proc ::impaq::raw::NextLine {path bytes offsetName what} {
+    upvar 1 $offsetName offset
+    set end [string first "\n" $bytes $offset]
+    if {$end < 0} {
+        error "raw file $path: truncated $what"
+    }
+    set line [string range $bytes $offset [expr {$end - 1}]]
+    set offset [expr {$end + 1}]
+    return $line
+}
+
 proc ::impaq::raw::Count {path key value} {
     if {![string is integer -strict $value] || $value < 0} {
         error "raw file $path: $key is \"$value\""
@@ -134,12 +136,7 @@ proc ::impaq::raw::AsciiValues {path bytes offset points variables width} {
     set values {}
     for {set point 0} {$point < $points} {incr point} {
         for {set column 0} {$column < $variables} {incr column} {
-            set end [string first "\n" $bytes $offset]
-            if {$end < 0} {
-                error "raw file $path: truncated data at point $point"
-            }
-            set fields [string trim [string range $bytes $offset [expr {$end - 1}]]]
-            set offset [expr {$end + 1}]
+            set fields [string trim [NextLine $path $bytes offset "data at point $point"]]
             if {$column == 0} {
                 if {[lindex $fields 0] ne $point} {
                     error "raw file $path: point $point out of order"
