@@ -95,6 +95,10 @@ xreplica_sink_q replica_bleed_q replica_bleed_q 0 0 sg13_lv_nmos w=10u l=1u ng=2
 xreplica_sink_load_i replica_load_i replica_load_i 0 0 sg13_lv_nmos w=10u l=1u ng=2
 xreplica_sink_load_q replica_load_q replica_load_q 0 0 sg13_lv_nmos w=10u l=1u ng=2
 
+* the copy's beta multiplier starts away from its zero-current state, which
+* the transient operating point at ss_cold otherwise keeps
+.nodeset v(replica_pgate)={0.506*vdd} v(replica_ngate)={0.395*vdd} v(replica_pcas)={0.198*vdd}
+
 * starting values, because the operating point at ss_cold needs source stepping
 .nodeset v(sw_0)={phase == 0 ? vdd : 0} v(sw_90)={phase == 1 ? vdd : 0}
 + v(sw_180)={phase == 2 ? vdd : 0} v(sw_270)={phase == 3 ? vdd : 0}
@@ -107,6 +111,10 @@ xreplica_sink_load_q replica_load_q replica_load_q 0 0 sg13_lv_nmos w=10u l=1u n
 
 .control
 set filetype=binary
+
+* at ss_cold gmin and source stepping often miss the operating point; a
+* transient of 4 us in 1 ns steps finds it
+optran 1 1 1 1n 4u 0
 set appendwrite
 shell rm -f stability.raw
 let pm_worst = 1e3

@@ -41,10 +41,13 @@ Stability bench without an operating point at ss_cold
 
 At ss_cold the stability bench needs source stepping for its operating
 point. With the copy of the bias's replica loop added to the same deck, the
-first loop analysis still converges, but the operating points of the later
-analyses fail (gmin and source stepping both give up), so the bench gives no
-figure there. Node sets on the replica's nodes made the first operating point
-fail as well. The three stability rows stay pending at ss_cold.
+first loop analysis still converged, but the operating points of the later
+analyses failed (gmin and source stepping both gave up), so the bench gave no
+figure there. The deck now finds its operating point by a transient of 4 us
+in 1 ns steps (ngspice's ``optran``) when the usual methods fail. That
+transient left the replica copy's beta multiplier in its zero-current state,
+where the loop gain is -69 dB, so the copy's gates carry node sets that start
+it away from that state.
 
 Undefined ``pi`` in the coil
 ----------------------------
