@@ -3,7 +3,9 @@ Design failures
 
 Each entry is a failure met while the front end was built, with its cause and
 its fix. An entry whose fix is still open names the pending row that carries
-it.
+it. Figures come from block benches and single-bench runs made while
+designing, outside CI, except where an entry names the sign-off run of commit
+8864522.
 
 LO pulses lost at ss_cold
 -------------------------
@@ -31,7 +33,8 @@ The switch threshold (vcm_in + Vth, about 0.77 V at tt) lies well above the
 middle of the gate swing, so each pulse is shorter there than at vdd/2 by
 about 0.3 of its edge time, and every handover has an interval with no switch
 on. The first chain had 13 ps of it at tt. The present one has 9.4 ps at tt,
-28.5 ps at ss_cold and 3.4 ps at ff_hot. A narrower window is set by overlap at
+28.5 ps at ss_cold and 3.4 ps at ff_hot in the sign-off run of commit
+8864522. A narrower window is set by overlap at
 ff_hot, whose threshold is near vdd/2, and by mismatch, which moves the gap by
 up to 4.5 ps over 12 samples. Faster edges from a lighter switch gate are the
 next step. ``lo_dead`` stays pending.

@@ -43,7 +43,63 @@ common mode and 1 pF to `vss`.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic: transistors of the kit with
+estimated wire loads, since no block is drawn yet. They were made by the
+sign-off run of `.ci/run` on a fresh clone of commit 8864522 (20 December
+2026), at the three corners of the specification (tt: 1.2 V, 27 C; ss_cold:
+ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). Image rejection and the LO gap
+under mismatch are the worst of 12 fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Conversion gain, lowest over supply and temperature | at least 24 dB | 29.4 | 28.7 | 29.8 | met |
+| Gain spread over supply and temperature | at most 3 dB | 2.74 | 3.40 | 2.24 | pending |
+| LNA noise figure at 2.44 GHz | at most 4.5 dB | 2.49 | 2.21 | 2.62 | met |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -27.0 | -16.8 | -14.7 | met |
+| Image rejection, untrimmed | at least 30 dB | 38.9 | | | met |
+| In-band IIP3 (model) | at least -15 dBm | | | | model not built |
+| Supply power | at most 14 mW | 10.9 | | | met |
+| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.0 | 28.7 | 32.0 | met |
+| TIA differential phase margin | at least 60 deg | 76.7 | 77.3 | 72.5 | met |
+| TIA common-mode phase margin | at least 45 deg | 70.0 | 69.8 | 70.7 | met |
+| Bias start-up settling | at most 5 us | 0.17 | 0.27 | 0.15 | met |
+| Model against transistors | at most 1 dB | | | | model not built |
+| Cascade noise figure, estimate (stretch) | at most 7 dB | 7.16 | 8.26 | 6.47 | missed |
+| LO gap at the switch threshold (project) | at least 0 ps | 9.4 | 28.5 | 3.4 | met |
+| LO gap, 12 mismatch samples (project) | at least 0 ps | 4.6 | | | met |
+| LO dead time (project) | at most 8 ps | 9.4 | 28.5 | 3.4 | pending |
+| Bias replica loop phase margin (project) | at least 60 deg | 72.9 | 70.2 | 70.6 | met |
+
+Other figures of the same run: image rejection of the chain at 2 MHz IF
+47.9 dB at tt, supply power 6.4 mW at ss_cold and 19.0 mW at ff_hot, LO pulse
+width at the switch gates 25.3 % at tt with 55 ps edges (10 to 90 %). The
+cascade noise figure is an estimate from `.noise` with the switches held in
+one LO phase and a noiseless 450 ohm at each TIA input in place of the
+running-LO source impedance. It does not count harmonic folding.
+
+`signoff/pending` lists every row, part and planted fault that is not met or
+not built, with its reason. The drawn core, the real-number model and its
+rows, the TIA two-tone bench and two of the three planted faults are among
+them.
+
+## Run times
+
+CPU time of one run of each bench at tt, one core each, from the same run:
+
+| Bench | Simulated | CPU time |
+|---|---|---|
+| `chain` | 600 ns transient of the front end | 590 s |
+| `gain_pvt` | five 550 ns zero-IF transients | 2660 s (3000 s at ff_hot) |
+| `zero_if` | 350 ns zero-IF transient, per sample (12 at tt) | 280 to 390 s |
+| `lo_timing` | 23 ns transient, per corner or sample | 45 to 60 s |
+| `stability` | 24 AC loop analyses | 120 s |
+| `startup` | four start-ups of up to 110 us | 41 s |
+| `noise` | four `.noise` and AC points per channel | 17 s |
+| `lna` | `.ac` and `.noise` | 2 s |
+
+The whole of `.ci/run` took 59 minutes (261 CPU minutes) on this machine's
+8 cores, of which the planted fault's rerun of the chain took 536 s.
+`gain_pvt` is the longest single run and sets the wall time.
 
 ## Use
 
