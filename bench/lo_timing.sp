@@ -17,17 +17,17 @@ vreplica source 0 0.3
 ireplica vdd gate {threshold_current}
 xreplica source gate 0 0 0 gate source source source 0 mixer
 
-.save v(xbed.xfe.sw_0) v(xbed.xfe.sw_90) v(xbed.xfe.sw_180) v(xbed.xfe.sw_270) v(xbed.xfe.rf)
+.save v(xbed.xfe.xback.sw_0) v(xbed.xfe.xback.sw_90) v(xbed.xfe.xback.sw_180) v(xbed.xfe.xback.sw_270) v(xbed.xfe.rf)
 .save v(gate) v(vdd)
 .tran 1p {settle+periods/f_lo} 0 2p
 
 .control
 set filetype=binary
 run
-let gate_0 = v(xbed.xfe.sw_0)
-let gate_90 = v(xbed.xfe.sw_90)
-let gate_180 = v(xbed.xfe.sw_180)
-let gate_270 = v(xbed.xfe.sw_270)
+let gate_0 = v(xbed.xfe.xback.sw_0)
+let gate_90 = v(xbed.xfe.xback.sw_90)
+let gate_180 = v(xbed.xfe.xback.sw_180)
+let gate_270 = v(xbed.xfe.xback.sw_270)
 let rf = v(xbed.xfe.rf)
 write lo_timing.raw gate_0 gate_90 gate_180 gate_270 rf
 let rf_mean = mean(v(xbed.xfe.rf))

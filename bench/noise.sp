@@ -23,15 +23,10 @@ vrf src 0 dc 0 ac 1
 rsource src rf_in 50 temp=16.85
 xpad rf_in 0 cap_cmim w=7.3u l=7.3u
 
-* the front end's blocks, with an ammeter between the LNA and the core
+* the front end's two halves, with an ammeter between the LNA and the core
 xinput rf_in lna_out ibias_lna vdd 0 frontend_input
 vprobe lna_out rf 0
-xlo_0 lo_0 sw_0 vdd 0 lo_buffer
-xlo_90 lo_90 sw_90 vdd 0 lo_buffer
-xlo_180 lo_180 sw_180 vdd 0 lo_buffer
-xlo_270 lo_270 sw_270 vdd 0 lo_buffer
-xcore rf sw_0 sw_90 sw_180 sw_270 if_i_p if_i_n if_q_p if_q_n vcm_out ibias_i ibias_q ibleed_i ibleed_q vdd 0 core
-xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out vdd 0 bias
+xback rf lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n ibias_lna vdd 0 frontend_back
 xcm vcm vdd 0 filter_cm
 xload_ip if_i_p vcm 0 if_load
 xload_in if_i_n vcm 0 if_load
@@ -40,20 +35,20 @@ xload_qn if_q_n vcm 0 if_load
 
 * the source impedance that each TIA input sees with the LO running, AC only
 * and noiseless, so that the held bench gives the running OTA noise gain
-rrun_0 xcore.bb_0 run_0 {running_impedance} noisy=0
-rrun_90 xcore.bb_90 run_90 {running_impedance} noisy=0
-rrun_180 xcore.bb_180 run_180 {running_impedance} noisy=0
-rrun_270 xcore.bb_270 run_270 {running_impedance} noisy=0
+rrun_0 xback.xcore.bb_0 run_0 {running_impedance} noisy=0
+rrun_90 xback.xcore.bb_90 run_90 {running_impedance} noisy=0
+rrun_180 xback.xcore.bb_180 run_180 {running_impedance} noisy=0
+rrun_270 xback.xcore.bb_270 run_270 {running_impedance} noisy=0
 crun_0 run_0 0 1
 crun_90 run_90 0 1
 crun_180 run_180 0 1
 crun_270 run_270 0 1
 
 * differential test current for the transimpedance, off except in its own run
-itest_0 0 xcore.bb_0 dc 0 ac 0
-itest_180 xcore.bb_180 0 dc 0 ac 0
-itest_90 0 xcore.bb_90 dc 0 ac 0
-itest_270 xcore.bb_270 0 dc 0 ac 0
+itest_0 0 xback.xcore.bb_0 dc 0 ac 0
+itest_180 xback.xcore.bb_180 0 dc 0 ac 0
+itest_90 0 xback.xcore.bb_90 dc 0 ac 0
+itest_270 xback.xcore.bb_270 0 dc 0 ac 0
 
 .control
 set filetype=binary
