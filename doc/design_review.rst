@@ -34,7 +34,8 @@ not built yet, the item stands on the pending list (``signoff/pending``).
      - 24 % pulses at the switch gates, overlap judged at the switch threshold
        from each corner's operating point, dead time below 8 ps.
      - ``lo_timing`` with the rows ``lo_gap`` and ``lo_dead`` at every
-       corner, ``lo_gap`` also over 12 mismatch samples.
+       corner and ``lo_gap_mismatch`` over 12 mismatch samples at tt.
+       ``lo_dead`` is still missed.
    * - 3
      - A bias stuck at zero current is at its own final value, so a
        settle-time row passes a dead bias.

@@ -119,3 +119,15 @@ replica's gm does not stay constant (the bias current rises from 73 to
 voltage, so its current against the replica's moves from 37 to 42 times
 between 1.08 and 1.32 V. Building the constant-gm core from units of the
 LNA's replica is the fix, and the gain-spread row stays pending until then.
+
+Zero-IF segments too short over supply and temperature
+------------------------------------------------------
+
+With a first segment of 150 ns and 100 ns after each RF phase step,
+``gain_pvt`` gave no figure at tt or ff_hot in a full sign-off run: one of the
+five supply and temperature points (1.08 V and 105 C at tt, 1.2 V and 27 C at
+ff_hot) still drifted by 0.16 to 0.17 % between the two halves of its
+measurement window, over the 0.1 % that a zero-IF segment may move. The
+segments of ``gain_pvt`` are now 250 ns and 150 ns, and every point settles
+within the limit in the sign-off run of commit 8864522. ``zero_if`` keeps the
+shorter segments, which all of its 12 samples at tt pass.
