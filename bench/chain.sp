@@ -15,7 +15,9 @@ xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 .ic v(xbed.xfe.rf)={0.28*vdd}
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vsupply) v(vdd)
-.tran 20p {settle+1/f_if}
+.save v(xbed.xfe.xback.xcore.bb_0) v(xbed.xfe.xback.xcore.bb_180)
+.save v(xbed.xfe.xback.xcore.bb_90) v(xbed.xfe.xback.xcore.bb_270)
+.tran 20p {settle+0.5/f_if}
 
 .control
 set filetype=binary
@@ -24,6 +26,8 @@ let if_i = v(if_i_p) - v(if_i_n)
 let if_q = v(if_q_p) - v(if_q_n)
 let supply = v(vdd)
 let current = i(vsupply)
-write chain.raw if_i if_q current supply
+let input_cm_i = (v(xbed.xfe.xback.xcore.bb_0) + v(xbed.xfe.xback.xcore.bb_180)) / 2
+let input_cm_q = (v(xbed.xfe.xback.xcore.bb_90) + v(xbed.xfe.xback.xcore.bb_270)) / 2
+write chain.raw if_i if_q current supply input_cm_i input_cm_q
 .endc
 .end

@@ -3,8 +3,8 @@ IMPAQ cascade noise figure, estimate with the switches held in each LO phase
 .include spice/frontend.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 f_if=2e6 running_impedance=450 pulse=0.24
-.csparam f_lo={f_lo} f_if={f_if} pulse={pulse} supply={vdd}
+.param f_lo=2.44e9 f_if=2e6 running_impedance=450
+.csparam f_lo={f_lo} f_if={f_if} supply={vdd}
 
 vsupply vdd 0 {vdd}
 
@@ -17,6 +17,14 @@ rlo_0 hold_0 lo_0 100
 rlo_90 hold_90 lo_90 100
 rlo_180 hold_180 lo_180 100
 rlo_270 hold_270 lo_270 100
+
+* running phases, connected only for the short transient that gives the
+* pulse width of the mixer factor
+xphases phase_0 phase_90 phase_180 phase_270 0 lo_phases f_lo={f_lo} vhi={vdd}
+rphase_0 phase_0 lo_0 1e12
+rphase_90 phase_90 lo_90 1e12
+rphase_180 phase_180 lo_180 1e12
+rphase_270 phase_270 lo_270 1e12
 
 * 50 ohm source at 290 K and the pad
 vrf src 0 dc 0 ac 1
@@ -55,8 +63,31 @@ set filetype=binary
 let boltzmann = 1.380649e-23
 setplot new
 set results = $curplot
-let mixer = 2 / pi * sin(pi * pulse)
 let figures = vector(2)
+
+* pulse width at half the supply at the switch gate, in the fourth LO period
+foreach phase 0 90 180 270
+  alter rlo_$phase 1e12
+  alter rphase_$phase 100
+end
+let stop = 6 / f_lo
+tran 1p $&stop
+set chain = $curplot
+let half = supply / 2
+meas tran pulse_rise when v(xback.sw_0)=$&half rise=4
+meas tran pulse_fall when v(xback.sw_0)=$&half fall=4
+let pulse_width = (pulse_fall - pulse_rise) * f_lo
+setplot $results
+let pulse = {$chain}.pulse_width
+setplot $chain
+destroy
+setplot $results
+foreach phase 0 90 180 270
+  alter rlo_$phase 100
+  alter rphase_$phase 1e12
+end
+let mixer = 2 / pi * sin(pi * pulse)
+echo "pulse width $&pulse of the LO period, mixer factor $&mixer"
 
 * phase 0 feeds I, phase 90 feeds Q
 let channel = 0
@@ -128,7 +159,11 @@ while channel < 2
 end
 
 let cascade = vecmax(figures)
-echo "cascade_nf_db = $&cascade"
+if pulse > 0.2 & pulse < 0.3
+  echo "cascade_nf_db = $&cascade"
+else
+  echo "noise: the chain's pulse is no 25 % LO pulse, no figure"
+end
 write noise.raw figures
 .endc
 .end

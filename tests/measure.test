@@ -164,6 +164,31 @@ test sideband-imbalance "0.25 dB and 2.3 degrees give 32.15 dB from the sideband
     near [impaq::db [expr {$wanted / $image}]] 32.15 0.05
 } -result 1
 
+test fitted-half "half an IF period reads wanted and image with a large offset taken out" -body {
+    lassign [case_quadrature $t 2e6 0.2 10 0.18 95 0.5 -0.3] i q
+    lassign [impaq::fitted_sidebands $t $i $q 2e6 3.3e-7 5.8e-7] wanted image
+    # Q 0.18 at 95 against I 0.2 at 10: wanted |0.1 + 0.09 e^(j5deg)|, image |0.1 - 0.09 e^(-j5deg)|
+    list [near $wanted 0.189820 1e-6] [near $image 0.012981 1e-6]
+} -result {1 1}
+
+test fitted-swapped "I and Q given in the other order read as the image over half a period" -body {
+    lassign [case_quadrature $t 2e6 0.2 10 0.2 100 0.05 0.02] i q
+    lassign [impaq::fitted_sidebands $t $q $i 2e6 1e-7 3.5e-7] wanted image
+    list [near $wanted 0 1e-6] [near $image 0.2 1e-6]
+} -result {1 1}
+
+test fitted-whole "over a whole period the fit gives what the plain sidebands give" -body {
+    lassign [case_quadrature $t 2e6 0.3 20 0.1 70] i q
+    lassign [impaq::fitted_sidebands $t $i $q 2e6 0 5e-7] wanted image
+    lassign [impaq::sidebands $t $i $q 2e6 0 1] plain_wanted plain_image
+    list [near $wanted $plain_wanted 1e-9] [near $image $plain_image 1e-9]
+} -result {1 1}
+
+test fitted-short "a span under half a period is refused" -body {
+    lassign [case_quadrature $t 2e6 0.2 10 0.2 100] i q
+    impaq::fitted_sidebands $t $i $q 2e6 0 2e-7
+} -returnCodes error -match glob -result {*at least half a period*}
+
 test irr-relation "the image-rejection relation at 0.25 dB and 2.3 degrees" -body {
     near [impaq::zeroif::irr 0.25 2.3] 32.15 0.05
 } -result 1
@@ -204,6 +229,17 @@ test zero-if-swapped "a swapped I/Q pair reads as a phase error of 180 degrees" 
     list [near [expr {abs([dict get $result phase_error_deg])}] 180 1e-6] \
         [expr {[dict get $result irr_db] < -40}] [expr {[dict get $result gain_db] < 0}]
 } -result {1 1 1}
+
+test zero-if-opposite "gain of a nominal pair from the 0 and 180 degree segments, offsets removed" -body {
+    set segments [zero_if_case {0.5 30} {0.5 120} 0]
+    set gain [impaq::zeroif::opposite [lindex $segments 0] [lindex $segments 2] 0.01]
+    set half [impaq::zeroif::opposite [lindex $segments 0] [lindex $segments 2] 0.02]
+    list [near $gain 33.979 1e-3] [near $half 27.959 1e-3]
+} -result {1 1}
+
+test zero-if-opposite-dead "a pair with no response gives no gain" -body {
+    impaq::zeroif::opposite {0.02 -0.01} {0.02 -0.01} 0.01
+} -returnCodes error -match glob -result {*zero*}
 
 test zero-if-rotating "a slowly rotating zero-IF tone gives no figure" -body {
     zero_if_case {0.5 0} {0.5 90} 215e3

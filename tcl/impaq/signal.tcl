@@ -1,5 +1,5 @@
 namespace eval ::impaq {
-    namespace export tone sidebands mean power settle worst db
+    namespace export tone sidebands fitted_sidebands mean power settle worst db
 }
 
 proc ::impaq::db {ratio} {
@@ -102,13 +102,17 @@ proc ::impaq::mean {t y t0 t1} {
 }
 
 # Complex Fourier coefficient (1/T) integral of y exp(-j 2 pi f t) over
-# whole periods of f from t0, as {re im}. Between samples y is linear, and the
-# exponential is integrated exactly.
+# whole periods of f from t0, as {re im}.
 proc ::impaq::Coefficient {t y f t0 periods} {
     if {$periods < 1 || $periods != int($periods)} {
         error "a tone is read over a whole number of periods, not $periods"
     }
-    set t1 [expr {$t0 + $periods / double($f)}]
+    return [Projection $t $y $f $t0 [expr {$t0 + $periods / double($f)}]]
+}
+
+# Mean of y exp(-j 2 pi f t) from t0 to t1, as {re im}. Between samples y is
+# linear, and the exponential is integrated exactly.
+proc ::impaq::Projection {t y f t0 t1} {
     lassign [Window $t $y $t0 $t1] times values
     set w [expr {2.0 * acos(-1) * $f}]
     set re 0.0
@@ -165,6 +169,72 @@ proc ::impaq::sidebands {t i q f t0 periods} {
     set image [expr {hypot($ir - $qi, $ii + $qr)}]
     set wanted [expr {hypot($ir + $qi, -$ii + $qr)}]
     return [list $wanted $image]
+}
+
+# Wanted (-f) and image (+f) sideband amplitudes of I + jQ from t0 to t1, a
+# span that need not hold whole periods, as {wanted image}. Each channel is
+# fitted by least squares with a cosine, a sine and an offset, so an offset
+# does not leak into the sidebands. Half an IF period is enough, because
+# there the two sidebands are orthogonal.
+proc ::impaq::fitted_sidebands {t i q f t0 t1} {
+    set span [expr {double($t1) - $t0}]
+    set w [expr {2.0 * acos(-1) * $f}]
+    if {$span <= 0 || $w * $span < acos(-1) * (1.0 - 1e-9)} {
+        error "a sideband fit needs at least half a period, not [expr {$span * $f}] of one"
+    }
+
+    # gram matrix of cos, sin and 1 over the span, divided by the span
+    set cc [expr {(0.5 + (sin(2.0 * $w * $t1) - sin(2.0 * $w * $t0)) / (4.0 * $w * $span))}]
+    set ss [expr {1.0 - $cc}]
+    set cs [expr {-(cos(2.0 * $w * $t1) - cos(2.0 * $w * $t0)) / (4.0 * $w * $span)}]
+    set c1 [expr {(sin($w * $t1) - sin($w * $t0)) / ($w * $span)}]
+    set s1 [expr {-(cos($w * $t1) - cos($w * $t0)) / ($w * $span)}]
+    set gram [list [list $cc $cs $c1] [list $cs $ss $s1] [list $c1 $s1 1.0]]
+
+    set fits {}
+    foreach y [list $i $q] {
+        lassign [Projection $t $y $f $t0 $t1] re im
+        lassign [Projection $t $y 0.0 $t0 $t1] mean
+        lappend fits [Solve3 $gram [list $re [expr {-$im}] $mean]]
+    }
+    lassign [lindex $fits 0] ic is
+    lassign [lindex $fits 1] qc qs
+
+    # I = (Wr + Mr) cos + (Wi - Mi) sin, Q = (Wi + Mi) cos + (Mr - Wr) sin
+    set wanted [expr {hypot(($ic - $qs) / 2.0, ($is + $qc) / 2.0)}]
+    set image [expr {hypot(($ic + $qs) / 2.0, ($qc - $is) / 2.0)}]
+    return [list $wanted $image]
+}
+
+# Solution x of the 3 by 3 system a x = b, by Cramer's rule.
+proc ::impaq::Solve3 {a b} {
+    set determinant [Det3 $a]
+    set scale 1.0
+    foreach row $a {
+        foreach value $row {
+            set scale [expr {max($scale, abs($value))}]
+        }
+    }
+    if {abs($determinant) < 1e-9 * $scale ** 3} {
+        error "singular system"
+    }
+    set x {}
+    for {set column 0} {$column < 3} {incr column} {
+        set replaced {}
+        for {set row 0} {$row < 3} {incr row} {
+            lappend replaced [lreplace [lindex $a $row] $column $column [lindex $b $row]]
+        }
+        lappend x [expr {[Det3 $replaced] / $determinant}]
+    }
+    return $x
+}
+
+proc ::impaq::Det3 {a} {
+    lassign $a r0 r1 r2
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h k
+    return [expr {$a * ($e * $k - $f * $h) - $b * ($d * $k - $f * $g) + $c * ($d * $h - $e * $g)}]
 }
 
 # Mean supply power in W from the current i (positive into the supply's
