@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= chain
 CORNER ?= tt
 
-.PHONY: all chain bench unit signoff test lock clean
+.PHONY: all chain bench unit signoff test lock mismatch crossings clean
 
 all: chain
 
@@ -24,6 +24,22 @@ signoff:
 	done
 
 test: unit signoff
+
+# outside CI: the fixed-seed samples at the slow and fast corners, and each
+# block's shortest bench where the specification's ranges cross
+mismatch:
+	@status=0; for corner in ss_cold ff_hot; do \
+		for bench in zero_if lo_timing; do \
+			signoff sim signoff/frontend.toml $$bench --corner $$corner --samples 12 || status=1; \
+		done; \
+	done; exit $$status
+
+crossings:
+	@status=0; for corner in ss_high_cold ff_low_hot ss_passives_bcs ff_passives_wcs; do \
+		for bench in lna lo_timing stability startup; do \
+			signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
+		done; \
+	done; exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -33,9 +33,10 @@ xload_in if_i_n vcm 0 if_load
 xload_qp if_q_p vcm 0 if_load
 xload_qn if_q_n vcm 0 if_load
 
-* start the RF node at the TIA input common mode, which the switches hold once
-* the LO runs, so the first settling is short
-.ic v(rf)={0.28*vdd}
+* the RF node floats until the LO runs, so the operating point starts it from
+* the TIA input common mode; a forced initial condition there left some
+* mismatch samples at ss_cold without an operating point
+.nodeset v(rf)={0.28*vdd}
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vprobe)
 .tran 20p {first+2*segment}

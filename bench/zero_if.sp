@@ -11,9 +11,10 @@ brf src 0 v={rf_amp}*cos(2*pi*f_lo*time + v(phase)*pi/180)
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
 xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 
-* start the RF node at the TIA input common mode, which the switches hold once
-* the LO runs, so the first settling is short
-.ic v(xbed.xfe.rf)={0.28*vdd}
+* the RF node floats until the LO runs, so the operating point starts it from
+* the TIA input common mode; a forced initial condition there left some
+* mismatch samples at ss_cold without an operating point
+.nodeset v(xbed.xfe.rf)={0.28*vdd}
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
 .tran 20p {first+2*segment}
