@@ -97,7 +97,8 @@ xreplica_sink_load_q replica_load_q replica_load_q 0 0 sg13_lv_nmos w=10u l=1u n
 
 * the copy's beta multiplier starts away from its zero-current state, which
 * the transient operating point at ss_cold otherwise keeps
-.nodeset v(replica_pgate)={0.506*vdd} v(replica_ngate)={0.395*vdd} v(replica_pcas)={0.198*vdd}
+.nodeset v(replica_pgate)={0.51*vdd} v(replica_ngate)={0.48*vdd} v(replica_pcas)={0.22*vdd}
++ v(xreplica_reference.core_cas)={0.68*vdd}
 
 * starting values, because the operating point at ss_cold needs source stepping
 .nodeset v(sw_0)={phase == 0 ? vdd : 0} v(sw_90)={phase == 1 ? vdd : 0}

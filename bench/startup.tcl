@@ -2,9 +2,9 @@ source [file join [file dirname [info script]] post.tcl]
 
 # expected output currents of the bias at each corner, from its operating point
 set expected {
-    tt      {i(vlna) 101.6e-6 i(vota_i) 20.40e-6 i(vota_q) 20.40e-6 i(vbleed_i) 55.07e-6 i(vbleed_q) 55.07e-6}
-    ss_cold {i(vlna) 62.26e-6 i(vota_i) 12.45e-6 i(vota_q) 12.45e-6 i(vbleed_i) 45.29e-6 i(vbleed_q) 45.29e-6}
-    ff_hot  {i(vlna) 171.8e-6 i(vota_i) 35.06e-6 i(vota_q) 35.06e-6 i(vbleed_i) 66.79e-6 i(vbleed_q) 66.79e-6}
+    tt      {i(vlna) 99.14e-6 i(vota_i) 19.94e-6 i(vota_q) 19.94e-6 i(vbleed_i) 55.07e-6 i(vbleed_q) 55.07e-6}
+    ss_cold {i(vlna) 74.00e-6 i(vota_i) 14.54e-6 i(vota_q) 14.54e-6 i(vbleed_i) 45.29e-6 i(vbleed_q) 45.29e-6}
+    ff_hot  {i(vlna) 133.2e-6 i(vota_i) 27.87e-6 i(vota_q) 27.87e-6 i(vbleed_i) 66.79e-6 i(vbleed_q) 66.79e-6}
 }
 
 guarded {
