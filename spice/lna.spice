@@ -5,8 +5,9 @@ xm1 mid gate source vss sg13_lv_nmos w=315u l=0.13u ng=126
 * sits where the replica's does instead of following vdd
 xm2 drain cascode mid vss sg13_lv_nmos w=315u l=0.13u ng=126
 
-* sets the input ft near 8.5 GHz, which with ls gives the 50 ohm real part
-xcgs gate source cap_cmim w=15u l=15u
+* sets the input ft, which with ls gives the 50 ohm real part
+* 14 um rather than 15 um, because m1 now sits at a lower drain voltage with more cgd
+xcgs gate source cap_cmim w=14u l=14u
 
 * gate bias replica, 3 of the 126 fingers of m1 and of m2, so 100 uA gives 4 mA
 xrep rep_drain rep_gate vss vss sg13_lv_nmos w=7.5u l=0.13u ng=3
