@@ -12,8 +12,14 @@ xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 .ic v(xbed.xfe.rf)={0.28*vdd}
 
 * switch threshold: one switch of a spare mixer at a constant current, its
-* source at the RF node's mean voltage
-vreplica source 0 0.3
+* source at the RF node's mean voltage. The replica runs in the transient
+* because an operating point of the whole front end after it can land in a
+* wrong state at ss_cold.
+ebuffer sense 0 xbed.xfe.rf 0 1
+rmean sense mean 2k
+cmean mean 0 1p
+.ic v(mean)={0.28*vdd}
+ereplica source 0 mean 0 1
 ireplica vdd gate {threshold_current}
 xreplica source gate 0 0 0 gate source source source 0 mixer
 
@@ -30,11 +36,8 @@ let gate_180 = v(xbed.xfe.xback.sw_180)
 let gate_270 = v(xbed.xfe.xback.sw_270)
 let rf = v(xbed.xfe.rf)
 write lo_timing.raw gate_0 gate_90 gate_180 gate_270 rf
-let rf_mean = mean(v(xbed.xfe.rf))
-alter vreplica dc = $&rf_mean
-op
-let threshold = v(gate)
-let supply = v(vdd)
+let threshold = v(gate)[length(v(gate)) - 1]
+let supply = v(vdd)[length(v(vdd)) - 1]
 write lo_threshold.raw threshold supply
 .endc
 .end

@@ -29,15 +29,51 @@ turn-off at ff_hot. It passes a whole pulse at every corner (25.3 % at tt,
 Dead time above 8 ps
 --------------------
 
-The switch threshold (vcm_in + Vth, about 0.77 V at tt) lies well above the
-middle of the gate swing, so each pulse is shorter there than at vdd/2 by
-about 0.3 of its edge time, and every handover has an interval with no switch
-on. The first chain had 13 ps of it at tt. The present one has 9.4 ps at tt,
-28.5 ps at ss_cold and 3.4 ps at ff_hot in the sign-off run of commit
-8864522. A narrower window is set by overlap at
-ff_hot, whose threshold is near vdd/2, and by mismatch, which moves the gap by
-up to 4.5 ps over 12 samples. Faster edges from a lighter switch gate are the
-next step. ``lo_dead`` stays pending.
+The switch threshold (vcm_in + Vth) lies above the middle of the gate swing,
+at about 0.54 vdd at ff_hot, 0.64 vdd at tt and 0.77 vdd at ss_cold. Each
+pulse is therefore shorter at the threshold than at vdd/2, and every handover
+has an interval with no switch on. The chain of commit 8864522 had 9.4 ps of
+it at tt, 28.5 ps at ss_cold and 3.4 ps at ff_hot. Its weak last pull-up
+spent 24 ps of the rising edge between vdd/2 and the threshold at ss_cold.
+
+The dead time costs gain. At ss_cold that chain gives 28.67 dB in
+``zero_if``, against 29.53 dB with a chain whose wider pulses leave a gap of
+about 4 ps there, so the 28.5 ps cost 0.86 dB. The back end's noise is
+referred to the pin through that gain, so the cascade noise figure at
+ss_cold rises by about 0.3 dB (an estimate from the noise budget, not a
+simulation).
+
+The last stage is now strong in both directions (25 um pull-down, 20 um
+pull-up), which brings the edges at the gate to 26 ps at ff_hot, 32 ps at tt
+and 40 ps at ss_cold. A narrower window is still set by overlap at ff_hot,
+whose threshold is near vdd/2, and by mismatch. With a gap of 5.8 ps at
+ff_hot the chain leaves 9.1 ps at tt and 27.8 ps at ss_cold, so ``lo_dead``
+stays pending. Three attempts at a pulse width that follows the threshold
+failed, all on the ``lo_chain`` block bench:
+
+- The strong last stage alone widens the pulse to 28 % at ff_hot and 33 % at
+  ss_cold. The gap is then -13 to -15 ps at every corner, so its spread over
+  the corners falls from 26 ps to 2.5 ps, but no later change brought the
+  width back without losing that spread.
+- Skews in the turn-off path (a first-stage pull-up of 2.8 to 6 um, a
+  third-stage pull-up of 7 to 11 um, a second-stage pull-down of 2 to 4.5 um)
+  widen the pulse most at ss_cold, because the weak device there nearly fails
+  to switch. That is a cliff rather than a threshold that is followed.
+  Whenever the gap at ff_hot is above 4.5 ps the gap at ss_cold is 18 ps or
+  more, and where ss_cold reaches 4 ps, tt and ff_hot overlap by 5 to 6 ps.
+- Elements meant to follow Vth or to narrow the pulse by a fixed time both
+  narrow it most where the edges are slowest. A second stage ruled by its
+  NMOS, so that its trip point follows Vth, and a first stage behind a
+  1 kOhm and 15 fF RC with a high trip point both lose the pulse at ss_cold.
+  A pull-down that conducts only above two thresholds (a switch over a
+  diode-connected NMOS) moves the gap by 3.8 ps at ff_hot and by 9 ps at
+  ss_cold, through its load on the inner nodes.
+
+Every skew inside the chain acts through edges that are about 1.5 times
+slower at ss_cold than at ff_hot, so it widens or narrows most at ss_cold. A
+pulse width that follows the threshold needs a reference that the slow
+corner does not stretch. A duty-cycle loop around each chain, with a replica
+switch at the TIA input common mode sensing its own gate, is the open fix.
 
 Stability bench without an operating point at ss_cold
 -----------------------------------------------------
@@ -131,3 +167,26 @@ measurement window, over the 0.1 % that a zero-IF segment may move. The
 segments of ``gain_pvt`` are now 250 ns and 150 ns, and every point settles
 within the limit in the sign-off run of commit 8864522. ``zero_if`` keeps the
 shorter segments, which all of its 12 samples at tt pass.
+
+LO overlap under mismatch at ff_hot
+-----------------------------------
+
+The chain of commit 8864522 left a gap of 3.4 ps at ff_hot, where the switch
+threshold sits near vdd/2. Over 12 fixed-seed samples the pulses came out
+0.2 to 0.8 % wider than the nominal ones, and two samples overlapped by up to
+0.32 ps, which shorts I to Q through the RF node. With the strong last stage
+described under the dead time the first-stage pull-up is now 4.2 um instead of
+2.8 um, so the pulse at ff_hot is 24.0 % wide and the nominal gap 5.8 ps. The
+samples no longer come out wider than the nominal chain, and the least gap
+over the 12 samples is 2.3 ps at ff_hot and 4.8 ps at tt.
+
+Switch threshold from a failed operating point
+----------------------------------------------
+
+The ``lo_timing`` deck read the switch threshold from an operating point of
+the whole front end after the transient. At ss_cold that operating point
+needs gmin and source stepping, and in one mismatch sample it came out at
+1.03 V instead of about 0.83 V, which reported a gap of 67 ps. The replica
+switch now runs in the transient, with its source following the RF node
+through a 2 ns low-pass, and the threshold is its gate voltage at the end of
+the run.

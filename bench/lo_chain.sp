@@ -1,0 +1,49 @@
+IMPAQ LO chains into the switch gates, block bench
+.include spice/mixer.spice
+.include bench/fixtures.spice
+
+.param f_lo=2.44e9 settle=4n periods=8 threshold_current=20u vcm_in={0.28*vdd}
+
+vsupply vdd 0 {vdd}
+xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
+xchain_0 lo_0 sw_0 vdd 0 lo_buffer
+xchain_90 lo_90 sw_90 vdd 0 lo_buffer
+xchain_180 lo_180 sw_180 vdd 0 lo_buffer
+xchain_270 lo_270 sw_270 vdd 0 lo_buffer
+
+* switches into baseband nodes held at the tia input common mode
+xmixer rf sw_0 sw_90 sw_180 sw_270 bb bb bb bb 0 mixer
+vbaseband bb 0 {vcm_in}
+xw_rf rf 0 cparasitic c=50f
+xw_0 sw_0 0 cparasitic c=10f
+xw_90 sw_90 0 cparasitic c=10f
+xw_180 sw_180 0 cparasitic c=10f
+xw_270 sw_270 0 cparasitic c=10f
+
+* switch threshold from a spare switch at a constant current, fed from
+* ground so that the chains' supply current stays clean
+vreplica source 0 {vcm_in}
+ireplica 0 gate {threshold_current}
+xreplica source gate 0 0 0 gate source source source 0 mixer
+
+* supply power of the four chains in mW
+bpower power 0 v=-1000*v(vdd)*i(vsupply)
+
+.save v(sw_0) v(sw_90) v(sw_180) v(sw_270) v(rf) v(gate) v(vdd) v(power)
+.tran 1p {settle+periods/f_lo} 0 2p
+.meas tran chain_mw avg v(power) from={settle} to={settle+periods/f_lo}
+
+.control
+set filetype=binary
+run
+let gate_0 = v(sw_0)
+let gate_90 = v(sw_90)
+let gate_180 = v(sw_180)
+let gate_270 = v(sw_270)
+let rf = v(rf)
+write lo_timing.raw gate_0 gate_90 gate_180 gate_270 rf
+let threshold = v(gate)[length(v(gate)) - 1]
+let supply = v(vdd)[length(v(vdd)) - 1]
+write lo_threshold.raw threshold supply
+.endc
+.end
