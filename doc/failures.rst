@@ -38,18 +38,23 @@ spent 24 ps of the rising edge between vdd/2 and the threshold at ss_cold.
 
 The dead time costs gain. At ss_cold that chain gives 28.67 dB in
 ``zero_if``, against 29.53 dB with a chain whose wider pulses leave a gap of
-about 4 ps there, so the 28.5 ps cost 0.86 dB. The back end's noise is
-referred to the pin through that gain, so the cascade noise figure at
-ss_cold rises by about 0.3 dB (an estimate from the noise budget, not a
-simulation).
+about 4 ps there, so the 28.5 ps cost 0.86 dB. The back end's noise (switches,
+Rf, bleed sinks and OTA, 1.15 of the budget's noise factor of 3.4) is
+referred to the pin through that gain, so the cascade noise figure rises by
+about 0.3 dB. That is an estimate from the noise budget, because the
+``noise`` bench holds the switches and cannot see a handover.
 
 The last stage is now strong in both directions (25 um pull-down, 20 um
 pull-up), which brings the edges at the gate to 26 ps at ff_hot, 32 ps at tt
 and 40 ps at ss_cold. A narrower window is still set by overlap at ff_hot,
 whose threshold is near vdd/2, and by mismatch. With a gap of 5.8 ps at
 ff_hot the chain leaves 9.1 ps at tt and 27.8 ps at ss_cold, so ``lo_dead``
-stays pending. Three attempts at a pulse width that follows the threshold
-failed, all on the ``lo_chain`` block bench:
+stays pending. The zero-IF gain at ss_cold is nevertheless 29.30 dB, 0.63 dB
+above the old chain, because the faster edges turn each switch fully on
+sooner after it crosses the threshold.
+
+Three attempts at a pulse width that follows the threshold failed, all on
+the ``lo_chain`` block bench, whose gaps lie within 1 ps of ``lo_timing``:
 
 - The strong last stage alone widens the pulse to 28 % at ff_hot and 33 % at
   ss_cold. The gap is then -13 to -15 ps at every corner, so its spread over
@@ -59,15 +64,15 @@ failed, all on the ``lo_chain`` block bench:
   third-stage pull-up of 7 to 11 um, a second-stage pull-down of 2 to 4.5 um)
   widen the pulse most at ss_cold, because the weak device there nearly fails
   to switch. That is a cliff rather than a threshold that is followed.
-  Whenever the gap at ff_hot is above 4.5 ps the gap at ss_cold is 18 ps or
-  more, and where ss_cold reaches 4 ps, tt and ff_hot overlap by 5 to 6 ps.
+  Whenever ff_hot keeps a gap above 1 ps, ss_cold has 21 ps or more, and
+  where ss_cold is below 7 ps, tt and ff_hot overlap by 5 to 8 ps.
 - Elements meant to follow Vth or to narrow the pulse by a fixed time both
   narrow it most where the edges are slowest. A second stage ruled by its
   NMOS, so that its trip point follows Vth, and a first stage behind a
   1 kOhm and 15 fF RC with a high trip point both lose the pulse at ss_cold.
   A pull-down that conducts only above two thresholds (a switch over a
-  diode-connected NMOS) moves the gap by 3.8 ps at ff_hot and by 9 ps at
-  ss_cold, through its load on the inner nodes.
+  diode-connected NMOS) moves the gap by 3.8 ps at ff_hot, by 9 ps at
+  ss_cold through its load on the inner nodes, and not at all at tt.
 
 Every skew inside the chain acts through edges that are about 1.5 times
 slower at ss_cold than at ff_hot, so it widens or narrows most at ss_cold. A
