@@ -3,18 +3,18 @@ IMPAQ LO timing at the switch gates
 .include spice/frontend.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 settle=20n periods=8 threshold_current=20u
+.param f_lo=2.44e9 settle=10n periods=8 threshold_current=20u
 
 vsupply vdd 0 {vdd}
 vrf src 0 0
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
 xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
-.ic v(xbed.xfe.rf)={0.28*vdd}
+.nodeset v(xbed.xfe.rf)={0.28*vdd}
 
-* switch threshold: one switch of a spare mixer at a constant current, its
-* source at the RF node's mean voltage. The replica runs in the transient
-* because an operating point of the whole front end after it can land in a
-* wrong state at ss_cold.
+* switch threshold, one switch of a spare mixer at a constant current with its
+* source at the RF node's mean voltage. it runs in the transient, because an
+* operating point of the whole front end after the transient landed in a wrong
+* state in one sample at ss_cold
 ebuffer sense 0 xbed.xfe.rf 0 1
 rmean sense mean 2k
 cmean mean 0 1p
