@@ -33,12 +33,12 @@ xbuffer_270 lo_270 sw_270 vdd 0 lo_buffer
 
 * core from its parts, connected as in core
 xmixer rf sw_0 sw_90 sw_180 sw_270 bb_0 bb_90 bb_180 bb_270 0 mixer
-xamp_i gate_180 gate_0 if_i_p if_i_n cmfb_gate_i ibias_i vdd 0 ota_amp
-xcmfb_i if_i_p if_i_n vcm_out cmfb_i ibias_i vdd 0 ota_cmfb
-xfeedback_i bb_0 bb_180 if_i_p if_i_n ibleed_i 0 tia_feedback
-xamp_q gate_270 gate_90 if_q_p if_q_n cmfb_gate_q ibias_q vdd 0 ota_amp
-xcmfb_q if_q_p if_q_n vcm_out cmfb_q ibias_q vdd 0 ota_cmfb
-xfeedback_q bb_90 bb_270 if_q_p if_q_n ibleed_q 0 tia_feedback
+xamp_i gate_180 gate_0 if_i_p if_i_n cmfb_gate_i ibias_i tail_i vdd 0 ota_amp
+xcmfb_i if_i_p if_i_n vcm_out cmfb_i ibleed_i tail_i vdd 0 ota_cmfb
+xfeedback_i bb_0 bb_180 if_i_p if_i_n ibleed_i tail_i 0 tia_feedback
+xamp_q gate_270 gate_90 if_q_p if_q_n cmfb_gate_q ibias_q tail_q vdd 0 ota_amp
+xcmfb_q if_q_p if_q_n vcm_out cmfb_q ibleed_q tail_q vdd 0 ota_cmfb
+xfeedback_q bb_90 bb_270 if_q_p if_q_n ibleed_q tail_q 0 tia_feedback
 xw_rf rf 0 cparasitic c=30f
 xw_lo0 sw_0 0 cparasitic c=10f
 xw_lo90 sw_90 0 cparasitic c=10f

@@ -1,4 +1,4 @@
-.subckt ota_amp in_p in_n out_p out_n cmfb ibias vdd vss
+.subckt ota_amp in_p in_n out_p out_n cmfb ibias tail vdd vss
 * bias and tail, 20 uA mirrored x8.5
 xbias ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xtail tail ibias vdd vdd sg13_lv_pmos w=34u l=0.5u ng=17
@@ -23,50 +23,66 @@ xdrive_p out_n first_p vss vss sg13_lv_nmos w=80u l=0.5u ng=20
 xdrive_n out_p first_n vss vss sg13_lv_nmos w=80u l=0.5u ng=20
 
 * output sources carry the bleed current and take the common-mode control, so
-* the bleed still pulls both outputs down while the input pair is off
-xsource_p out_p cmfb vdd vdd sg13_lv_pmos w=30u l=0.3u ng=6
-xsource_n out_n cmfb vdd vdd sg13_lv_pmos w=30u l=0.3u ng=6
+* the bleed still pulls both outputs down while the input pair is off.
+* 0.5 um keeps their ratio to the cmfb diode over the corners
+xsource_p out_p cmfb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
+xsource_n out_n cmfb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 
-* class ab half, driven from the first stage through 1 pF above about 350 kHz.
-* it sources the positive swing that the quiescent current alone cannot at ss_cold
-xpush_p out_p push_p vdd vdd sg13_lv_pmos w=30u l=0.3u ng=6
-xpush_n out_n push_n vdd vdd sg13_lv_pmos w=30u l=0.3u ng=6
-xcouple_p first_n push_p cap_cmim w=26u l=26u
-xcouple_n first_p push_n cap_cmim w=26u l=26u
-xhold_p cmfb push_p vss rppd w=0.5u l=770u
-xhold_n cmfb push_n vss rppd w=0.5u l=770u
+* class ab half. each push device mirrors a tenth-size copy of the opposite
+* driver, so its quiescent current equals the driver's and it sources the
+* positive swing. the path is dc coupled because a coupling capacitor with a
+* hold resistor left a doublet near 400 kHz, a 0.6 % tail of about 600 ns
+xcopy_p push_p first_p vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+xcopy_n push_n first_n vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+xmirror_p push_p push_p vdd vdd sg13_lv_pmos w=5u l=0.3u
+xmirror_n push_n push_n vdd vdd sg13_lv_pmos w=5u l=0.3u
+xpush_p out_p push_p vdd vdd sg13_lv_pmos w=50u l=0.3u ng=10
+xpush_n out_n push_n vdd vdd sg13_lv_pmos w=50u l=0.3u ng=10
 
-* miller compensation, 0.86 pF with a 2.6 kOhm nulling resistor
-xnull_p first_n null_p vss rppd w=1u l=10u
+* miller compensation, 0.86 pF with a 1.4 kOhm nulling resistor, about half
+* of what a class a stage would take because the push doubles the second-stage gm
+xnull_p first_n null_p vss rppd w=1u l=5u
 xcomp_p null_p out_p cap_cmim w=24u l=24u
-xnull_n first_p null_n vss rppd w=1u l=10u
+xnull_n first_p null_n vss rppd w=1u l=5u
 xcomp_n null_n out_n cap_cmim w=24u l=24u
 .ends ota_amp
 
-.subckt ota_cmfb out_p out_n vcm_out cmfb ibias vdd vss
+.subckt ota_cmfb out_p out_n vcm_out cmfb ibleed tail vdd vss
 * output common-mode sense
 xsense_p out_p sense vss rppd w=0.5u l=190u
 xsense_n out_n sense vss rppd w=0.5u l=190u
 xlead_p out_p sense cap_cmim w=8u l=8u
 xlead_n out_n sense cap_cmim w=8u l=8u
 
-* 20 uA tail. the reference drain sits below a replica of the pair, so the
-* tail sees the same drain voltage even at 1.08 V and -40 C
-xmirror sink_gate ibias vdd vdd sg13_lv_pmos w=2u l=0.5u
+* tail from a quarter of the bleed reference, because the output sources carry
+* only the bleed current. its cascode holds it at the sinks' drain voltage as
+* in the bleed reference
+xtrack_cascode ibleed_copy tail track_drain vss sg13_lv_nmos w=2.5u l=0.5u
+xtrack track_drain ibleed track vss sg13_lv_nmos w=5u l=2u
+xdegen1 track d1 vss rppd w=1u l=7.48u
+xdegen2 d1 d2 vss rppd w=1u l=7.48u
+xdegen3 d2 d3 vss rppd w=1u l=7.48u
+xdegen4 d3 vss vss rppd w=1u l=7.48u
+xtrack_diode ibleed_copy ibleed_copy vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmirror sink_gate ibleed_copy vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+
+* the reference drain sits below a replica of the pair, so the tail sees
+* nearly the same drain voltage. 6 um keeps the ratio where the replica is
+* not saturated, at ff_hot
 xreplica sink_gate vcm_out replica vss sg13_lv_nmos w=32u l=0.5u ng=8
-xsink_ref replica sink_gate vss vss sg13_lv_nmos w=16u l=2u ng=2
-xsink common sink_gate vss vss sg13_lv_nmos w=32u l=2u ng=4
+xsink_ref replica sink_gate vss vss sg13_lv_nmos w=24u l=6u ng=2
+xsink common sink_gate vss vss sg13_lv_nmos w=48u l=6u ng=4
 
 * pair
 xpair_a dummy sense common vss sg13_lv_nmos w=32u l=0.5u ng=8
 xpair_b cmfb vcm_out common vss sg13_lv_nmos w=32u l=0.5u ng=8
 
-* the diode sets the output sources at x52, the dummy gives the pair equal drain voltages
-xdiode cmfb cmfb vdd vdd sg13_lv_pmos w=1.15u l=0.3u
-xdummy dummy dummy vdd vdd sg13_lv_pmos w=1.15u l=0.3u
+* the diode sets the output sources at x16, the dummy gives the pair equal drain voltages
+xdiode cmfb cmfb vdd vdd sg13_lv_pmos w=2.5u l=0.5u
+xdummy dummy dummy vdd vdd sg13_lv_pmos w=2.5u l=0.5u
 .ends ota_cmfb
 
-.subckt ota in_p in_n out_p out_n vcm_out ibias vdd vss
-xamp in_p in_n out_p out_n cmfb ibias vdd vss ota_amp
-xcmfb out_p out_n vcm_out cmfb ibias vdd vss ota_cmfb
+.subckt ota in_p in_n out_p out_n vcm_out ibias ibleed tail vdd vss
+xamp in_p in_n out_p out_n cmfb ibias tail vdd vss ota_amp
+xcmfb out_p out_n vcm_out cmfb ibleed tail vdd vss ota_cmfb
 .ends ota
