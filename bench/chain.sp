@@ -3,7 +3,7 @@ IMPAQ chain, wanted tone 2 MHz above the LO
 .include spice/frontend.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 f_if=2e6 rf_amp=2m settle=100n
+.param f_lo=2.44e9 f_if=2e6 rf_amp=2m settle=60n
 
 vsupply vdd 0 {vdd}
 vrf src 0 sin(0 {rf_amp} {f_lo+f_if})

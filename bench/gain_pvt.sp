@@ -1,13 +1,12 @@
-IMPAQ zero-IF gain at one supply and temperature, RF tone on the LO at 0 and 180 degrees
+IMPAQ zero-IF gain at one supply and temperature, RF tone on the LO
 .include spice/coil.spice
 .include spice/frontend.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 rf_amp=2m first=150n segment=100n measure=64
+.param f_lo=2.44e9 rf_amp=2m first=90n measure=64
 
 vsupply vdd 0 {vdd}
-vphase phase 0 pwl(0 0 {first} 0 {first+1p} 180)
-brf src 0 v={rf_amp}*cos(2*pi*f_lo*time + v(phase)*pi/180)
+brf src 0 v={rf_amp}*cos(2*pi*f_lo*time)
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
 xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 
@@ -17,7 +16,7 @@ xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 .nodeset v(xbed.xfe.rf)={0.28*vdd}
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
-.tran 20p {first+segment}
+.tran 20p {first}
 
 .control
 set filetype=binary

@@ -32,9 +32,9 @@ guarded {
         simulate $folder $temperature
 
         set params [impaq::deck::params [file join $folder run.sp]]
-        set segments [zero_if_segments [file join $folder gain_pvt.raw] $params 2]
+        set segment [lindex [zero_if_segments [file join $folder gain_pvt.raw] $params 1] 0]
         set vpin [expr {[impaq::deck::param $params rf_amp] / 2.0}]
-        set gain [impaq::zeroif::opposite {*}$segments $vpin]
+        set gain [impaq::zeroif::magnitude $segment $vpin]
         figure gain_point${index}_db $gain
         lappend gains $gain
     }

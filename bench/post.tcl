@@ -81,7 +81,7 @@ proc guarded {script} {
 proc zero_if_windows {params {segments 3}} {
     set period [expr {1.0 / [impaq::deck::param $params f_lo]}]
     set first [impaq::deck::param $params first]
-    set segment [impaq::deck::param $params segment]
+    set segment [expr {$segments > 1 ? [impaq::deck::param $params segment] : 0.0}]
     set count [expr {int([impaq::deck::param $params measure])}]
     set starts {}
     for {set index 0} {$index < $segments} {incr index} {

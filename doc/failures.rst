@@ -141,25 +141,115 @@ TIA input common mode above its range at ff_hot
 -----------------------------------------------
 
 The TIA inputs should sit at 0.28 vdd, 0.30 to 0.37 V over the corners. At
-ff_hot they sit at 0.39 to 0.40 V. The output common mode is 17 mV high there,
-because the CMFB's balance point scales with its bias current (12.5 to 35 uA
-over the corners) while the bleed does not, and the bleed runs 3 % low from a
-drain-voltage mismatch between the sinks and their reference. Both move the
-input common mode up. The fix is open: a CMFB bias that tracks the bleed, or a
-cascoded bleed mirror.
+ff_hot they sat at 0.39 to 0.40 V. The output common mode was 17 mV high
+there, because the CMFB's balance point scaled with its bias current (12.5 to
+35 uA over the corners) while the bleed did not. The bleed also ran 1 to 5 %
+low, because the reference diode sat near 0.5 V against 0.30 to 0.39 V at
+the sinks' drains. Both moved the input common mode up.
+
+The CMFB tail is now a quarter of the bleed reference, so the output sources
+carry the bleed current at every corner. The bleed reference has a cascode
+whose gate is the OTA's tail node, one PMOS source-gate voltage above the
+input common mode, so its drain follows the sinks' drains within about
+15 mV. On the TIA step bench the inputs sit at 0.333, 0.296 and 0.371 V at
+tt, ss_cold and ff_hot, within 6 mV of 0.28 vdd. The chain reads the same
+quantity with the LO running (row ``tia_input_cm``).
+
+A cascoded sink does not fit, because at ss_cold the input sits at 0.30 V,
+the 500 ohm degeneration takes 0.11 V and the sink 0.15 to 0.19 V.
 
 LNA transconductance drifts with supply and temperature
 -------------------------------------------------------
 
-Within the typical process the LNA's transconductance into the RF node moves
+Within the typical process the LNA's transconductance into the RF node moved
 from 59 to 78 mS over 1.08 to 1.32 V and -40 to 105 C, 2.4 dB against the
-1.0 dB that the gain-spread budget gives it. The bias's constant-gm core uses
+1.0 dB that the gain-spread budget gives it. The bias's constant-gm core used
 2 um devices at a much higher current density than the LNA's replica, so the
-replica's gm does not stay constant (the bias current rises from 73 to
-134 uA from -40 to 105 C). M1 also sees vdd less the cascode's gate-source
-voltage, so its current against the replica's moves from 37 to 42 times
-between 1.08 and 1.32 V. Building the constant-gm core from units of the
-LNA's replica is the fix, and the gain-spread row stays pending until then.
+replica's gm did not stay constant (the bias current rose from 73 to 134 uA
+from -40 to 105 C). M1 also saw vdd less the cascode's gate-source voltage,
+so its current against the replica's moved from 37 to 42 times between 1.08
+and 1.32 V, because a unit draws 25 % less current at 0.25 V of drain
+voltage than at 0.55 V.
+
+The gm device of the constant-gm core is now one finger of M1 at M1's current
+density, cascoded so that its drain sits near 0.2 V as M1's does. M1 and the
+LNA's replica share a cascode gate set by two Rf units above the replica, so
+their drain voltages match at every supply. The ``lna_gm`` bench gives a
+transconductance spread over the five supply and temperature points of
+0.60 dB at tt, 0.73 dB at ss_cold and 0.47 dB at ff_hot, against 2.41, 2.62
+and 2.04 dB before. The LNA current at the corners' own points moves from
+2.98 to 5.42 mA, against 2.18 to 7.37 mA before.
+
+Start-up stalled from the zero state
+------------------------------------
+
+With the cascoded constant-gm core, the start from the zero-current state
+took 5.9 us at tt. The gate node of the core was lifted to 0.36 V through
+the drain junction of the wider cascode, with no DC path while the diode's
+cascode was off, and the start-up's pull-down, gated from that node, held the
+kick low. A pull-down gated from the core's cascode gate still took 2.3 us at
+ss_cold, because that node floats to 0.38 V. The pull-down is now a copy of
+the NMOS cascode diode, which sits at zero while the core is off, and the
+three starts settle in 0.17, 0.24 and 0.15 us at tt, ss_cold and ff_hot.
+
+Operating point lost with a separate cascode generator
+------------------------------------------------------
+
+When the core's cascode gate came from its own diode and resistor, fed from
+the PMOS gate, gmin stepping failed at every point and 3 of 12 mismatch
+samples at tt had no operating point. With the cascode gate low the diode
+device is cut off behind its cascode and its gate floats. The generator's
+resistor now returns to the core's NMOS gate, which keeps the cascode gate
+above it in every state. At ss_cold the operating point still needs source
+stepping more often than before (6 of 10 points on the ``lna_gm`` bench).
+
+Slow tail from the class-AB coupling network
+--------------------------------------------
+
+The OTA's push devices were driven from the first stage through 1 pF, with a
+400 kOhm rppd hold to the CMFB node. That pair made a doublet near 400 kHz,
+and a TIA step settled with a tail of 0.6 % and a time constant of about
+600 ns at every corner, which forced zero-IF segments of 250 ns and 150 ns.
+Each push device is now a DC mirror of a tenth-size copy of the opposite
+driver, so its quiescent current equals the driver's. On the ``tia_step``
+bench the output moves by 0.012, 0.052 and 0.002 % between the halves of a
+64-period window 90 ns after a step, at tt, ss_cold and ff_hot. The push
+doubles the second stage's transconductance, and with the old 2.6 kOhm
+nulling resistor the differential loop crossed at 179 MHz with 53 degrees of
+margin at ff_hot. The resistor is now 1.4 kOhm, for 70.7 degrees.
+
+CMFB tail replica out of saturation at ff_hot
+---------------------------------------------
+
+The replica that holds the CMFB tail's reference drain sat at 0.23 V against
+0.45 V on the tail itself at ff_hot, because the replica was out of
+saturation there, and the tail ran 9.5 % over its ratio. Tail devices of 6 um
+bring that to about 4 %.
+
+Compression at ss_cold lies before the TIA
+------------------------------------------
+
+For one tone 2 MHz above the LO at -22 dBm the chain's gain at ss_cold was
+26.8 dB with the old TIA and with the new one, against 28.7 dB for a small
+signal, with about 10 % third harmonic at the IF outputs. The TIA alone compresses by 0.004, 0.014 and 0.084 dB at 0.71,
+0.87 and 1.01 V differential peak at ss_cold (``tia_swing``), and the old and
+new TIAs give the same chain gain there. At -22 dBm the RF node swings 0.45 V
+in amplitude, from 0.02 to 1.03 V, while the TIA inputs carry 7 mV at 2 MHz.
+The compression therefore lies at the RF node, in the switches and the LNA.
+The in-band IIP3 row is judged from the model, whose LNA term comes from a
+two-tone run of the LNA with its real load, which is not built yet.
+
+Operating point of a mismatch sample at ss_cold
+-----------------------------------------------
+
+In sample 5 of ``zero_if`` at ss_cold the operating point ended in NaN after
+gmin and source stepping and then the transient fallback had failed. The
+deck forced the floating RF node to the TIA input common mode with an
+initial condition, so that the first segment would settle quickly. The same
+deck with a node set there converges by gmin stepping. Every zero-IF deck and
+``lo_timing`` now use a node set. The RF node then starts from its floating
+value and reaches the TIA input common mode through the switches within a
+few LO periods, and the first segment settles as before.
 
 Zero-IF segments too short over supply and temperature
 ------------------------------------------------------

@@ -12,9 +12,9 @@ xp2 n2 n1 vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=2
 xn3 n3 n2 vss vss sg13_lv_nmos w=5.9u l=0.13u ng=2
 xp3 n3 n2 vdd vdd sg13_lv_pmos w=11.4u l=0.13u ng=4
 
-* last stage drives one switch gate of about 70 fF. Both devices are strong
+* last stage drives one switch gate of about 70 fF. both devices are strong,
 * because the switch threshold lies high in the swing, where a weak pull-up
-* spends most of its edge.
+* spends most of its edge
 xn4 out n3 vss vss sg13_lv_nmos w=25u l=0.13u ng=8
 xp4 out n3 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=6
 .ends lo_buffer

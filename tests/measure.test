@@ -230,15 +230,15 @@ test zero-if-swapped "a swapped I/Q pair reads as a phase error of 180 degrees" 
         [expr {[dict get $result irr_db] < -40}] [expr {[dict get $result gain_db] < 0}]
 } -result {1 1 1}
 
-test zero-if-opposite "gain of a nominal pair from the 0 and 180 degree segments, offsets removed" -body {
-    set segments [zero_if_case {0.5 30} {0.5 120} 0]
-    set gain [impaq::zeroif::opposite [lindex $segments 0] [lindex $segments 2] 0.01]
-    set half [impaq::zeroif::opposite [lindex $segments 0] [lindex $segments 2] 0.02]
-    list [near $gain 33.979 1e-3] [near $half 27.959 1e-3]
+test zero-if-magnitude "gain of a nominal pair from one segment, at two levels" -body {
+    lassign [case_zero_if $tz 0 {0.5 30} {0.5 120} 0 0] i q
+    set segment [impaq::zeroif::segment $tz $i $q 0 $period 200]
+    list [near [impaq::zeroif::magnitude $segment 0.01] 33.979 1e-3] \
+        [near [impaq::zeroif::magnitude $segment 0.02] 27.959 1e-3]
 } -result {1 1}
 
-test zero-if-opposite-dead "a pair with no response gives no gain" -body {
-    impaq::zeroif::opposite {0.02 -0.01} {0.02 -0.01} 0.01
+test zero-if-magnitude-dead "a segment with no response gives no gain" -body {
+    impaq::zeroif::magnitude {0.0 0.0} 0.01
 } -returnCodes error -match glob -result {*zero*}
 
 test zero-if-rotating "a slowly rotating zero-IF tone gives no figure" -body {

@@ -1,5 +1,5 @@
 namespace eval ::impaq::zeroif {
-    namespace export segment analyse opposite irr
+    namespace export segment analyse magnitude irr
 }
 
 # Settled I and Q of one zero-IF segment: means over whole LO periods in two
@@ -66,14 +66,12 @@ proc ::impaq::zeroif::analyse {segment0 segment90 segment180 vpin} {
         offset_i $offset_i offset_q $offset_q]
 }
 
-# Gain in dB from the settled outputs with the RF tone on the LO at 0 and 180
-# degrees, for nominal devices, whose Q is I turned by 90 degrees. The pair
-# removes the offsets, and I at 0 degrees with Q at 0 degrees then gives the
-# amplitude of either channel.
-proc ::impaq::zeroif::opposite {segment0 segment180 vpin} {
-    lassign $segment0 i0 q0
-    lassign $segment180 i180 q180
-    set amplitude [expr {hypot(($i0 - $i180) / 2.0, ($q0 - $q180) / 2.0)}]
+# Gain in dB from the settled outputs of one segment, for nominal devices,
+# whose Q is I turned by 90 degrees and whose outputs have no offset. I and Q
+# are then the two parts of either channel's response.
+proc ::impaq::zeroif::magnitude {segment vpin} {
+    lassign $segment i q
+    set amplitude [expr {hypot($i, $q)}]
     if {$amplitude == 0 || $vpin <= 0} {
         error "zero-IF response is zero"
     }
