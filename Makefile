@@ -15,13 +15,21 @@ bench:
 unit:
 	tclsh tests/all.tcl
 
+# the configurations run side by side, each into its own log
 signoff:
 	@echo "pending items:"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p build
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 test: unit signoff
 
