@@ -4,9 +4,13 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it
 and who were given only the requirements and the plan. They worked concrete
 cases by hand, with no simulation. A second reading of the plan and the
-specification added the case in the last row. The table keeps each fault that
-held, its fix and the test or run that covers it. Where the covering run is
-not built yet, the item stands on the pending list (``signoff/pending``).
+specification added finding 10. After the first cut landed, the plan for
+closing the corners and drawing the core went to one more reviewer, who
+worked from the measured run times and the circuit as built (findings 11 to
+15). The first table keeps each fault that held, its fix and the test or run
+that covers it. The second table keeps the repairs that the review of the
+first cut asked for. Where the covering run is not built yet, the item stands
+on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +103,128 @@ not built yet, the item stands on the pending list (``signoff/pending``).
        the bleed sinks pull the outputs down until the pair conducts again.
      - ``startup`` runs a fourth start with all four TIA outputs at vdd and
        gives no figure unless both output common modes return to vdd/2.
+   * - 11
+     - With mismatch at three corners, 36 zero-IF samples alone cost about
+       180 CPU minutes and the whole run about 330, past CI's stop on a
+       2-core machine.
+     - serious
+     - Mismatch in CI stays the 12 fixed-seed samples at tt, plus the LO gap
+       over 12 samples at tt and ff_hot on the short ``lo_timing`` bench.
+       The same samples at ss_cold and ff_hot run outside CI
+       (``make mismatch``).
+     - The CPU time of each bench and the wall time of CI in the README, and
+       the record of ``make mismatch`` in ``doc/corners.rst``. The whole run
+       is still above its budget (pending ``ci_budget``).
+   * - 12
+     - A 15 MHz closed-loop pole needs about 70 ns to settle to 0.1 %, and the
+       64-period window adds 26 ns, so 60 ns segments give no figure.
+     - serious
+     - Segments of 90 ns, after the slow tail of the class-AB coupling was
+       removed at its cause.
+     - ``zero_if``, ``core_gain`` and ``gain_pvt`` at every corner with 90 ns
+       segments, and the ``tia_step`` block bench.
+   * - 13
+     - Gap and dead time are the same interval for nominal chains, so both
+       rules leave a band of about 3 ps over corners and samples.
+     - serious
+     - No overlap stays the hard rule. The cost of the dead time was measured
+       (0.86 dB of gain at ss_cold), and three attempts at a pulse width that
+       follows the switch threshold are recorded.
+     - ``lo_gap`` at every corner and ``lo_gap_mismatch`` at tt and ff_hot.
+       ``lo_dead`` stays pending with its best figure.
+   * - 14
+     - A cascoded bleed sink does not fit at ss_cold, where the input sits at
+       0.30 V and the degeneration and sink take 0.26 to 0.30 V.
+     - minor
+     - The sinks stay uncascoded. The bleed reference is cascoded instead,
+       with its drain held at the sinks' drain voltage, and the CMFB tail is
+       taken from the bleed.
+     - Project row ``tia_input_cm`` on the ``chain`` bench at every corner.
+   * - 15
+     - The core's configuration has no row at the typical corner alone.
+     - minor
+     - None. The main-function pair is in the front end's configuration, and
+       the core's own row fails a dead switch or half an Rf.
+     - ``core_function`` at every corner, on the schematic until the core is
+       drawn (pending ``core:spec:core_function``).
+
+Repairs after the first cut
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Gain spread of 3.40 dB at ss_cold, because the LNA's transconductance
+       drifted 2.4 dB over supply and temperature.
+     - serious
+     - The constant-gm core's gm device is one finger of M1 at M1's current
+       density, and M1's drain is held by a cascode gate that follows the
+       replica, not vdd.
+     - ``gain_pvt`` at every corner (``gain_spread``), and the ``lna_gm``
+       block bench.
+   * - R2
+     - At ff_hot two of 12 mismatch samples overlapped by up to 0.32 ps,
+       which shorts I to Q through the RF node.
+     - serious
+     - A strong last inverter and a wider first-stage pull-up leave a nominal
+       gap of about 5 ps at ff_hot.
+     - ``lo_gap_mismatch`` with 12 samples at tt and ff_hot.
+   * - R3
+     - Dead time of 28.5 ps at ss_cold against 8 ps.
+     - minor
+     - The cost was measured, faster gate edges took back 0.63 dB of the
+       0.86 dB it cost, and three attempts at a width that follows the
+       threshold failed.
+     - ``lo_dead``, pending with its best figure.
+   * - R4
+     - The zero-IF outputs drifted 0.16 % after 100 ns, so the zero-IF
+       benches needed 250 ns segments.
+     - serious
+     - The class-AB push is a DC mirror of the opposite driver instead of a
+       capacitor with a hold resistor.
+     - ``tia_step`` at every corner, and the 90 ns segments of the zero-IF
+       benches.
+   * - R5
+     - TIA input common mode of 0.39 to 0.40 V at ff_hot, above 0.28 vdd.
+     - serious
+     - CMFB tail from the bleed reference, and a bleed reference whose drain
+       follows the sinks'.
+     - Project row ``tia_input_cm`` (``chain``) at every corner.
+   * - R6
+     - The noise estimate's mixer factor came from a 24 % pulse written into
+       the deck, while the gates showed 25.3 %.
+     - minor
+     - The deck runs the LO chains of the real front end for six periods and
+       takes the pulse width at the switch gate from them.
+     - ``noise`` at every corner, which gives no figure for a width outside
+       20 to 30 %.
+   * - R7
+     - In one ss_cold mismatch sample the operating point ended in NaN, and
+       another drifted past 0.1 %.
+     - serious
+     - A node set in place of the forced initial condition on the RF node,
+       and the settling repair R4.
+     - ``make mismatch`` (``zero_if`` and ``lo_timing`` over 12 samples at
+       ss_cold and ff_hot), recorded in ``doc/corners.rst``.
+   * - R8
+     - The chain's gain at ss_cold fell 1.5 dB at -22 dBm, which leaves little
+       margin for the in-band IIP3.
+     - serious
+     - The TIA alone compresses by less than 0.1 dB up to 1 V differential
+       peak at ss_cold, so the compression lies at the RF node, in the
+       switches and the LNA, not in the TIA.
+     - ``tia_swing`` at every corner. The IIP3 row needs the model and the
+       LNA's two-tone run (pending ``model``).
+   * - R9
+     - Supply power moved from 6.4 mW at ss_cold to 19.0 mW at ff_hot.
+     - minor
+     - The tracking bias narrows the LNA current to 3.0 to 5.4 mA over the
+       corners' own points.
+     - ``chain`` prints power at every corner, and the README gives each.
