@@ -1,19 +1,23 @@
 IMPAQ core transimpedance at zero IF, RF current on the LO at 0, 90 and 180 degrees
+.include spice/coil.spice
+.include spice/lna.spice
+.include spice/frontend.spice
 .include spice/lo_buffer.spice
 .include spice/bias.spice
 .include spice/bleed.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 rf_amp=60m first=150n segment=90n measure=64
+.param f_lo=2.44e9 rf_amp=2m first=150n segment=90n measure=64
 
 vsupply vdd 0 {vdd}
 vphase phase 0 pwl(0 0 {first} 0 {first+1p} 90 {first+segment} 90 {first+segment+1p} 180)
 brf src 0 v={rf_amp}*cos(2*pi*f_lo*time + v(phase)*pi/180)
 
-* the LNA's output as a source, about 1 kOhm as its tank at resonance, then its 7.3 pF coupling cap
-xsource src drain 0 rppd w=4u l=15.2u
-xcc drain coupled cap_cmim w=70u l=70u
-vprobe coupled rf 0
+* the LNA with its coils, fed from 50 ohm, is the RF current's source, and the
+* ammeter between it and the core reads that current
+rsource src rf_in 50
+xinput rf_in lna_out ibias_lna vdd 0 frontend_input
+vprobe lna_out rf 0
 
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
 xbuffer_0 lo_0 sw_0 vdd 0 lo_buffer
@@ -23,9 +27,6 @@ xbuffer_270 lo_270 sw_270 vdd 0 lo_buffer
 
 xcore rf sw_0 sw_90 sw_180 sw_270 if_i_p if_i_n if_q_p if_q_n vcm_out ibias_i ibias_q ibleed_i ibleed_q vdd 0 core
 xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out vdd 0 bias
-
-* the LNA's bias replica, about 0.4 V at its 100 uA
-xlna_bias ibias_lna 0 0 rppd w=1u l=15u
 
 xcm vcm vdd 0 filter_cm
 xload_ip if_i_p vcm 0 if_load

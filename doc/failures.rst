@@ -259,9 +259,18 @@ With a first segment of 150 ns and 100 ns after each RF phase step,
 five supply and temperature points (1.08 V and 105 C at tt, 1.2 V and 27 C at
 ff_hot) still drifted by 0.16 to 0.17 % between the two halves of its
 measurement window, over the 0.1 % that a zero-IF segment may move. The
-segments of ``gain_pvt`` are now 250 ns and 150 ns, and every point settles
-within the limit in the sign-off run of commit 8864522. ``zero_if`` keeps the
-shorter segments, which all of its 12 samples at tt pass.
+segments of ``gain_pvt`` were then made 250 ns and 150 ns, and every point
+settled within the limit in the sign-off run of commit 8864522. The cause was
+the slow tail of the class-AB coupling network (see below). With it removed,
+``zero_if`` and ``gain_pvt`` settle in segments of 90 ns at every corner and
+point in the sign-off run of commit ceb46a6.
+
+The core's own transimpedance bench did not. With a first segment of 90 ns
+its first window at ss_cold still moved by 0.54 % in that run. The core
+alone starts from a different state than the front end, with its coupling
+capacitor fed from a 1 kOhm source instead of the LNA's drain coil, and the
+slow part of that start was not traced further. Its first segment is now
+150 ns.
 
 LO overlap under mismatch at ff_hot
 -----------------------------------

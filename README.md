@@ -7,7 +7,11 @@ degenerated cascode LNA drives its RF current into a current-mode passive
 mixer of four NMOS switches, each on for a quarter of the LO period. The
 switches commutate the current into the virtual grounds of two transimpedance
 amplifiers, one for I and one for Q. Four inverter chains square up the four
-25 % LO phases, and a constant-gm bias feeds the LNA and both OTAs.
+25 % LO phases, and a constant-gm bias feeds the LNA and both OTAs. The bias's
+gm device is one finger of the LNA's input transistor at its current density,
+so the LNA's transconductance follows the bias resistor, and the TIA's
+feedback resistor is made of the same rppd units, which holds the gain within
+about 1 dB over supply and temperature.
 
 ```
                  vdd          vdd
@@ -45,61 +49,85 @@ common mode and 1 pF to `vss`.
 
 Every figure below comes from the schematic: transistors of the kit with
 estimated wire loads, since no block is drawn yet. They were made by the
-sign-off run of `.ci/run` on a fresh clone of commit 8864522 (20 December
+sign-off run of `.ci/run` on a fresh clone of commit ceb46a6 (21 December
 2026), at the three corners of the specification (tt: 1.2 V, 27 C; ss_cold:
-ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). Image rejection and the LO gap
-under mismatch are the worst of 12 fixed-seed samples at tt.
+ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C), except the core's
+transimpedance, which comes from the run of commit 5f3446d. Image rejection
+and the LO gap under mismatch are the worst of 12 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Conversion gain, lowest over supply and temperature | at least 24 dB | 29.4 | 28.7 | 29.8 | met |
-| Gain spread over supply and temperature | at most 3 dB | 2.74 | 3.40 | 2.24 | pending |
-| LNA noise figure at 2.44 GHz | at most 4.5 dB | 2.49 | 2.21 | 2.62 | met |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -27.0 | -16.8 | -14.7 | met |
-| Image rejection, untrimmed | at least 30 dB | 38.9 | | | met |
+| Conversion gain, lowest over supply and temperature | at least 24 dB | 30.66 | 30.47 | 30.58 | met on the schematic |
+| Gain spread over supply and temperature | at most 3 dB | 0.68 | 1.07 | 0.54 | met on the schematic |
+| LNA noise figure at 2.44 GHz | at most 4.5 dB | 2.50 | 1.98 | 2.90 | met |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -24.4 | -22.4 | -17.6 | met |
+| Image rejection, untrimmed, 12 samples | at least 30 dB | 36.2 | | | met on the schematic |
 | In-band IIP3 (model) | at least -15 dBm | | | | model not built |
-| Supply power | at most 14 mW | 10.9 | | | met |
-| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.0 | 28.7 | 32.0 | met |
-| TIA differential phase margin | at least 60 deg | 76.7 | 77.3 | 72.5 | met |
-| TIA common-mode phase margin | at least 45 deg | 70.0 | 69.8 | 70.7 | met |
-| Bias start-up settling | at most 5 us | 0.17 | 0.27 | 0.15 | met |
+| Supply power | at most 14 mW at tt | 11.95 | 8.20 | 17.22 | met |
+| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.14 | 30.56 | 31.10 | met |
+| TIA differential phase margin | at least 60 deg | 70.6 | 71.8 | 68.0 | met |
+| TIA common-mode phase margin | at least 45 deg | 83.7 | 83.4 | 85.8 | met |
+| Bias start-up settling | at most 5 us | 0.17 | 0.24 | 0.15 | met |
 | Model against transistors | at most 1 dB | | | | model not built |
-| Cascade noise figure, estimate (stretch) | at most 7 dB | 7.16 | 8.26 | 6.47 | missed |
-| LO gap at the switch threshold (project) | at least 0 ps | 9.4 | 28.5 | 3.4 | met |
-| LO gap, 12 mismatch samples (project) | at least 0 ps | 4.6 | | | met |
-| LO dead time (project) | at most 8 ps | 9.4 | 28.5 | 3.4 | pending |
-| Bias replica loop phase margin (project) | at least 60 deg | 72.9 | 70.2 | 70.6 | met |
+| Cascade noise figure, estimate (stretch) | at most 7 dB | 7.04 | 7.18 | 7.42 | missed |
+| Core transimpedance (configuration `core`) | at least 50 dBohm | CORE_TT | CORE_SS | CORE_FF | met on the schematic, core not drawn |
+| LO gap at the switch threshold (project) | at least 0 ps | 8.28 | 25.66 | 5.06 | met |
+| LO gap, 12 samples (project) | at least 0 ps | 3.13 | | 0.61 | met |
+| LO dead time (project) | at most 8 ps | 8.29 | 25.66 | 5.06 | pending |
+| Bias replica loop phase margin (project) | at least 60 deg | 73.2 | 72.3 | 73.0 | met |
+| TIA input common mode from 0.28 vdd (project) | at most 20 mV | 2.8 | 8.4 | 1.1 | met |
 
-Other figures of the same run: image rejection of the chain at 2 MHz IF
-47.9 dB at tt, supply power 6.4 mW at ss_cold and 19.0 mW at ff_hot, LO pulse
-width at the switch gates 25.3 % at tt with 55 ps edges (10 to 90 %). The
-cascade noise figure is an estimate from `.noise` with the switches held in
-one LO phase and a noiseless 450 ohm at each TIA input in place of the
-running-LO source impedance. It does not count harmonic folding.
+Other figures of the same run: the chain's image bin lies 72.3, 55.2 and
+86.6 dB below the wanted tone at tt, ss_cold and ff_hot. The TIA inputs sit
+at 0.333, 0.294 and 0.371 V. The LO pulse at the switch gates is 24.7, 23.4
+and 24.0 % wide at vdd/2, with edges of 32, 41 and 27 ps (10 to 90 %). The
+zero-IF offsets of the 12 samples at tt lie within 8.6 mV, against about
+35 mV of signal, and the 0 and 180 degree segments remove them. The cascade
+noise figure is an estimate from `.noise` with the switches held in one LO
+phase, the mixer factor taken from the LO chains' own pulse in the same deck,
+and a noiseless 450 ohm at each TIA input in place of the running-LO source
+impedance. It does not count harmonic folding.
+
+The dead time costs gain. At ss_cold the chain of the first cut, with 28.5 ps
+of it, gave 0.86 dB less zero-IF gain than a chain whose wider pulse leaves
+about 4 ps, and the present chain takes back 0.63 dB of that with faster
+edges (`doc/failures.rst`). The pulse width cannot follow the switch
+threshold with the present gate drive, so `lo_dead` stays pending with its
+best figure after three recorded attempts.
 
 `signoff/pending` lists every row, part and planted fault that is not met or
 not built, with its reason. The drawn core, the real-number model and its
-rows, the TIA two-tone bench and two of the three planted faults are among
-them.
+rows, the TIA two-tone bench, the running-LO source impedance and two of the
+three planted faults are among them. The records outside CI, mismatch at
+ss_cold and ff_hot and the crossings of the ranges, are in `doc/corners.rst`.
 
 ## Run times
 
-CPU time of one run of each bench at tt, one core each, from the same run:
+Wall time of each run in the same sign-off run, with up to eleven
+simulations sharing the eight cores, so each is somewhat longer than its CPU
+time:
 
-| Bench | Simulated | CPU time |
-|---|---|---|
-| `chain` | 600 ns transient of the front end | 590 s |
-| `gain_pvt` | five 550 ns zero-IF transients | 2660 s (3000 s at ff_hot) |
-| `zero_if` | 350 ns zero-IF transient, per sample (12 at tt) | 280 to 390 s |
-| `lo_timing` | 23 ns transient, per corner or sample | 45 to 60 s |
-| `stability` | 24 AC loop analyses | 120 s |
-| `startup` | four start-ups of up to 110 us | 41 s |
-| `noise` | four `.noise` and AC points per channel | 17 s |
-| `lna` | `.ac` and `.noise` | 2 s |
+| Bench | Simulated | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `zero_if` | 270 ns zero-IF transient per sample, 12 samples at tt | 421 to 762 s | | |
+| `gain_pvt` | five 90 ns zero-IF transients, one per supply and temperature point | 1034 s | 998 s | 1101 s |
+| `core_gain` | 270 ns zero-IF transient of the core alone | 741 s | 586 s | 747 s |
+| `chain` | 310 ns transient of the front end | 437 s | 367 s | 479 s |
+| `lo_timing` | 13 ns transient, per corner or sample | 35 s (samples 39 to 57 s) | 34 s | 30 s (samples 36 to 56 s) |
+| `stability` | 24 AC loop analyses | 198 s | 425 s | 30 s |
+| `startup` | four start-ups of up to 110 us | 69 s | 67 s | 52 s |
+| `noise` | a 2.5 ns transient, then `.noise` and AC points | 54 s | 68 s | 22 s |
+| `lna` | `.ac` and `.noise` | 18 s | 27 s | 5 s |
 
-The whole of `.ci/run` took 59 minutes (261 CPU minutes) on this machine's
-8 cores, of which the planted fault's rerun of the chain took 536 s.
-`gain_pvt` is the longest single run and sets the wall time.
+The planted fault's rerun of the chain took 420 s. The whole of `.ci/run`
+took 35.5 minutes and 215 CPU minutes on this machine's 8 cores, with both
+configurations run side by side. That is over the project's budget of 30
+minutes and 180 CPU minutes (pending `ci_budget`). The 12 zero-IF samples
+take 38 % of it and `gain_pvt` 18 %. The run of commit 5f3446d has a 60 ns
+longer first segment in `core_gain`.
+
+`stability` opens the loops inside the TIA, so it is built from the core's
+parts and stays on the schematic once the core is drawn.
 
 ## Use
 
@@ -115,18 +143,21 @@ list `signoff/pending`.
 | `make` | Runs the chain at the typical corner and prints its gain, image rejection and power |
 | `make test` | Runs the tcltest suite, prints the pending list and runs `signoff run` on each configuration in `signoff/` |
 | `make bench BENCH=zero_if CORNER=ss_cold` | Runs one bench at one corner |
+| `make mismatch` | Runs the 12 fixed-seed samples of `zero_if` and `lo_timing` at ss_cold and ff_hot, outside CI |
+| `make crossings` | Runs `lna`, `lo_timing`, `stability` and `startup` at the crossings of the ranges, outside CI |
 | `make lock` | Copies the locked limits from the steering folder |
 
 `.ci/run` installs the Debian packages that the tests use and runs
-`make test`.
+`make test`. The block benches `lna_gm`, `lo_chain`, `tia_step` and
+`tia_swing` have no rows and run only by name with `signoff sim`.
 
 ## Files
 
 | Folder | Content |
 |---|---|
-| `spice/` | One subcircuit per block: `frontend`, `coil`, `lna`, `lo_buffer`, `core`, `mixer`, `tia`, `ota`, `bias` |
-| `bench/` | ngspice testbenches, their Tcl post scripts and the shared fixtures |
+| `spice/` | One subcircuit per block: `frontend`, `coil`, `lna`, `lo_buffer`, `core`, `mixer`, `tia`, `ota`, `bias`, and `bleed` for the bias's bleed replica and dividers |
+| `bench/` | ngspice testbenches, their Tcl post scripts, the shared fixtures and the crossing corners (`crossings.toml`) |
 | `tcl/impaq/` | Measurement package: raw files, tones and sidebands, zero IF, power, settling, LO timing |
 | `tests/` | tcltest suite, hand-computed cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | Design review and design failures |
+| `signoff/` | Sign-off configurations of the front end and of the core, the copies of the locked limits and the pending list |
+| `doc/` | Design review, design failures, and the mismatch and crossing records |
