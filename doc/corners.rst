@@ -2,12 +2,14 @@ Corners, mismatch and crossings
 ===============================
 
 The sign-off run judges every row at tt, ss_cold and ff_hot, with the 12
-fixed-seed samples of ``zero_if`` at tt and of ``lo_timing`` at tt and
-ff_hot. This page records the runs made outside CI: the same samples at the
-other corners (``make mismatch``) and each block's shortest bench at the
-crossings of the specification's ranges (``make crossings``). Every figure
-here is from the schematic, with commit 5f3446d, in runs of the commands of
-those make targets made on 21 December 2026. Failures are kept in the tables.
+fixed-seed samples of ``zero_if`` at tt and of ``lo_timing`` at tt and ff_hot.
+This page records the runs made outside CI: the same samples at the other
+corners (``make mismatch``) and each block's shortest bench at the crossings
+of the specification's ranges (``make crossings``). Every figure here is from
+the schematic, from the commands of those make targets run on 21 December
+2026: the crossings and the ``lo_timing`` samples on commit 5f3446d, the
+``zero_if`` samples on commit 2c9255e, whose front end is the same. Failures
+are kept in the tables.
 
 Crossing corners
 ----------------
@@ -47,9 +49,117 @@ front end's configuration, so the benches and rows are the same.
 Crossings
 ---------
 
-CROSSINGS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Limit
+     - ss_high_cold
+     - ff_low_hot
+     - ss_passives_bcs
+     - ff_passives_wcs
+   * - ``lna`` S11 (dB)
+     - at most -7
+     - -25.2
+     - -18.7
+     - -20.6
+     - -27.9
+   * - ``lna`` noise figure (dB)
+     - at most 4.5
+     - 2.32
+     - 2.69
+     - 1.78
+     - 3.25
+   * - ``lo_timing`` gap (ps)
+     - at least 0
+     - 9.22
+     - 8.70
+     - 24.74
+     - 5.47
+   * - ``lo_timing`` dead time (ps)
+     - at most 8
+     - 9.22, missed
+     - 8.70, missed
+     - 24.74, missed
+     - 5.48
+   * - ``lo_timing`` width at vdd/2 (%)
+     -
+     - 24.8
+     - 23.7
+     - 23.5
+     - 24.0
+   * - ``stability`` TIA phase margin (deg)
+     - at least 60
+     - 74.9
+     - 66.3
+     - 66.9 to 76.1, no figure
+     - 72.7
+   * - ``stability`` CMFB phase margin (deg)
+     - at least 45
+     - 76.9
+     - 96.2
+     - 80.0 to 81.6, no figure
+     - 87.3
+   * - ``stability`` bias replica loop margin (deg)
+     - at least 60
+     - 70.2
+     - 74.3
+     - no crossing, failed
+     - 75.2
+   * - ``startup`` settling (us)
+     - at most 5
+     - 0.20
+     - 0.22
+     - 0.20
+     - 0.20
+
+The LNA, the LO chains, the TIAs and the bias meet their rows at the four
+crossings, with two exceptions. The dead time misses its 8 ps at three of them, as it does at tt and ss_cold, and stays on the pending list
+with ``lo_dead``. At ss_passives_bcs the ``stability`` bench gave no figure.
+All 16 of its TIA loop measurements there ended with the margins in the table,
+but its copy of the bias's bleed replica loop, broken at the driver's gate,
+gave no falling 0 dB crossing between 10 Hz and 10 GHz. That copy starts from
+node sets tuned at the three sign-off corners, and whether the copy or the
+loop itself is at fault there was not traced. It is listed on the pending list
+under ``crossings``. The expected bias currents of the ``startup`` bench at
+the crossings were taken from the 100 us ramp at each crossing.
 
 Mismatch at ss_cold and ff_hot
 ------------------------------
 
-MISMATCH_TEXT
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Limit
+     - ss_cold, 12 samples
+     - ff_hot, 12 samples
+   * - ``lo_timing`` gap (ps)
+     - at least 0
+     - 17.67 to 31.12 (worst sample 3)
+     - 0.61 to 5.05 (worst sample 2)
+   * - ``lo_timing`` dead time (ps)
+     - at most 8
+     - 23.75 to 37.22, missed
+     - 5.25 to 8.30, missed in some samples
+   * - ``lo_timing`` width at vdd/2 (%)
+     -
+     - 22.1 to 24.6
+     - 23.3 to 24.9
+   * - ``zero_if`` image rejection (dB)
+     - at least 30
+     - 40.4 in sample 1; no figure in samples 2 to 4; samples 5 to 12 not finished
+     - not run
+
+No LO chain overlaps its neighbour in any sample at either corner. The ff_hot
+samples are the same as those of the sign-off run, where ``lo_gap_mismatch``
+judges them.
+
+The ``zero_if`` samples at ss_cold ran on commit 2c9255e. In samples 2, 3
+and 4 the first window, which ends 90 ns after the start, still moved by
+0.12, 0.19 and 0.86 % between its halves, so they give no figure. At tt the
+same segment settles in all 12 samples of the sign-off run, and at ss_cold it
+settles for nominal devices, so mismatch slows the first settling at
+ss_cold. A longer first segment for the samples, or a start closer to the
+running state, is the open fix, and the item stands on the pending list. The
+samples at ff_hot were not run, for lack of time in this session.

@@ -212,7 +212,10 @@ Repairs after the first cut
      - A node set in place of the forced initial condition on the RF node,
        and the settling repair R4.
      - ``make mismatch`` (``zero_if`` and ``lo_timing`` over 12 samples at
-       ss_cold and ff_hot), recorded in ``doc/corners.rst``.
+       ss_cold and ff_hot), recorded in ``doc/corners.rst``. The operating
+       point is found in every sample run, but three of the first four
+       ``zero_if`` samples at ss_cold still drift in their first segment
+       (pending ``mismatch_settling``).
    * - R8
      - The chain's gain at ss_cold fell 1.5 dB at -22 dBm, which leaves little
        margin for the in-band IIP3.

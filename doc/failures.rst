@@ -265,12 +265,15 @@ the slow tail of the class-AB coupling network (see below). With it removed,
 ``zero_if`` and ``gain_pvt`` settle in segments of 90 ns at every corner and
 point in the sign-off run of commit ceb46a6.
 
-The core's own transimpedance bench did not. With a first segment of 90 ns
-its first window at ss_cold still moved by 0.54 % in that run. The core
-alone starts from a different state than the front end, with its coupling
-capacitor fed from a 1 kOhm source instead of the LNA's drain coil, and the
-slow part of that start was not traced further. Its first segment is now
-150 ns.
+The core's own transimpedance bench did not. Fed through a 1 kOhm rppd and
+the 7.3 pF coupling capacitor in place of the LNA, its first window at
+ss_cold moved by 0.54 % with a first segment of 90 ns in that run, and with a
+first segment of 150 ns its last window still moved by 0.2 %, with a slow
+wobble of about 1.6 % in the first segment. Where that source differs from
+the LNA's tank was not traced. The bench is now fed by the LNA with its coils
+from 50 ohm, as in the front end, and the ammeter between the LNA and the
+core reads the RF current. It settles at every corner in the sign-off run of
+commit 2c9255e, with a first segment of 150 ns.
 
 LO overlap under mismatch at ff_hot
 -----------------------------------

@@ -52,8 +52,9 @@ estimated wire loads, since no block is drawn yet. They were made by the
 sign-off run of `.ci/run` on a fresh clone of commit ceb46a6 (21 December
 2026), at the three corners of the specification (tt: 1.2 V, 27 C; ss_cold:
 ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C), except the core's
-transimpedance, which comes from the run of commit 5f3446d. Image rejection
-and the LO gap under mismatch are the worst of 12 fixed-seed samples.
+transimpedance, which comes from the sign-off run of commit 2c9255e. Image
+rejection and the LO gap under mismatch are the worst of 12 fixed-seed
+samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -70,7 +71,7 @@ and the LO gap under mismatch are the worst of 12 fixed-seed samples.
 | Bias start-up settling | at most 5 us | 0.17 | 0.24 | 0.15 | met |
 | Model against transistors | at most 1 dB | | | | model not built |
 | Cascade noise figure, estimate (stretch) | at most 7 dB | 7.04 | 7.18 | 7.42 | missed |
-| Core transimpedance (configuration `core`) | at least 50 dBohm | CORE_TT | CORE_SS | CORE_FF | met on the schematic, core not drawn |
+| Core transimpedance (configuration `core`) | at least 50 dBohm | 54.76 | 55.85 | 53.84 | met on the schematic, core not drawn |
 | LO gap at the switch threshold (project) | at least 0 ps | 8.28 | 25.66 | 5.06 | met |
 | LO gap, 12 samples (project) | at least 0 ps | 3.13 | | 0.61 | met |
 | LO dead time (project) | at most 8 ps | 8.29 | 25.66 | 5.06 | pending |
@@ -87,6 +88,13 @@ noise figure is an estimate from `.noise` with the switches held in one LO
 phase, the mixer factor taken from the LO chains' own pulse in the same deck,
 and a noiseless 450 ohm at each TIA input in place of the running-LO source
 impedance. It does not count harmonic folding.
+
+`gain_pvt` reads each of its five supply and temperature points from one
+90 ns segment with the RF tone on the LO, the gain of nominal devices, whose
+Q is I turned by 90 degrees and whose outputs carry no offset. Nominal
+`zero_if` runs at the three corners on commit 2363700 (`signoff sim`) gave
+offsets of 0.05 mV or less against about 35 mV of signal, which would move
+that gain by under 0.02 dB.
 
 The dead time costs gain. At ss_cold the chain of the first cut, with 28.5 ps
 of it, gave 0.86 dB less zero-IF gain than a chain whose wider pulse leaves
@@ -111,7 +119,7 @@ time:
 |---|---|---|---|---|
 | `zero_if` | 270 ns zero-IF transient per sample, 12 samples at tt | 421 to 762 s | | |
 | `gain_pvt` | five 90 ns zero-IF transients, one per supply and temperature point | 1034 s | 998 s | 1101 s |
-| `core_gain` | 270 ns zero-IF transient of the core alone | 741 s | 586 s | 747 s |
+| `core_gain` | 330 ns zero-IF transient of the core, fed by the LNA (run of 2c9255e) | 679 s | 591 s | 731 s |
 | `chain` | 310 ns transient of the front end | 437 s | 367 s | 479 s |
 | `lo_timing` | 13 ns transient, per corner or sample | 35 s (samples 39 to 57 s) | 34 s | 30 s (samples 36 to 56 s) |
 | `stability` | 24 AC loop analyses | 198 s | 425 s | 30 s |
@@ -119,12 +127,14 @@ time:
 | `noise` | a 2.5 ns transient, then `.noise` and AC points | 54 s | 68 s | 22 s |
 | `lna` | `.ac` and `.noise` | 18 s | 27 s | 5 s |
 
-The planted fault's rerun of the chain took 420 s. The whole of `.ci/run`
-took 35.5 minutes and 215 CPU minutes on this machine's 8 cores, with both
-configurations run side by side. That is over the project's budget of 30
-minutes and 180 CPU minutes (pending `ci_budget`). The 12 zero-IF samples
-take 38 % of it and `gain_pvt` 18 %. The run of commit 5f3446d has a 60 ns
-longer first segment in `core_gain`.
+The planted fault's rerun of the chain took 420 s. The run of commit 2c9255e
+took 35.0 minutes and 215 CPU minutes, with the same figures for the front
+end. The whole of `.ci/run` took 35.5 minutes and 215 CPU minutes on this
+machine's 8 cores, with both configurations run side by side. That is over the
+project's budget of 30 minutes and 180 CPU minutes (pending `ci_budget`). The
+12 zero-IF samples take 38 % of it and `gain_pvt` 18 %. In the run of commit
+2c9255e the core's bench has a first segment 60 ns longer and the LNA as its
+source.
 
 `stability` opens the loops inside the TIA, so it is built from the core's
 parts and stays on the schematic once the core is drawn.
