@@ -148,7 +148,7 @@ Mismatch at ss_cold and ff_hot
      - 23.3 to 24.9
    * - ``zero_if`` image rejection (dB)
      - at least 30
-     - 40.4 and 42.9 in samples 1 and 8; no figure in samples 2 to 7; samples 9 to 12 not finished
+     - 40.4, 42.9 and 60.8 in samples 1, 8 and 12; no figure in the other nine
      - not run
 
 No LO chain overlaps its neighbour in any sample at either corner. The ff_hot
@@ -156,11 +156,10 @@ samples are the same as those of the sign-off run, where ``lo_gap_mismatch``
 judges them.
 
 The ``zero_if`` samples at ss_cold ran on commit 2c9255e. In samples 2 to 7
-the first window, which ends 90 ns after the start, still moved by 0.10 to
-0.86 % between its halves, so they give no figure. At tt the same segment
-settles in all 12 samples of the sign-off run, and at ss_cold it settles for
-nominal devices, so mismatch slows the first settling at ss_cold. A longer
-first segment for the samples, or a start closer to the running state, is the
-open fix, and the item stands on the pending list. Samples 9 to 12 at ss_cold
-and the samples at ff_hot were not run to the end, for lack of time in this
-session.
+and 9 to 11 the first window, which ends 90 ns after the start, still moved by
+0.10 to 0.86 % between its halves, so they give no figure. At tt the same
+segment settles in all 12 samples of the sign-off run, and at ss_cold it
+settles for nominal devices, so mismatch slows the first settling at ss_cold.
+A longer first segment for the samples, or a start closer to the running
+state, is the open fix, and the item stands on the pending list. The samples
+at ff_hot were not run, for lack of time in this session.

@@ -213,7 +213,7 @@ Repairs after the first cut
        and the settling repair R4.
      - ``make mismatch`` (``zero_if`` and ``lo_timing`` over 12 samples at
        ss_cold and ff_hot), recorded in ``doc/corners.rst``. The operating
-       point is found in every sample run, but six of the first eight
+       point is found in every sample run, but nine of the 12
        ``zero_if`` samples at ss_cold still drift in their first segment
        (pending ``mismatch_settling``).
    * - R8
