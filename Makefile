@@ -15,16 +15,22 @@ bench:
 unit:
 	tclsh tests/all.tcl
 
-# the configurations run side by side, each into its own log
+# the configurations run side by side, each into its own log, while the
+# cpu time of every simulation is read into build/cputime.txt
 signoff:
 	@echo "pending items:"
 	@cat signoff/pending
 	@mkdir -p build
-	@status=0; pids=""; \
+	@rm -f build/cputime.stop
+	@tclsh bench/cputime.tcl build/cputime.txt build/cputime.stop & watcher=$$!; \
+	status=0; pids=""; \
 	for config in $(CONFIGS); do \
 		signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	touch build/cputime.stop; wait $$watcher || status=1; \
+	echo "cpu seconds of each simulation:"; \
+	cat build/cputime.txt; \
 	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		cat build/$$(basename $$config .toml).log; \

@@ -10,9 +10,7 @@ vrf src 0 sin(0 {rf_amp} {f_lo+f_if})
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
 xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 
-* the RF node floats until the LO runs, so the operating point starts it from
-* the TIA input common mode; a forced initial condition there left some
-* mismatch samples at ss_cold without an operating point
+* rf node starts at the tia input common mode
 .nodeset v(xbed.xfe.rf)={0.28*vdd}
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vsupply) v(vdd)

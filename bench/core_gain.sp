@@ -7,7 +7,7 @@ IMPAQ core transimpedance at zero IF, RF current on the LO at 0, 90 and 180 degr
 .include spice/bleed.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 rf_amp=2m first=150n segment=90n measure=64
+.param f_lo=2.44e9 rf_amp=2m first=75n segment=75n measure=64
 
 vsupply vdd 0 {vdd}
 vphase phase 0 pwl(0 0 {first} 0 {first+1p} 90 {first+segment} 90 {first+segment+1p} 180)
@@ -34,9 +34,7 @@ xload_in if_i_n vcm 0 if_load
 xload_qp if_q_p vcm 0 if_load
 xload_qn if_q_n vcm 0 if_load
 
-* the RF node floats until the LO runs, so the operating point starts it from
-* the TIA input common mode; a forced initial condition there left some
-* mismatch samples at ss_cold without an operating point
+* rf node starts at the tia input common mode
 .nodeset v(rf)={0.28*vdd}
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vprobe)

@@ -3,16 +3,14 @@ IMPAQ zero-IF gain at one supply and temperature, RF tone on the LO
 .include spice/frontend.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 rf_amp=2m first=90n measure=64
+.param f_lo=2.44e9 rf_amp=2m first=75n measure=64
 
 vsupply vdd 0 {vdd}
 brf src 0 v={rf_amp}*cos(2*pi*f_lo*time)
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
 xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 
-* the RF node floats until the LO runs, so the operating point starts it from
-* the TIA input common mode; a forced initial condition there left some
-* mismatch samples at ss_cold without an operating point
+* rf node starts at the tia input common mode
 .nodeset v(xbed.xfe.rf)={0.28*vdd}
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)

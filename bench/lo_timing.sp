@@ -3,7 +3,7 @@ IMPAQ LO timing at the switch gates
 .include spice/frontend.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 settle=10n periods=8 threshold_current=20u
+.param f_lo=2.44e9 settle=5n periods=8 threshold_current=20u
 
 vsupply vdd 0 {vdd}
 vrf src 0 0
@@ -18,7 +18,6 @@ xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 ebuffer sense 0 xbed.xfe.rf 0 1
 rmean sense mean 2k
 cmean mean 0 1p
-.ic v(mean)={0.28*vdd}
 ereplica source 0 mean 0 1
 ireplica vdd gate {threshold_current}
 xreplica source gate 0 0 0 gate source source source 0 mixer

@@ -65,7 +65,8 @@ setplot new
 set results = $curplot
 let figures = vector(2)
 
-* pulse width at half the supply at the switch gate, in the fourth LO period
+* pulse width at half the supply at the switch gate, from its fourth rise.
+* phase 0 starts high, so that pulse ends at the gate's fifth fall
 foreach phase 0 90 180 270
   alter rlo_$phase 1e12
   alter rphase_$phase 100
@@ -75,7 +76,7 @@ tran 1p $&stop
 set chain = $curplot
 let half = supply / 2
 meas tran pulse_rise when v(xback.sw_0)=$&half rise=4
-meas tran pulse_fall when v(xback.sw_0)=$&half fall=4
+meas tran pulse_fall when v(xback.sw_0)=$&half fall=5
 let pulse_width = (pulse_fall - pulse_rise) * f_lo
 setplot $results
 let pulse = {$chain}.pulse_width

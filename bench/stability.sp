@@ -79,21 +79,18 @@ xload_qp if_q_p vcm_filter 0 if_load
 xload_qn if_q_n vcm_filter 0 if_load
 xfilter_cm vcm_filter vdd 0 filter_cm
 
-* bias replica loop, a separate copy of the bias's parts broken at the driver
-* gate; a second bleed stage keeps the amplifier's own gate load
+* bias replica loop, a separate copy of the bias's parts with a probe at the
+* driver gate. the loop stays closed at dc, so the transient operating point,
+* which the slow corners need, also holds it: an inductor break never charged
+* there and left the copy's driver off at ss with low-resistance passives
 xreplica_reference replica_pgate replica_pcas replica_ngate replica_ncas vdd 0 bias_reference
 xreplica_divider replica_vcm replica_ref vdd 0 bias_divider
 xreplica_amp replica_ref replica_sense replica_out replica_pgate vdd 0 bias_replica_amp
 xreplica_bleed replica_gate replica_sense replica_pcas replica_bleed_i replica_bleed_q vdd 0 bias_bleed
-xreplica_load replica_gate_load replica_sense_load replica_pcas replica_load_i replica_load_q vdd 0 bias_bleed
-rreplica_tie replica_out replica_gate_load 1
-lreplica_break replica_out replica_gate 1g
-creplica_inject replica_gate replica_drive 1
-vreplica_test replica_drive 0 dc 0 ac 0
+vreplica_probe replica_gate replica_out dc 0 ac 0
+ireplica_probe 0 replica_gate dc 0 ac 0
 xreplica_sink_i replica_bleed_i replica_bleed_i 0 0 sg13_lv_nmos w=10u l=1u ng=2
 xreplica_sink_q replica_bleed_q replica_bleed_q 0 0 sg13_lv_nmos w=10u l=1u ng=2
-xreplica_sink_load_i replica_load_i replica_load_i 0 0 sg13_lv_nmos w=10u l=1u ng=2
-xreplica_sink_load_q replica_load_q replica_load_q 0 0 sg13_lv_nmos w=10u l=1u ng=2
 
 * the copy's beta multiplier starts away from its zero-current state, which
 * the transient operating point at ss_cold otherwise keeps
@@ -108,7 +105,7 @@ xreplica_sink_load_q replica_load_q replica_load_q 0 0 sg13_lv_nmos w=10u l=1u n
 
 .save v(bb_0) v(bb_90) v(bb_180) v(bb_270) v(gate_0) v(gate_90) v(gate_180) v(gate_270)
 + v(cmfb_i) v(cmfb_q) v(cmfb_gate_i) v(cmfb_gate_q) i(vprobe_i) i(vprobe_q)
-+ v(replica_out) v(replica_gate)
++ v(replica_out) v(replica_gate) i(vreplica_probe)
 
 .control
 set filetype=binary
@@ -206,9 +203,16 @@ end
 * bias replica loop, with the lo held in phase 0
 alterparam phase = 0
 reset
-alter @vreplica_test[acmag] 1
+alter @vreplica_probe[acmag] 1
 ac dec 50 10 10g
-let loop_gain = -v(replica_out)/v(replica_gate)
+let voltage_ratio = -v(replica_out)/v(replica_gate)
+set voltage_plot = $curplot
+alter @vreplica_probe[acmag] 0
+alter @ireplica_probe[acmag] 1
+ac dec 50 10 10g
+let current_ratio = i(vreplica_probe)/(1 - i(vreplica_probe))
+let voltage_ratio = {$voltage_plot}.voltage_ratio
+let loop_gain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
 let loop_db = db(loop_gain)
 let loop_deg = 180/pi*cph(loop_gain)
 let crossing = -1

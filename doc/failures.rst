@@ -297,3 +297,33 @@ needs gmin and source stepping, and in one mismatch sample it came out at
 switch now runs in the transient, with its source following the RF node
 through a 2 ns low-pass, and the threshold is its gate voltage at the end of
 the run.
+
+Input common-mode kick at LO start
+----------------------------------
+
+The bench LO phases all started low, so in the operating point every switch
+was off and the RF node floated. In sample 4 at ss_cold it came out at 0.79 V.
+When the LO started, the node fell to the TIA input common mode within 10 ns
+and the charge of the LNA's 7.3 pF coupling capacitor lifted all four TIA
+inputs by about 30 mV. That common-mode step decayed with a time constant of
+about 45 ns, and through the sample's mismatch it moved the differential
+outputs by up to 0.9 % across the first measuring window, which is why nine
+of the 12 samples at ss_cold gave no figure. Phase 0 of the bench LO is now
+centred on t = 0 and starts high, so the operating point holds one switch on
+and the RF node at the TIA input. In the same sample the inputs then stay
+within 3 mV of their final value from the start and the outputs settle in
+about 45 ns. Only the bench's LO source changed, not the front end.
+
+Bias replica loop without a crossing at ss with low-resistance passives
+-----------------------------------------------------------------------
+
+The ``stability`` bench broke its copy of the bias's bleed replica loop with a
+1 GH inductor and a 1 F injection capacitor. At ss_passives_bcs the ordinary
+operating point failed and the transient one took over, and in 4 us that
+inductor carried no current, so the copy's driver gate stayed at 20 mV, the
+bleed stage was off and the amplifier sat at its rail with no loop gain. The
+copy is now probed at the driver gate by a series voltage source and a shunt
+current source, as the common-mode loops are, and is closed at DC. The
+ordinary operating point then converges at tt and at ss_passives_bcs, and
+the loop's margin is 73.2 degrees at tt, as with the inductor break, and
+69.5 degrees at ss_passives_bcs.
