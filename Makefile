@@ -40,12 +40,18 @@ signoff:
 test: unit signoff
 
 # outside CI: the fixed-seed samples at the slow and fast corners, and each
-# block's shortest bench where the specification's ranges cross
+# block's shortest bench where the specification's ranges cross. at ss_cold
+# the zero-IF time step is held to 1/64 of the LO period, because the
+# numerical wobble of the default step exceeds the drift check there
 mismatch:
-	@status=0; for corner in ss_cold ff_hot; do \
-		for bench in zero_if lo_timing; do \
-			signoff sim signoff/frontend.toml $$bench --corner $$corner --samples 12 || status=1; \
-		done; \
+	@status=0; \
+	signoff sim signoff/frontend.toml zero_if --corner ss_cold --samples 12 \
+		--at steps_per_period=64 --out build/signoff/mismatch.zero_if.ss_cold || status=1; \
+	signoff sim signoff/frontend.toml zero_if --corner ff_hot --samples 12 \
+		--out build/signoff/mismatch.zero_if.ff_hot || status=1; \
+	for corner in ss_cold ff_hot; do \
+		signoff sim signoff/frontend.toml lo_timing --corner $$corner --samples 12 \
+			--out build/signoff/mismatch.lo_timing.$$corner || status=1; \
 	done; exit $$status
 
 crossings:

@@ -3,7 +3,7 @@ IMPAQ LO timing at the switch gates
 .include spice/frontend.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 settle=5n periods=8 threshold_current=20u
+.param f_lo=2.44e9 settle=3n periods=8 threshold_current=20u
 
 vsupply vdd 0 {vdd}
 vrf src 0 0

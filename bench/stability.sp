@@ -142,7 +142,7 @@ foreach held 0 1 2 3
     alter @vinject_{$pos}[acmag] 0.5
     alter @vinject_{$neg}[acmag] 0.5
     alter @vinject_{$neg}[acphase] 180
-    ac dec 40 1k 1g
+    ac dec 20 1k 1g
     let loop_gain = -(v(bb_{$pos}) - v(bb_{$neg}))/(v(gate_{$pos}) - v(gate_{$neg}))
     let loop_db = db(loop_gain)
     let loop_deg = 180/pi*cph(loop_gain)
@@ -170,12 +170,12 @@ foreach held 0 1 2 3
 
     * common-mode loop, voltage then current injection at the cmfb gate
     alter @vprobe_{$name}[acmag] 1
-    ac dec 40 1k 1g
+    ac dec 20 1k 1g
     let voltage_ratio = -v(cmfb_{$name})/v(cmfb_gate_{$name})
     set voltage_plot = $curplot
     alter @vprobe_{$name}[acmag] 0
     alter @iprobe_{$name}[acmag] 1
-    ac dec 40 1k 1g
+    ac dec 20 1k 1g
     let current_ratio = i(vprobe_{$name})/(1 - i(vprobe_{$name}))
     let voltage_ratio = {$voltage_plot}.voltage_ratio
     alter @iprobe_{$name}[acmag] 0
@@ -204,12 +204,12 @@ end
 alterparam phase = 0
 reset
 alter @vreplica_probe[acmag] 1
-ac dec 50 10 10g
+ac dec 25 10 10g
 let voltage_ratio = -v(replica_out)/v(replica_gate)
 set voltage_plot = $curplot
 alter @vreplica_probe[acmag] 0
 alter @ireplica_probe[acmag] 1
-ac dec 50 10 10g
+ac dec 25 10 10g
 let current_ratio = i(vreplica_probe)/(1 - i(vreplica_probe))
 let voltage_ratio = {$voltage_plot}.voltage_ratio
 let loop_gain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)

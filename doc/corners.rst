@@ -72,16 +72,16 @@ Crossings
      - 3.25
    * - ``lo_timing`` gap (ps)
      - at least 0
-     - 9.22
-     - 8.70
-     - 24.74
-     - 5.47
+     - 9.98
+     - 8.71
+     - 25.78
+     - 5.58
    * - ``lo_timing`` dead time (ps)
      - at most 8
-     - 9.22, missed
-     - 8.70, missed
-     - 24.74, missed
-     - 5.48
+     - 9.98, missed
+     - 8.71, missed
+     - 25.78, missed
+     - 5.58
    * - ``lo_timing`` width at vdd/2 (%)
      -
      - 24.8
@@ -92,20 +92,20 @@ Crossings
      - at least 60
      - 74.9
      - 66.3
-     - 66.9 to 76.1, no figure
+     - 67.0
      - 72.7
    * - ``stability`` CMFB phase margin (deg)
      - at least 45
      - 76.9
      - 96.2
-     - 80.0 to 81.6, no figure
+     - 80.0
      - 87.3
    * - ``stability`` bias replica loop margin (deg)
      - at least 60
-     - 70.2
-     - 74.3
-     - no crossing, failed
-     - 75.2
+     - 70.3
+     - 74.5
+     - 69.5
+     - 75.3
    * - ``startup`` settling (us)
      - at most 5
      - 0.20
@@ -114,15 +114,16 @@ Crossings
      - 0.20
 
 The LNA, the LO chains, the TIAs and the bias meet their rows at the four
-crossings, with two exceptions. The dead time misses its 8 ps at three of them, as it does at tt and ss_cold, and stays on the pending list
-with ``lo_dead``. At ss_passives_bcs the ``stability`` bench gave no figure.
-All 16 of its TIA loop measurements there ended with the margins in the table,
-but its copy of the bias's bleed replica loop, broken at the driver's gate,
-gave no falling 0 dB crossing between 10 Hz and 10 GHz. That copy starts from
-node sets tuned at the three sign-off corners, and whether the copy or the
-loop itself is at fault there was not traced. It is listed on the pending list
-under ``crossings``. The expected bias currents of the ``startup`` bench at
-the crossings were taken from the 100 us ramp at each crossing.
+crossings. The one exception is the dead time, which misses its 8 ps at three
+of them, as it does at tt and ss_cold, and stays on the pending list with
+``lo_dead``. ``make crossings`` therefore ends with an error. In an earlier
+run the ``stability`` bench gave no bias loop figure at ss_passives_bcs,
+because its copy of the bias replica loop was broken at DC by an inductor
+that the transient operating point never charged. The copy is now probed
+without a DC break (design failures, bias replica loop without a crossing),
+and every figure in the table comes from that bench. The expected bias
+currents of the ``startup`` bench at the crossings were taken from the 100 us
+ramp at each crossing.
 
 Mismatch at ss_cold and ff_hot
 ------------------------------
