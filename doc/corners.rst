@@ -7,9 +7,12 @@ This page records the runs made outside CI: the same samples at the other
 corners (``make mismatch``) and each block's shortest bench at the crossings
 of the specification's ranges (``make crossings``). Every figure here is from
 the schematic, from the commands of those make targets run on 21 December
-2026: the crossings and the ``lo_timing`` samples on commit 5f3446d, the
-``zero_if`` samples on commit 2c9255e, whose front end is the same. Failures
-are kept in the tables.
+2026: the crossings and the ``zero_if`` samples at ff_hot on commit dfcde30,
+the ``zero_if`` samples at ss_cold and the ``lo_timing`` samples on commit
+9397995. The two differ only in the LO timing bench's settling time (3 ns
+instead of 5 ns, which moves the gaps by under 0.02 ps), the step option of
+the zero-IF bench and the number of AC points of the loop-gain bench.
+Failures are kept in the tables.
 
 Crossing corners
 ----------------
@@ -137,30 +140,48 @@ Mismatch at ss_cold and ff_hot
      - ff_hot, 12 samples
    * - ``lo_timing`` gap (ps)
      - at least 0
-     - 17.67 to 31.12 (worst sample 3)
-     - 0.61 to 5.05 (worst sample 2)
+     - 19.03 to 26.87 (worst sample 3)
+     - 0.68 to 5.15 (worst sample 2)
    * - ``lo_timing`` dead time (ps)
      - at most 8
-     - 23.75 to 37.22, missed
-     - 5.25 to 8.30, missed in some samples
+     - 24.82 to 33.25, missed
+     - 5.29 to 8.40, missed in sample 5
    * - ``lo_timing`` width at vdd/2 (%)
      -
      - 22.1 to 24.6
      - 23.3 to 24.9
    * - ``zero_if`` image rejection (dB)
      - at least 30
-     - 40.4, 42.9 and 60.8 in samples 1, 8 and 12; no figure in the other nine
-     - not run
+     - 31.98 to 57.53 (worst sample 7)
+     - 38.81 to 63.04 (worst sample 1)
+   * - ``zero_if`` gain (dB)
+     -
+     - 29.62 to 31.15
+     - 30.67 to 31.44
+   * - ``zero_if`` gain error (dB)
+     -
+     - -0.43 to 0.37
+     - -0.09 to 0.20
+   * - ``zero_if`` phase error (degrees)
+     -
+     - -0.54 to 0.71
+     - -0.15 to 0.30
 
-No LO chain overlaps its neighbour in any sample at either corner. The ff_hot
-samples are the same as those of the sign-off run, where ``lo_gap_mismatch``
-judges them.
+No LO chain overlaps its neighbour in any sample at either corner, and every
+``zero_if`` sample gives a figure above 30 dB. The ff_hot samples of
+``lo_timing`` are those that ``lo_gap_mismatch`` judges in the sign-off run.
 
-The ``zero_if`` samples at ss_cold ran on commit 2c9255e. In samples 2 to 7
-and 9 to 11 the first window, which ends 90 ns after the start, still moved by
-0.10 to 0.86 % between its halves, so they give no figure. At tt the same
-segment settles in all 12 samples of the sign-off run, and at ss_cold it
-settles for nominal devices, so mismatch slows the first settling at ss_cold.
-A longer first segment for the samples, or a start closer to the running
-state, is the open fix, and the item stands on the pending list. The samples
-at ff_hot were not run, for lack of time in this session.
+At ss_cold the ``zero_if`` samples run with the time step held to 1/64 of the
+LO period (``steps_per_period=64``). With the default step, whose pattern
+drifts against the LO, the outputs carry a numerical wobble of 0.1 to 0.2 %
+with a period of about 40 ns. It comes from the pulse width at the switch
+gates, which moves by about 0.2 ps from one window to the next and changes the
+mixer's conversion by as much. Five of the 12 samples then moved by 0.10 to
+0.24 % between the halves of one window and gave no figure, and sample 7 gave
+33.2 dB instead of 32.0 dB. With the step held to the LO period the pattern
+repeats every period, the same sample's first window moves by 0.07 % instead
+of 0.22 %, and the run costs about 10 % more CPU time. At tt and ff_hot the
+default step leaves every sample within the drift limit. The systematic part
+of the first segment's drift at ss_cold, a common-mode kick at the start of
+the LO, is mended in the bench's LO source (design failures, input
+common-mode kick at LO start).
