@@ -37,6 +37,10 @@ xload_qn if_q_n vcm 0 if_load
 * rf node starts at the tia input common mode
 .nodeset v(rf)={0.28*vdd}
 
+* klu, because the extracted core's coupling capacitors leave the default
+* solver factorising for most of the run
+.option klu
+
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vprobe)
 .tran 20p {first+2*segment}
 

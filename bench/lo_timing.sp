@@ -22,6 +22,10 @@ ereplica source 0 mean 0 1
 ireplica vdd gate {threshold_current}
 xreplica source gate 0 0 0 gate source source source 0 mixer
 
+* klu, because the extracted core's coupling capacitors leave the default
+* solver factorising for most of the run
+.option klu
+
 .save v(xbed.xfe.xback.sw_0) v(xbed.xfe.xback.sw_90) v(xbed.xfe.xback.sw_180) v(xbed.xfe.xback.sw_270) v(xbed.xfe.rf)
 .save v(gate) v(vdd)
 .tran 1p {settle+periods/f_lo} 0 2p

@@ -19,6 +19,10 @@ xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 * rf node starts at the tia input common mode
 .nodeset v(xbed.xfe.rf)={0.28*vdd}
 
+* klu, because the extracted core's coupling capacitors leave the default
+* solver factorising for most of the run
+.option klu
+
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
 .tran 20p {first+2*segment} 0 {max_step}
 
