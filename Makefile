@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= chain
 CORNER ?= tt
 
-.PHONY: all chain bench unit signoff test lock mismatch crossings clean
+.PHONY: all chain bench unit layout picture signoff test lock mismatch crossings clean
 
 all: chain
 
@@ -15,8 +15,19 @@ bench:
 unit:
 	tclsh tests/all.tcl
 
+# magic carries on after a script error, so success is judged by the gds
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout.log 2>&1
+	@grep -v 'timestamp' build/layout.log | grep -i 'error' && exit 1 || true
+	@test -s build/layout/core.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
+
 # the configurations run side by side, each into its own log
-signoff:
+signoff: layout
 	@echo "pending items:"
 	@cat signoff/pending
 	@mkdir -p build

@@ -5,9 +5,9 @@ xrf_n out_n in_n vss rppd w=4u l=18.25u
 xcf_p out_p in_p cap_cmim w=66u l=66u
 xcf_n out_n in_n cap_cmim w=66u l=66u
 
-* input filter, 20 pF
-xcin_p in_p vss cap_cmim w=115u l=115u
-xcin_n in_n vss cap_cmim w=115u l=115u
+* input filter, 20 pF as four units, because one MIM may not exceed 5625 um2
+xcin_p in_p vss cap_cmim w=57.5u l=57.5u m=4
+xcin_n in_n vss cap_cmim w=57.5u l=57.5u m=4
 
 * bleed reference, 55 uA through 2 kOhm. the ota tail sits a pmos vsg above
 * the input common mode, and the cascode takes about as much off it, so the

@@ -1,0 +1,639 @@
+drc off
+snap internal
+file mkdir build/layout
+cd build/layout
+
+# geometry helpers
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [snap $x0] [snap $y0] [snap $x1] [snap $y1]
+    paint $layer
+}
+
+proc centred {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# device cells
+
+# every cell is drawn once with port labels, read, and then stripped of its
+# labels, because the same names in many instances would join nets in the
+# flattened extraction
+proc device_cell {kind params} {
+    global cells
+    set key [list $kind $params]
+    if {[info exists cells($key)]} {
+        return $cells($key)
+    }
+    set name [magic::gencell_makecell sg13g2::$kind {*}$params]
+    load $name
+    select top cell
+    set bbox [box values]
+    set labels {}
+    set count [port last]
+    for {set index 1} {$index <= $count} {incr index} {
+        set label [port $index name]
+        findlabel $label
+        lassign [box values] x y
+        lappend labels $label [list $x $y]
+    }
+    select top cell
+    erase labels
+    set cells($key) [list $name $bbox $labels]
+    return $cells($key)
+}
+
+proc mos_cell {kind w l ng} {
+    set finger [expr {double($w) / $ng}]
+    return [device_cell $kind [list w $finger l $l nf $ng m 1 topc 1 botc 1 \
+        conn_gates 1 guard 1 viasrc 0 viadrn 0 viagate 0]]
+}
+
+proc rppd_cell {w l} {
+    return [device_cell rppd [list w $w l $l bar 0 guard 0]]
+}
+
+# Magic writes rppd without EXTBlock (111/0), and has no layer for it. a
+# one-rectangle GDS cell is written here and read back read-only, so that
+# Magic copies it into its own GDS untouched
+proc gds_record {type data} {
+    return [binary format SS [expr {[string length $data] + 4}] $type]$data
+}
+
+proc gds_string {text} {
+    if {[string length $text] % 2} {append text "\0"}
+    return $text
+}
+
+proc extblock_cell {w l} {
+    global extblocks
+    set key [list $w $l]
+    if {[info exists extblocks($key)]} {
+        return $extblocks($key)
+    }
+    lassign [rppd_cell $w $l] cell bbox
+    lassign $bbox x0 y0 x1 y1
+    set name extblock_[array size extblocks]
+    set half [expr {round(($w / 2.0 + 0.18) * 1000)}]
+    set low [expr {round($y0 * 1000)}]
+    set high [expr {round($y1 * 1000)}]
+    set stamp [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
+    set units [binary format H32 3E4189374BC6A7EF3944B82FA09B5A53]
+    set points [binary format I10 [list -$half $low $half $low $half $high -$half $high -$half $low]]
+    set stream [gds_record 0x0002 [binary format S 600]]
+    append stream [gds_record 0x0102 $stamp$stamp]
+    append stream [gds_record 0x0206 [gds_string extblock]]
+    append stream [gds_record 0x0305 $units]
+    append stream [gds_record 0x0502 $stamp$stamp]
+    append stream [gds_record 0x0606 [gds_string $name]]
+    append stream [gds_record 0x0800 ""]
+    append stream [gds_record 0x0D02 [binary format S 111]]
+    append stream [gds_record 0x0E02 [binary format S 0]]
+    append stream [gds_record 0x1003 $points]
+    append stream [gds_record 0x1100 ""]
+    append stream [gds_record 0x0700 ""]
+    append stream [gds_record 0x0400 ""]
+    set file [open $name.gds wb]
+    puts -nonewline $file $stream
+    close $file
+    gds readonly true
+    gds read $name.gds
+    gds readonly false
+    set extblocks($key) $name
+    return $name
+}
+
+proc cmim_cell {w l} {
+    return [device_cell cap_cmim [list w $w l $l wmax 75 lmax 75]]
+}
+
+# device list of a block
+
+proc mos {name kind w l ng drain gate source body} {
+    global devices
+    lappend devices($::block) [list $name mos [list $kind $w $l $ng] \
+        [list $drain $gate $source $body]]
+}
+
+# series string of equal rppd segments, folded so that neighbours join by
+# their ends
+proc rppd {name w l segments first last} {
+    global devices
+    lappend devices($::block) [list $name rppd [list $w $l $segments] \
+        [list $first $last]]
+}
+
+proc cmim {name w l top bottom} {
+    global devices
+    lappend devices($::block) [list $name cmim [list $w $l] [list $top $bottom]]
+}
+
+# outline of a device, including the tabs drawn around it
+proc device_size {device} {
+    lassign $device name type size nets
+    switch $type {
+        mos {
+            lassign $size kind w l ng
+            lassign [mos_cell $kind $w $l $ng] cell bbox
+            lassign $bbox x0 y0 x1 y1
+            return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {-$x0}] [expr {-$y0}]]
+        }
+        rppd {
+            lassign $size w l segments
+            extblock_cell $w $l
+            lassign [rppd_cell $w $l] cell bbox
+            lassign $bbox x0 y0 x1 y1
+            set pitch [expr {$x1 - $x0 + 1.2}]
+            return [list [expr {$pitch * ($segments - 1) + $x1 - $x0}] \
+                [expr {$y1 - $y0}] [expr {-$x0}] [expr {-$y0}]]
+        }
+        cmim {
+            lassign $size w l
+            lassign [cmim_cell $w $l] cell bbox
+            lassign $bbox x0 y0 x1 y1
+            return [list [expr {$x1 - $x0 + 6.0}] [expr {$y1 - $y0}] \
+                [expr {2.5 - $x0}] [expr {-$y0}]]
+        }
+    }
+}
+
+# pins are {net layer xlow xhigh y}: metal1 or metal2 strips to take a via
+# up to Metal3, or a Metal4 strip to take one down
+
+proc draw_mos {size nets ox oy} {
+    lassign $size kind w l ng
+    lassign $nets drain gate source body
+    lassign [mos_cell $kind $w $l $ng] cell bbox labels
+    getcell $cell child 0 0 parent [snap $ox] [snap $oy]
+    set labels [dict create {*}$labels]
+    set finger [expr {double($w) / $ng}]
+    if {$ng == 1} {
+        lassign [dict get $labels D] xd yc
+        lassign [dict get $labels S] xs
+        set stripes [list $xd $xs]
+    } else {
+        lassign [dict get $labels D0] xd yc
+        lassign [dict get $labels S1] xs
+        set pitch [expr {$xs - $xd}]
+        set stripes {}
+        for {set index 0} {$index <= $ng} {incr index} {
+            lappend stripes [expr {$xd + $index * $pitch}]
+        }
+    }
+    set yc [expr {$oy + $yc}]
+    set pins {}
+
+    # drain and source straps
+    if {$ng == 1} {
+        set offset [expr {$finger >= 1.2 ? $finger / 4.0 : 0.05}]
+        set pad [expr {$finger >= 1.2 ? 0.25 : 0.2}]
+        set y [expr {$yc - $offset}]
+        foreach x $stripes net [list $drain $source] reach {-0.3 0.3} {
+            set x [expr {$ox + $x}]
+            set end [expr {$x + $reach}]
+            centred via1 $x $y 0.3 0.3
+            rect metal2 [expr {min($x, $end) - 0.15}] [expr {$y - $pad}] \
+                [expr {max($x, $end) + 0.15}] [expr {$y + $pad}]
+            lappend pins [list $net metal2 [expr {min($x, $end)}] [expr {max($x, $end)}] $y \
+                none [expr {$reach > 0 ? "high" : "low"}]]
+        }
+    } else {
+        set bars [list [expr {$yc + $finger / 4.0}] [expr {$yc - $finger / 4.0}]]
+        foreach parity {0 1} net [list $drain $source] y $bars {
+            set xs {}
+            set index 0
+            foreach x $stripes {
+                if {$index % 2 == $parity} {
+                    set x [expr {$ox + $x}]
+                    centred via1 $x $y 0.3 0.4
+                    lappend xs $x
+                }
+                incr index
+            }
+            set low [tcl::mathfunc::min {*}$xs]
+            set high [tcl::mathfunc::max {*}$xs]
+            set extra [expr {$high - $low < 0.5 ? 0.25 : 0.0}]
+            rect metal2 [expr {$low - 0.15 - $extra}] [expr {$y - 0.15}] \
+                [expr {$high + 0.15 + $extra}] [expr {$y + 0.15}]
+            lappend pins [list $net metal2 $low $high $y]
+        }
+    }
+
+    # gate strap along the top, ring along the bottom
+    lassign [dict get $labels G] xg yg
+    set first [expr {$ox + [lindex $stripes 0] + 0.2}]
+    set last [expr {$ox + [lindex $stripes end] - 0.2}]
+    lappend pins [list $gate metal1 $first $last [expr {$oy + $yg}] up middle]
+
+    # the ring is joined at its lower left corner and taken out sideways
+    lassign [dict get $labels B] xb yb
+    lassign $bbox x0 y0 x1 y1
+    set x [expr {$ox + $x0 + 0.3}]
+    set y [expr {$oy + $yb}]
+    centred via1 $x $y 0.3 0.21
+    rect metal2 [expr {$x - 3.0}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    lappend pins [list $body metal2 [expr {$x - 2.85}] $x $y]
+    return $pins
+}
+
+proc draw_rppd {size nets ox oy} {
+    lassign $size w l segments
+    lassign $nets first last
+    lassign [rppd_cell $w $l] cell bbox labels
+    set block [extblock_cell $w $l]
+    lassign $bbox x0 y0 x1 y1
+    set pitch [expr {$x1 - $x0 + 1.2}]
+    set labels [dict create {*}$labels]
+    set top [expr {$oy + [lindex [dict get $labels R1] 1]}]
+    set bottom [expr {$oy + [lindex [dict get $labels R2] 1]}]
+    for {set index 0} {$index < $segments} {incr index} {
+        set x [expr {$ox + $index * $pitch}]
+        getcell $cell child 0 0 parent [snap $x] [snap $oy]
+        getcell $block child 0 0 parent [snap $x] [snap $oy]
+        if {$index > 0} {
+            set y [expr {$index % 2 ? $bottom : $top}]
+            rect metal2 [expr {$x - $pitch - 0.18}] [expr {$y - 0.185}] \
+                [expr {$x + 0.18}] [expr {$y + 0.185}]
+        }
+    }
+    set end [expr {$ox + ($segments - 1) * $pitch}]
+    set y [expr {$segments % 2 ? $bottom : $top}]
+    rect metal2 [expr {$ox - 1.15}] [expr {$top - 0.15}] [expr {$ox + 0.15}] [expr {$top + 0.15}]
+    rect metal2 [expr {$end - 0.15}] [expr {$y - 0.15}] [expr {$end + 1.15}] [expr {$y + 0.15}]
+    return [list [list $first metal2 [expr {$ox - 1.0}] $ox $top] \
+        [list $last metal2 $end [expr {$end + 1.0}] $y]]
+}
+
+# top plate out on TopMetal1 to the right, bottom plate out on Metal5 to the
+# left, each down to Metal3 outside the capacitor
+proc draw_cmim {size nets ox oy} {
+    lassign $size w l
+    lassign $nets top bottom
+    lassign [cmim_cell $w $l] cell bbox
+    lassign $bbox x0 y0 x1 y1
+    getcell $cell child 0 0 parent [snap $ox] [snap $oy]
+    set plate [expr {$w / 2.0 - 0.2}]
+    set run [expr {min(8.0, $w / 2.0)}]
+
+    set xt [expr {$ox + $x1 + 2.1}]
+    set yt [expr {$oy + 1.2}]
+    rect metal6 [expr {$ox + $plate - 2.0}] [expr {$yt - 1.0}] [expr {$xt + 1.0}] [expr {$yt + 1.0}]
+    centred metal5 $xt $yt 1.0 1.0
+    centred via5 $xt $yt 0.62 0.62
+    centred via4 $xt $yt 0.3 0.3
+    rect metal4 [expr {$xt - $run - 0.15}] [expr {$yt - 0.15}] [expr {$xt + 0.15}] [expr {$yt + 0.15}]
+
+    set xb [expr {$ox + $x0 - 1.4}]
+    set yb [expr {$oy - 1.2}]
+    rect metal5 [expr {$xb - 0.4}] [expr {$yb - 0.5}] [expr {$ox + $x0 + 0.5}] [expr {$yb + 0.5}]
+    centred via4 $xb $yb 0.3 0.3
+    rect metal4 [expr {$xb - 0.15}] [expr {$yb - 0.15}] [expr {$xb + $run + 0.15}] [expr {$yb + 0.15}]
+    return [list [list $top metal4 [expr {$xt - $run}] $xt $yt none high] \
+        [list $bottom metal4 $xb [expr {$xb + $run}] $yb]]
+}
+
+# one block: rows of devices above and below a channel of Metal4 tracks, one
+# track per net, and Metal3 drops from every pin to its net's track.
+# rows are given top first; below counts the rows under the channel
+
+proc build_block {name rows below offsets left right} {
+    global devices block_info
+    set lookup [dict create]
+    foreach device $devices($name) {
+        dict set lookup [lindex $device 0] $device
+        device_size $device
+    }
+    cellname create $name
+    load $name
+
+    # tracks
+    set nets {}
+    foreach net [concat $left $right] {
+        if {[lsearch $nets $net] < 0} {lappend nets $net}
+    }
+    foreach device $devices($name) {
+        foreach net [lindex $device 3] {
+            if {[lsearch $nets $net] < 0} {lappend nets $net}
+        }
+    }
+    set pitch 0.8
+    set track [dict create]
+    set index 0
+    foreach net $nets {
+        dict set track $net [expr {1.0 + $index * $pitch}]
+        incr index
+    }
+    set channel [expr {2.0 + $index * $pitch}]
+
+    # placement
+    set gap 4.0
+    set above [expr {[llength $rows] - $below}]
+    set pins {}
+    set ytop $channel
+    set ybottom 0.0
+    set rowindex 0
+    set placed {}
+    foreach row $rows offset $offsets {
+        set height 0
+        foreach id $row {
+            lassign [device_size [dict get $lookup $id]] width tall
+            if {$tall > $height} {set height $tall}
+        }
+        lappend placed [list $row $offset $height]
+    }
+    set heights {}
+    # rows above, nearest the channel first
+    set base [expr {$channel + $gap}]
+    for {set index [expr {$above - 1}]} {$index >= 0} {incr index -1} {
+        lassign [lindex $placed $index] row offset height
+        set x [expr {$offset + 4.0}]
+        foreach id $row {
+            set device [dict get $lookup $id]
+            lassign [device_size $device] width tall dx dy
+            lassign $device id type size netlist
+            set pins [concat $pins [draw_$type $size $netlist [expr {$x + $dx}] [expr {$base + $dy}]]]
+            set x [expr {$x + $width + 4.0}]
+        }
+        set base [expr {$base + $height + $gap}]
+    }
+    set ceiling $base
+    set base [expr {-$gap}]
+    for {set index $above} {$index < [llength $rows]} {incr index} {
+        lassign [lindex $placed $index] row offset height
+        set x [expr {$offset + 4.0}]
+        foreach id $row {
+            set device [dict get $lookup $id]
+            lassign [device_size $device] width tall dx dy
+            lassign $device id type size netlist
+            set pins [concat $pins [draw_$type $size $netlist [expr {$x + $dx}] [expr {$base - $tall + $dy}]]]
+            set x [expr {$x + $width + 4.0}]
+        }
+        set base [expr {$base - $height - $gap}]
+    }
+    set floor $base
+
+    # drops, the pins with the least room first
+    set order {}
+    foreach pin $pins {
+        lassign $pin net layer low high
+        lappend order [list [expr {$high - $low}] $pin]
+    }
+    set taken {}
+    set spans [dict create]
+    foreach entry [lsort -real -index 0 $order] {
+        set pin [lindex $entry 1]
+        lassign $pin net layer low high y side prefer
+        set ty [dict get $track $net]
+        set ylow [expr {min($y, $ty) - 0.5}]
+        set yhigh [expr {max($y, $ty) + 0.5}]
+        set chosen ""
+        set steps [expr {int(($high - $low) / 0.1)}]
+        for {set step 0} {$step <= $steps} {incr step} {
+            if {$prefer eq "high"} {
+                set x [expr {$high - $step * 0.1}]
+            } elseif {$prefer eq "middle"} {
+                set sign [expr {$step % 2 ? -1 : 1}]
+                set x [expr {($low + $high) / 2.0 + $sign * (($step + 1) / 2) * 0.1}]
+            } else {
+                set x [expr {$low + $step * 0.1}]
+            }
+            set free 1
+            foreach used $taken {
+                lassign $used ux ulow uhigh
+                if {abs($ux - $x) < 0.55 && $ylow < $uhigh && $yhigh > $ulow} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                set chosen $x
+                break
+            }
+        }
+        if {$chosen eq ""} {
+            error "$name: no room for a drop of $net at $low..$high, $y"
+        }
+        set x $chosen
+        lappend taken [list $x $ylow $yhigh]
+        set yv $y
+        if {$layer eq "metal1"} {
+            centred via1 $x $y 0.3 0.21
+            if {$side eq "up"} {
+                set yv [expr {$y + 0.15}]
+            } else {
+                set yv [expr {$y - 0.15}]
+            }
+            centred metal2 $x $yv 0.3 0.5
+        }
+        if {$layer eq "metal4"} {
+            centred via3 $x $yv 0.3 0.3
+        } else {
+            centred via2 $x $yv 0.3 0.3
+        }
+        rect metal3 [expr {$x - 0.15}] [expr {min($yv, $ty) - 0.15}] \
+            [expr {$x + 0.15}] [expr {max($yv, $ty) + 0.15}]
+        centred via3 $x $ty 0.3 0.3
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] xlow xhigh
+            dict set spans $net [list [expr {min($xlow, $x)}] [expr {max($xhigh, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+
+    # tracks, the ports run out to the block's sides
+    select top cell
+    lassign [box values] bx0 by0 bx1 by1
+    set edge0 [expr {$bx0 - 1.0}]
+    set edge1 [expr {$bx1 + 1.0}]
+    foreach net $nets {
+        set ty [dict get $track $net]
+        lassign [dict get $spans $net] xlow xhigh
+        if {[lsearch $left $net] >= 0} {set xlow $edge0}
+        if {[lsearch $right $net] >= 0} {set xhigh $edge1}
+        rect metal4 [expr {$xlow - 0.25}] [expr {$ty - 0.15}] [expr {$xhigh + 0.25}] [expr {$ty + 0.15}]
+    }
+    set block_info($name) [list $track $edge0 $edge1]
+}
+
+# mixer
+
+set block mixer
+set devices(mixer) {}
+foreach phase {0 90 180 270} {
+    mos sw$phase sg13_lv_nmos 24 0.13 8 bb_$phase lo_$phase rf vss
+}
+build_block mixer {{sw0 sw90 sw180 sw270}} 1 {0} \
+    {rf lo_0 lo_90 lo_180 lo_270} {bb_0 bb_90 bb_180 bb_270 vss}
+
+# tia
+
+set block tia
+set devices(tia) {}
+
+# amplifier
+mos bias sg13_lv_pmos 4 0.5 2 ibias ibias vdd vdd
+mos tail sg13_lv_pmos 34 0.5 17 tail ibias vdd vdd
+mos in_p sg13_lv_pmos 192 0.5 32 first_n in_n tail tail
+mos in_n sg13_lv_pmos 192 0.5 32 first_p in_p tail tail
+mos load_p sg13_lv_nmos 24 0.5 6 first_p load_gate vss vss
+mos load_n sg13_lv_nmos 24 0.5 6 first_n load_gate vss vss
+rppd sense_p 0.5 38.5 20 first_p load_gate
+rppd sense_n 0.5 38.5 20 first_n load_gate
+mos cross_p sg13_lv_nmos 0.6 0.5 1 first_p first_n vss vss
+mos cross_n sg13_lv_nmos 0.6 0.5 1 first_n first_p vss vss
+mos drive_p sg13_lv_nmos 80 0.5 20 out_n first_p vss vss
+mos drive_n sg13_lv_nmos 80 0.5 20 out_p first_n vss vss
+mos source_p sg13_lv_pmos 40 0.5 8 out_p cmfb vdd vdd
+mos source_n sg13_lv_pmos 40 0.5 8 out_n cmfb vdd vdd
+mos copy_p sg13_lv_nmos 8 0.5 2 push_p first_p vss vss
+mos copy_n sg13_lv_nmos 8 0.5 2 push_n first_n vss vss
+mos mirror_p sg13_lv_pmos 5 0.3 1 push_p push_p vdd vdd
+mos mirror_n sg13_lv_pmos 5 0.3 1 push_n push_n vdd vdd
+mos push_p sg13_lv_pmos 50 0.3 10 out_p push_p vdd vdd
+mos push_n sg13_lv_pmos 50 0.3 10 out_n push_n vdd vdd
+rppd null_p 1 5 1 first_n null_p
+rppd null_n 1 5 1 first_p null_n
+cmim comp_p 24 24 null_p out_p
+cmim comp_n 24 24 null_n out_n
+
+# common-mode loop
+rppd cm_sense_p 0.5 38 5 out_p sense
+rppd cm_sense_n 0.5 38 5 out_n sense
+cmim lead_p 8 8 out_p sense
+cmim lead_n 8 8 out_n sense
+mos track_cascode sg13_lv_nmos 2.5 0.5 1 ibleed_copy tail track_drain vss
+mos track sg13_lv_nmos 5 2 1 track_drain ibleed track vss
+rppd degen 1 7.48 4 track vss
+mos track_diode sg13_lv_pmos 8 2 2 ibleed_copy ibleed_copy vdd vdd
+mos mirror sg13_lv_pmos 8 2 2 sink_gate ibleed_copy vdd vdd
+mos replica sg13_lv_nmos 32 0.5 8 sink_gate vcm_out replica vss
+mos sink_ref sg13_lv_nmos 24 6 2 replica sink_gate vss vss
+mos sink sg13_lv_nmos 48 6 4 common sink_gate vss vss
+mos pair_a sg13_lv_nmos 32 0.5 8 dummy sense common vss
+mos pair_b sg13_lv_nmos 32 0.5 8 cmfb vcm_out common vss
+mos diode sg13_lv_pmos 2.5 0.5 1 cmfb cmfb vdd vdd
+mos dummy sg13_lv_pmos 2.5 0.5 1 dummy dummy vdd vdd
+
+# feedback, input filter and bleed
+rppd rf_p 4 18.25 1 out_p in_p
+rppd rf_n 4 18.25 1 out_n in_n
+cmim cf_p 66 66 out_p in_p
+cmim cf_n 66 66 out_n in_n
+foreach unit {1 2 3 4} {
+    cmim cin_p$unit 57.5 57.5 in_p vss
+    cmim cin_n$unit 57.5 57.5 in_n vss
+}
+mos bleed_cascode sg13_lv_nmos 10 0.5 2 ibleed tail bleed_drain vss
+mos bleed_ref sg13_lv_nmos 20 2 4 bleed_drain ibleed bleed_ref vss
+rppd degen_ref 1 7.48 1 bleed_ref vss
+mos bleed_p sg13_lv_nmos 80 2 16 in_p ibleed bleed_p vss
+rppd degen_p 4 7.48 1 bleed_p vss
+mos bleed_n sg13_lv_nmos 80 2 16 in_n ibleed bleed_n vss
+rppd degen_n 4 7.48 1 bleed_n vss
+
+build_block tia {
+    {cin_p1 cin_n1 cin_p2 cin_n2}
+    {cin_n3 cin_p3 cin_n4 cin_p4}
+    {cf_p cf_n comp_p comp_n lead_p lead_n rf_p rf_n null_p null_n degen_ref degen_p degen_n degen cm_sense_p cm_sense_n}
+    {bias tail in_p in_n source_p source_n mirror_p mirror_n push_p push_n track_diode mirror diode dummy}
+    {load_p load_n cross_p cross_n drive_p drive_n copy_p copy_n track_cascode track replica sink_ref sink pair_a pair_b bleed_cascode bleed_ref bleed_p bleed_n}
+    {sense_p sense_n}
+} 2 {0 6 0 0 0 0} {in_p in_n out_p out_n vcm_out ibias ibleed vdd vss} {}
+
+# top cell
+
+cellname create core
+load core
+lassign $block_info(tia) tia_track tia_edge0 tia_edge1
+lassign $block_info(mixer) mixer_track mixer_edge0 mixer_edge1
+select clear
+
+set spine_x 0.0
+set tia_x 30.0
+set tia_y0 0.0
+load tia
+select top cell
+lassign [box values] tx0 ty0 tx1 ty1
+load core
+set tia_height [expr {$ty1 - $ty0}]
+set tia_y1 [expr {$tia_y0 + $tia_height + 10.0}]
+getcell tia child 0 0 parent [snap $tia_x] [snap $tia_y0]
+identify tia_i
+getcell tia child 0 0 parent [snap $tia_x] [snap $tia_y1]
+identify tia_q
+
+load mixer
+select top cell
+lassign [box values] mx0 my0 mx1 my1
+load core
+set mixer_x [expr {-40.0 - $mx1}]
+set mixer_y [expr {$tia_y0 - 16.0}]
+getcell mixer child 0 0 parent [snap $mixer_x] [snap $mixer_y]
+identify mixer
+
+# spines on Metal3 left of the amplifiers, one per net of the top cell
+set spines {
+    bb_0 bb_180 bb_90 bb_270 vss vdd vcm_out
+    if_i_p if_i_n ibias_i ibleed_i if_q_p if_q_n ibias_q ibleed_q
+}
+set index 0
+foreach net $spines {
+    set spine($net) [expr {$tia_x + $tia_edge0 - 2.0 - $index * 1.0}]
+    set reach($net) {}
+    incr index
+}
+
+proc tap {net x y} {
+    global spine reach
+    set xs $spine($net)
+    rect metal4 [expr {min($x, $xs) - 0.25}] [expr {$y - 0.15}] [expr {max($x, $xs) + 0.25}] [expr {$y + 0.15}]
+    centred via3 $xs $y 0.3 0.3
+    lappend reach($net) $y
+}
+
+foreach instance {i q} y0 [list $tia_y0 $tia_y1] phases {{0 180} {90 270}} {
+    set map [dict create in_p bb_[lindex $phases 0] in_n bb_[lindex $phases 1] \
+        out_p if_${instance}_p out_n if_${instance}_n vcm_out vcm_out \
+        ibias ibias_$instance ibleed ibleed_$instance vdd vdd vss vss]
+    dict for {net top} $map {
+        tap $top [expr {$tia_x + $tia_edge0}] [expr {$y0 + [dict get $tia_track $net]}]
+    }
+}
+foreach net {bb_0 bb_90 bb_180 bb_270 vss} {
+    tap $net [expr {$mixer_x + $mixer_edge1}] [expr {$mixer_y + [dict get $mixer_track $net]}]
+}
+foreach net $spines {
+    set low [tcl::mathfunc::min {*}$reach($net)]
+    set high [tcl::mathfunc::max {*}$reach($net)]
+    rect metal3 [expr {$spine($net) - 0.15}] [expr {$low - 0.5}] [expr {$spine($net) + 0.15}] [expr {$high + 0.5}]
+}
+
+# port labels
+set order {rf lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vcm_out
+    ibias_i ibias_q ibleed_i ibleed_q vdd vss}
+set index 1
+foreach net $order {
+    if {[info exists spine($net)]} {
+        set high [tcl::mathfunc::max {*}$reach($net)]
+        box [snap [expr {$spine($net) - 0.15}]] [snap [expr {$high + 0.2}]] \
+            [snap [expr {$spine($net) + 0.15}]] [snap [expr {$high + 0.5}]]
+        label $net c metal3
+    } else {
+        set y [expr {$mixer_y + [dict get $mixer_track $net]}]
+        set x [expr {$mixer_x + $mixer_edge0}]
+        rect metal4 [expr {$x - 1.0}] [expr {$y - 0.15}] [expr {$x + 0.5}] [expr {$y + 0.15}]
+        box [snap [expr {$x - 1.0}]] [snap [expr {$y - 0.15}]] [snap [expr {$x - 0.5}]] [snap [expr {$y + 0.15}]]
+        label $net c metal4
+    }
+    port make $index
+    incr index
+}
+
+gds write core.gds
+quit -noprompt
