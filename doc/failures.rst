@@ -297,3 +297,51 @@ needs gmin and source stepping, and in one mismatch sample it came out at
 switch now runs in the transient, with its source following the RF node
 through a 2 ns low-pass, and the threshold is its gate voltage at the end of
 the run.
+
+Input filter capacitor too large for one MIM
+--------------------------------------------
+
+Each 20 pF input filter capacitor was one cap_cmim of 115 um by 115 um
+(13225 um2), but the kit's DRC allows at most 5625 um2 per MIM device
+(MIM.g). The schematic now gives it as four units of 57.5 um by 57.5 um in
+parallel (``m=4``). The area is unchanged and the perimeter term adds
+18 fF (0.09 %).
+
+No resistors without EXTBlock
+-----------------------------
+
+The first extraction found no rppd at all. Magic writes rppd without the
+EXTBlock layer (111/0) and reads none back, so the GDS held only salicided
+poly. The layout script now writes a one-rectangle GDS cell per resistor
+size, with EXTBlock 0.18 um around the poly, reads it back read-only and
+places it over every segment. Magic copies such a cell into its GDS
+unchanged.
+
+pSD rules at the gate ends
+--------------------------
+
+With gate contacts drawn only along the top of each transistor, the kit's
+deck found the pSD too close to the free gate ends (pSD.i, 254 places on the
+PMOS, and pSD.j, 288 places on the NMOS next to their substrate rings). The
+transistors now have gate contacts at both ends, as the generator draws them
+by default, which keeps the ring and its implant further away.
+
+Metal2 straps of short devices
+------------------------------
+
+Two fingers have one source stripe, whose strap came out as the via's own
+0.3 um by 0.4 um of Metal2, under the 0.144 um2 minimum (M2.d, 14 places).
+Such straps are now drawn 1.5 um long. On the 0.6 um wide cross-coupled
+transistors the drain and source pads sat 0.15 um from the body tie's strap
+(M2.b) and their vias widened Metal1 to 0.15 um from the gate contact
+(M1.b). The pads are now centred on the finger and end short of the tie.
+
+Wire loads in the core's schematic
+----------------------------------
+
+signoff's lvs refused the core's schematic, because it holds the estimated
+wire loads (``xw_*``, ideal cparasitic capacitors) that no layout can draw.
+The front end still simulates the schematic with those loads, so the core's
+configuration now reads a copy of the top cell without them, and lvs passes.
+The copy can go once the front end moves onto the extracted core and the
+loads leave the schematic.

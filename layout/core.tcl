@@ -133,8 +133,15 @@ proc cmim {name w l top bottom} {
     lappend devices($::block) [list $name cmim [list $w $l] [list $top $bottom]]
 }
 
+# sub-block: its port tracks end in a strip along its left side
+proc sub {name cell map} {
+    global devices
+    lappend devices($::block) [list $name sub $cell $map]
+}
+
 # outline of a device, including the tabs drawn around it
 proc device_size {device} {
+    global block_info
     lassign $device name type size nets
     switch $type {
         mos {
@@ -149,8 +156,8 @@ proc device_size {device} {
             lassign [rppd_cell $w $l] cell bbox
             lassign $bbox x0 y0 x1 y1
             set pitch [expr {$x1 - $x0 + 1.2}]
-            return [list [expr {$pitch * ($segments - 1) + $x1 - $x0}] \
-                [expr {$y1 - $y0}] [expr {-$x0}] [expr {-$y0}]]
+            return [list [expr {$pitch * ($segments - 1) + $x1 - $x0 + 2.0}] \
+                [expr {$y1 - $y0}] [expr {1.0 - $x0}] [expr {-$y0}]]
         }
         cmim {
             lassign $size w l
@@ -159,7 +166,29 @@ proc device_size {device} {
             return [list [expr {$x1 - $x0 + 6.0}] [expr {$y1 - $y0}] \
                 [expr {2.5 - $x0}] [expr {-$y0}]]
         }
+        sub {
+            set info [dict get $block_info($size)]
+            lassign [dict get $info bbox] x0 y0 x1 y1
+            return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {-$x0}] [expr {-$y0}]]
+        }
     }
+}
+
+proc draw_sub {cell map ox oy} {
+    global block_info inherited
+    set info $block_info($cell)
+    getcell $cell child 0 0 parent [snap $ox] [snap $oy]
+    set pins {}
+    lassign [dict get $info zone] low high
+    dict for {port net} $map {
+        set y [expr {$oy + [dict get $info track $port]}]
+        lappend pins [list $net metal4 [expr {$ox + $low}] [expr {$ox + $high}] $y]
+    }
+    foreach used [dict get $info taken] {
+        lassign $used x ylow yhigh
+        lappend inherited [list [expr {$ox + $x}] [expr {$oy + $ylow}] [expr {$oy + $yhigh}]]
+    }
+    return $pins
 }
 
 # pins are {net layer xlow xhigh y}: metal1 or metal2 strips to take a via
@@ -193,9 +222,10 @@ proc draw_mos {size nets ox oy} {
         set offset [expr {$finger >= 1.2 ? $finger / 4.0 : 0.05}]
         set pad [expr {$finger >= 1.2 ? 0.25 : 0.2}]
         set y [expr {$yc - $offset}]
-        foreach x $stripes net [list $drain $source] reach {-0.3 0.3} {
+        lassign $bbox x0 y0 x1 y1
+        foreach x $stripes net [list $drain $source] end [list [expr {$ox + $x0 - 1.0}] [expr {$ox + $x1 + 1.0}]] \
+                reach {-1 1} {
             set x [expr {$ox + $x}]
-            set end [expr {$x + $reach}]
             centred via1 $x $y 0.3 0.3
             rect metal2 [expr {min($x, $end) - 0.15}] [expr {$y - $pad}] \
                 [expr {max($x, $end) + 0.15}] [expr {$y + $pad}]
@@ -217,9 +247,16 @@ proc draw_mos {size nets ox oy} {
             }
             set low [tcl::mathfunc::min {*}$xs]
             set high [tcl::mathfunc::max {*}$xs]
-            set extra [expr {$high - $low < 0.5 ? 0.25 : 0.0}]
-            rect metal2 [expr {$low - 0.15 - $extra}] [expr {$y - 0.15}] \
-                [expr {$high + 0.15 + $extra}] [expr {$y + 0.15}]
+            set extra [expr {$high - $low < 0.5 ? 0.6 : 0.0}]
+            set low [expr {$low - $extra}]
+            set high [expr {$high + $extra}]
+            lassign $bbox x0 y0 x1 y1
+            if {$parity == 0} {
+                set low [expr {$ox + $x0 - 1.0}]
+            } else {
+                set high [expr {$ox + $x1 + 1.0}]
+            }
+            rect metal2 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
             lappend pins [list $net metal2 $low $high $y]
         }
     }
@@ -228,7 +265,15 @@ proc draw_mos {size nets ox oy} {
     lassign [dict get $labels G] xg yg
     set first [expr {$ox + [lindex $stripes 0] + 0.2}]
     set last [expr {$ox + [lindex $stripes end] - 0.2}]
-    lappend pins [list $gate metal1 $first $last [expr {$oy + $yg}] up middle]
+    if {$ng == 1} {
+        set x [expr {($first + $last) / 2.0}]
+        set y [expr {$oy + $yg}]
+        centred via1 $x $y 0.3 0.21
+        rect metal2 [expr {$x - 1.5}] [expr {$y - 0.105}] [expr {$x + 1.5}] [expr {$y + 0.195}]
+        lappend pins [list $gate metal2 [expr {$x - 1.35}] [expr {$x + 1.35}] [expr {$y + 0.045}] none middle]
+    } else {
+        lappend pins [list $gate metal1 $first $last [expr {$oy + $yg}] up middle]
+    }
 
     # the ring is joined at its lower left corner and taken out sideways
     lassign [dict get $labels B] xb yb
@@ -236,8 +281,8 @@ proc draw_mos {size nets ox oy} {
     set x [expr {$ox + $x0 + 0.3}]
     set y [expr {$oy + $yb}]
     centred via1 $x $y 0.3 0.21
-    rect metal2 [expr {$x - 3.0}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    lappend pins [list $body metal2 [expr {$x - 2.85}] $x $y]
+    rect metal2 [expr {$x - 2.0}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    lappend pins [list $body metal2 [expr {$x - 1.85}] $x $y]
     return $pins
 }
 
@@ -298,11 +343,14 @@ proc draw_cmim {size nets ox oy} {
 }
 
 # one block: rows of devices above and below a channel of Metal4 tracks, one
-# track per net, and Metal3 drops from every pin to its net's track.
-# rows are given top first; below counts the rows under the channel
+# track per net, and Metal3 drops from every pin to its net's track. rows are
+# given top first, and below counts the rows under the channel. ports leave on
+# the left, each over the whole port strip. nets of a group get tracks of
+# equal length side by side
 
-proc build_block {name rows below offsets left right} {
-    global devices block_info
+proc build_block {name rows below offsets ports groups} {
+    global devices block_info inherited
+    set inherited {}
     set lookup [dict create]
     foreach device $devices($name) {
         dict set lookup [lindex $device 0] $device
@@ -313,19 +361,45 @@ proc build_block {name rows below offsets left right} {
 
     # tracks
     set nets {}
-    foreach net [concat $left $right] {
+    foreach net [concat $ports {*}$groups] {
         if {[lsearch $nets $net] < 0} {lappend nets $net}
     }
     foreach device $devices($name) {
-        foreach net [lindex $device 3] {
+        if {[lindex $device 1] eq "sub"} {
+            set netlist [dict values [lindex $device 3]]
+        } else {
+            set netlist [lindex $device 3]
+        }
+        foreach net $netlist {
             if {[lsearch $nets $net] < 0} {lappend nets $net}
+        }
+    }
+    set sequence {}
+    foreach net $nets {
+        set group {}
+        foreach members $groups {
+            if {[lsearch $members $net] >= 0} {set group $members}
+        }
+        if {$group eq ""} {
+            lappend sequence $net
+        } elseif {[lsearch $sequence $net] < 0} {
+            lappend sequence shield
+            foreach member $group {
+                lappend sequence $member shield
+            }
         }
     }
     set pitch 0.8
     set track [dict create]
+    set shields {}
     set index 0
-    foreach net $nets {
-        dict set track $net [expr {1.0 + $index * $pitch}]
+    foreach net $sequence {
+        set y [expr {1.0 + $index * $pitch}]
+        if {$net eq "shield"} {
+            lappend shields $y
+        } else {
+            dict set track $net $y
+        }
         incr index
     }
     set channel [expr {2.0 + $index * $pitch}]
@@ -334,9 +408,6 @@ proc build_block {name rows below offsets left right} {
     set gap 4.0
     set above [expr {[llength $rows] - $below}]
     set pins {}
-    set ytop $channel
-    set ybottom 0.0
-    set rowindex 0
     set placed {}
     foreach row $rows offset $offsets {
         set height 0
@@ -346,8 +417,6 @@ proc build_block {name rows below offsets left right} {
         }
         lappend placed [list $row $offset $height]
     }
-    set heights {}
-    # rows above, nearest the channel first
     set base [expr {$channel + $gap}]
     for {set index [expr {$above - 1}]} {$index >= 0} {incr index -1} {
         lassign [lindex $placed $index] row offset height
@@ -361,7 +430,6 @@ proc build_block {name rows below offsets left right} {
         }
         set base [expr {$base + $height + $gap}]
     }
-    set ceiling $base
     set base [expr {-$gap}]
     for {set index $above} {$index < [llength $rows]} {incr index} {
         lassign [lindex $placed $index] row offset height
@@ -375,51 +443,71 @@ proc build_block {name rows below offsets left right} {
         }
         set base [expr {$base - $height - $gap}]
     }
-    set floor $base
 
-    # drops, the pins with the least room first
+    # drops, the pins with the least room first. a pin that finds no room is
+    # put first and the whole assignment starts again
     set order {}
     foreach pin $pins {
         lassign $pin net layer low high
         lappend order [list [expr {$high - $low}] $pin]
     }
-    set taken {}
-    set spans [dict create]
-    foreach entry [lsort -real -index 0 $order] {
-        set pin [lindex $entry 1]
-        lassign $pin net layer low high y side prefer
-        set ty [dict get $track $net]
-        set ylow [expr {min($y, $ty) - 0.5}]
-        set yhigh [expr {max($y, $ty) + 0.5}]
-        set chosen ""
-        set steps [expr {int(($high - $low) / 0.1)}]
-        for {set step 0} {$step <= $steps} {incr step} {
-            if {$prefer eq "high"} {
-                set x [expr {$high - $step * 0.1}]
-            } elseif {$prefer eq "middle"} {
-                set sign [expr {$step % 2 ? -1 : 1}]
-                set x [expr {($low + $high) / 2.0 + $sign * (($step + 1) / 2) * 0.1}]
-            } else {
-                set x [expr {$low + $step * 0.1}]
-            }
-            set free 1
-            foreach used $taken {
-                lassign $used ux ulow uhigh
-                if {abs($ux - $x) < 0.55 && $ylow < $uhigh && $yhigh > $ulow} {
-                    set free 0
+    set order [lsort -real -index 0 $order]
+    set urgent {}
+    for {set attempt 0} {$attempt < 60} {incr attempt} {
+        set taken $inherited
+        set drops {}
+        set failed ""
+        foreach entry [concat $urgent $order] {
+            set pin [lindex $entry 1]
+            lassign $pin net layer low high y side prefer
+            set ty [dict get $track $net]
+            set ylow [expr {min($y, $ty) - 0.5}]
+            set yhigh [expr {max($y, $ty) + 0.5}]
+            set chosen ""
+            set steps [expr {int(round(($high - $low) / 0.05))}]
+            for {set step 0} {$step <= $steps} {incr step} {
+                if {$prefer eq "high"} {
+                    set x [expr {$high - $step * 0.05}]
+                } elseif {$prefer eq "middle"} {
+                    set sign [expr {$step % 2 ? -1 : 1}]
+                    set x [expr {($low + $high) / 2.0 + $sign * (($step + 1) / 2) * 0.05}]
+                    if {$x < $low || $x > $high} continue
+                } else {
+                    set x [expr {$low + $step * 0.05}]
+                }
+                set free 1
+                foreach used $taken {
+                    lassign $used ux ulow uhigh
+                    if {abs($ux - $x) < 0.55 && $ylow < $uhigh && $yhigh > $ulow} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} {
+                    set chosen $x
                     break
                 }
             }
-            if {$free} {
-                set chosen $x
+            if {$chosen eq ""} {
+                set failed $entry
                 break
             }
+            lappend taken [list $chosen $ylow $yhigh]
+            lappend drops [list $chosen $pin]
         }
-        if {$chosen eq ""} {
-            error "$name: no room for a drop of $net at $low..$high, $y"
-        }
-        set x $chosen
-        lappend taken [list $x $ylow $yhigh]
+        if {$failed eq ""} break
+        set urgent [concat [list $failed] [lsearch -all -inline -not -exact $urgent $failed]]
+        set order [lsearch -all -inline -not -exact $order $failed]
+    }
+    if {$failed ne ""} {
+        error "$name: no room for a drop of [lindex $failed 1]"
+    }
+
+    set spans [dict create]
+    foreach drop $drops {
+        lassign $drop x pin
+        lassign $pin net layer low high y side prefer
+        set ty [dict get $track $net]
         set yv $y
         if {$layer eq "metal1"} {
             centred via1 $x $y 0.3 0.21
@@ -446,43 +534,83 @@ proc build_block {name rows below offsets left right} {
         }
     }
 
-    # tracks, the ports run out to the block's sides
+    # tracks, the ports run out through the port strip
     select top cell
     lassign [box values] bx0 by0 bx1 by1
-    set edge0 [expr {$bx0 - 1.0}]
-    set edge1 [expr {$bx1 + 1.0}]
+    set high [expr {$bx0 - 1.0}]
+    set low [expr {$high - 0.6 * [llength $ports] - 0.6}]
+    foreach group $groups {
+        lassign [dict get $spans [lindex $group 0]] xlow xhigh
+        foreach net $group {
+            lassign [dict get $spans $net] first last
+            set xlow [expr {min($xlow, $first)}]
+            set xhigh [expr {max($xhigh, $last)}]
+        }
+        foreach net $group {
+            dict set spans $net [list $xlow $xhigh]
+        }
+    }
     foreach net $nets {
         set ty [dict get $track $net]
         lassign [dict get $spans $net] xlow xhigh
-        if {[lsearch $left $net] >= 0} {set xlow $edge0}
-        if {[lsearch $right $net] >= 0} {set xhigh $edge1}
+        if {[lsearch $ports $net] >= 0} {set xlow $low}
         rect metal4 [expr {$xlow - 0.25}] [expr {$ty - 0.15}] [expr {$xhigh + 0.25}] [expr {$ty + 0.15}]
     }
-    set block_info($name) [list $track $edge0 $edge1]
+
+    # grouped lines have a vss track on either side, tied to vss in the port strip
+    set shield_end $low
+    foreach group $groups {
+        set shield_end [expr {max($shield_end, [lindex [dict get $spans [lindex $group 0]] 1])}]
+    }
+    set vss [dict get $track vss]
+    set x [expr {$low + 0.3}]
+    foreach y $shields {
+        rect metal4 [expr {$low - 0.25}] [expr {$y - 0.15}] [expr {$shield_end + 0.25}] [expr {$y + 0.15}]
+        centred via3 $x $y 0.3 0.3
+        centred via3 $x $vss 0.3 0.3
+        rect metal3 [expr {$x - 0.15}] [expr {min($y, $vss) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $vss) + 0.15}]
+        set x [expr {$x + 0.6}]
+    }
+    select top cell
+    set own {}
+    foreach used [lrange $taken [llength $inherited] end] {
+        lappend own $used
+    }
+    set block_info($name) [dict create track $track zone [list [expr {$low + 0.3}] [expr {$high - 0.3}]] \
+        bbox [box values] taken $own edge $low]
 }
 
-# mixer
-
-set block mixer
-set devices(mixer) {}
-foreach phase {0 90 180 270} {
-    mos sw$phase sg13_lv_nmos 24 0.13 8 bb_$phase lo_$phase rf vss
+# two devices split into units and interleaved, first ABBA then BAAB
+proc centroid {first second units} {
+    set order {}
+    for {set index 1} {$index <= $units} {incr index} {
+        if {($index - 1) % 4 == 0 || ($index - 1) % 4 == 3} {
+            lappend order ${first}_$index ${second}_$index
+        } else {
+            lappend order ${second}_$index ${first}_$index
+        }
+    }
+    return $order
 }
-build_block mixer {{sw0 sw90 sw180 sw270}} 1 {0} \
-    {rf lo_0 lo_90 lo_180 lo_270} {bb_0 bb_90 bb_180 bb_270 vss}
 
-# tia
+proc mos_units {name kind w l ng units drain gate source body} {
+    for {set index 1} {$index <= $units} {incr index} {
+        mos ${name}_$index $kind [expr {double($w) / $units}] $l [expr {$ng / $units}] \
+            $drain $gate $source $body
+    }
+}
 
-set block tia
-set devices(tia) {}
+# amplifier with its common-mode loop
 
-# amplifier
+set block ota
+set devices(ota) {}
+
 mos bias sg13_lv_pmos 4 0.5 2 ibias ibias vdd vdd
 mos tail sg13_lv_pmos 34 0.5 17 tail ibias vdd vdd
-mos in_p sg13_lv_pmos 192 0.5 32 first_n in_n tail tail
-mos in_n sg13_lv_pmos 192 0.5 32 first_p in_p tail tail
-mos load_p sg13_lv_nmos 24 0.5 6 first_p load_gate vss vss
-mos load_n sg13_lv_nmos 24 0.5 6 first_n load_gate vss vss
+mos_units in_p sg13_lv_pmos 192 0.5 32 4 first_n in_p tail tail
+mos_units in_n sg13_lv_pmos 192 0.5 32 4 first_p in_n tail tail
+mos_units load_p sg13_lv_nmos 24 0.5 6 2 first_p load_gate vss vss
+mos_units load_n sg13_lv_nmos 24 0.5 6 2 first_n load_gate vss vss
 rppd sense_p 0.5 38.5 20 first_p load_gate
 rppd sense_n 0.5 38.5 20 first_n load_gate
 mos cross_p sg13_lv_nmos 0.6 0.5 1 first_p first_n vss vss
@@ -502,7 +630,6 @@ rppd null_n 1 5 1 first_p null_n
 cmim comp_p 24 24 null_p out_p
 cmim comp_n 24 24 null_n out_n
 
-# common-mode loop
 rppd cm_sense_p 0.5 38 5 out_p sense
 rppd cm_sense_n 0.5 38 5 out_n sense
 cmim lead_p 8 8 out_p sense
@@ -515,122 +642,80 @@ mos mirror sg13_lv_pmos 8 2 2 sink_gate ibleed_copy vdd vdd
 mos replica sg13_lv_nmos 32 0.5 8 sink_gate vcm_out replica vss
 mos sink_ref sg13_lv_nmos 24 6 2 replica sink_gate vss vss
 mos sink sg13_lv_nmos 48 6 4 common sink_gate vss vss
-mos pair_a sg13_lv_nmos 32 0.5 8 dummy sense common vss
-mos pair_b sg13_lv_nmos 32 0.5 8 cmfb vcm_out common vss
+mos_units pair_a sg13_lv_nmos 32 0.5 8 2 dummy sense common vss
+mos_units pair_b sg13_lv_nmos 32 0.5 8 2 cmfb vcm_out common vss
 mos diode sg13_lv_pmos 2.5 0.5 1 cmfb cmfb vdd vdd
 mos dummy sg13_lv_pmos 2.5 0.5 1 dummy dummy vdd vdd
 
-# feedback, input filter and bleed
-rppd rf_p 4 18.25 1 out_p in_p
-rppd rf_n 4 18.25 1 out_n in_n
-cmim cf_p 66 66 out_p in_p
-cmim cf_n 66 66 out_n in_n
-foreach unit {1 2 3 4} {
-    cmim cin_p$unit 57.5 57.5 in_p vss
-    cmim cin_n$unit 57.5 57.5 in_n vss
+build_block ota [list \
+    {comp_p comp_n lead_p lead_n null_p null_n degen} \
+    {sense_p sense_n cm_sense_p cm_sense_n} \
+    [concat bias [centroid in_p in_n 4] tail] \
+    {source_p source_n mirror_p mirror_n push_p push_n track_diode mirror diode dummy} \
+    [concat [centroid load_p load_n 2] cross_p cross_n drive_p drive_n copy_p copy_n] \
+    [concat track_cascode track replica sink_ref sink [centroid pair_a pair_b 2]] \
+] 2 {9 0 6 3 0 5} {in_p in_n out_p out_n vcm_out ibias ibleed tail vdd vss} {}
+
+# core: mixer, feedback, input filter and bleed around the two amplifiers
+
+set block core
+set devices(core) {}
+
+foreach phase {0 90 180 270} {
+    mos_units sw$phase sg13_lv_nmos 24 0.13 8 2 bb_$phase lo_$phase rf vss
 }
-mos bleed_cascode sg13_lv_nmos 10 0.5 2 ibleed tail bleed_drain vss
-mos bleed_ref sg13_lv_nmos 20 2 4 bleed_drain ibleed bleed_ref vss
-rppd degen_ref 1 7.48 1 bleed_ref vss
-mos bleed_p sg13_lv_nmos 80 2 16 in_p ibleed bleed_p vss
-rppd degen_p 4 7.48 1 bleed_p vss
-mos bleed_n sg13_lv_nmos 80 2 16 in_n ibleed bleed_n vss
-rppd degen_n 4 7.48 1 bleed_n vss
-
-build_block tia {
-    {cin_p1 cin_n1 cin_p2 cin_n2}
-    {cin_n3 cin_p3 cin_n4 cin_p4}
-    {cf_p cf_n comp_p comp_n lead_p lead_n rf_p rf_n null_p null_n degen_ref degen_p degen_n degen cm_sense_p cm_sense_n}
-    {bias tail in_p in_n source_p source_n mirror_p mirror_n push_p push_n track_diode mirror diode dummy}
-    {load_p load_n cross_p cross_n drive_p drive_n copy_p copy_n track_cascode track replica sink_ref sink pair_a pair_b bleed_cascode bleed_ref bleed_p bleed_n}
-    {sense_p sense_n}
-} 2 {0 6 0 0 0 0} {in_p in_n out_p out_n vcm_out ibias ibleed vdd vss} {}
-
-# top cell
-
-cellname create core
-load core
-lassign $block_info(tia) tia_track tia_edge0 tia_edge1
-lassign $block_info(mixer) mixer_track mixer_edge0 mixer_edge1
-select clear
-
-set spine_x 0.0
-set tia_x 30.0
-set tia_y0 0.0
-load tia
-select top cell
-lassign [box values] tx0 ty0 tx1 ty1
-load core
-set tia_height [expr {$ty1 - $ty0}]
-set tia_y1 [expr {$tia_y0 + $tia_height + 10.0}]
-getcell tia child 0 0 parent [snap $tia_x] [snap $tia_y0]
-identify tia_i
-getcell tia child 0 0 parent [snap $tia_x] [snap $tia_y1]
-identify tia_q
-
-load mixer
-select top cell
-lassign [box values] mx0 my0 mx1 my1
-load core
-set mixer_x [expr {-40.0 - $mx1}]
-set mixer_y [expr {$tia_y0 - 16.0}]
-getcell mixer child 0 0 parent [snap $mixer_x] [snap $mixer_y]
-identify mixer
-
-# spines on Metal3 left of the amplifiers, one per net of the top cell
-set spines {
-    bb_0 bb_180 bb_90 bb_270 vss vdd vcm_out
-    if_i_p if_i_n ibias_i ibleed_i if_q_p if_q_n ibias_q ibleed_q
-}
-set index 0
-foreach net $spines {
-    set spine($net) [expr {$tia_x + $tia_edge0 - 2.0 - $index * 1.0}]
-    set reach($net) {}
-    incr index
-}
-
-proc tap {net x y} {
-    global spine reach
-    set xs $spine($net)
-    rect metal4 [expr {min($x, $xs) - 0.25}] [expr {$y - 0.15}] [expr {max($x, $xs) + 0.25}] [expr {$y + 0.15}]
-    centred via3 $xs $y 0.3 0.3
-    lappend reach($net) $y
-}
-
-foreach instance {i q} y0 [list $tia_y0 $tia_y1] phases {{0 180} {90 270}} {
-    set map [dict create in_p bb_[lindex $phases 0] in_n bb_[lindex $phases 1] \
-        out_p if_${instance}_p out_n if_${instance}_n vcm_out vcm_out \
-        ibias ibias_$instance ibleed ibleed_$instance vdd vdd vss vss]
-    dict for {net top} $map {
-        tap $top [expr {$tia_x + $tia_edge0}] [expr {$y0 + [dict get $tia_track $net]}]
+foreach side {i q} inputs {{0 180} {90 270}} {
+    lassign $inputs plus minus
+    sub ota_$side ota [dict create in_p bb_$minus in_n bb_$plus out_p if_${side}_p \
+        out_n if_${side}_n vcm_out vcm_out ibias ibias_$side ibleed ibleed_$side \
+        tail tail_$side vdd vdd vss vss]
+    rppd rf_${side}_p 4 18.25 1 if_${side}_p bb_$plus
+    rppd rf_${side}_n 4 18.25 1 if_${side}_n bb_$minus
+    cmim cf_${side}_p 66 66 if_${side}_p bb_$plus
+    cmim cf_${side}_n 66 66 if_${side}_n bb_$minus
+    foreach unit {1 2 3 4} {
+        cmim cin_${side}_p$unit 57.5 57.5 bb_$plus vss
+        cmim cin_${side}_n$unit 57.5 57.5 bb_$minus vss
     }
-}
-foreach net {bb_0 bb_90 bb_180 bb_270 vss} {
-    tap $net [expr {$mixer_x + $mixer_edge1}] [expr {$mixer_y + [dict get $mixer_track $net]}]
-}
-foreach net $spines {
-    set low [tcl::mathfunc::min {*}$reach($net)]
-    set high [tcl::mathfunc::max {*}$reach($net)]
-    rect metal3 [expr {$spine($net) - 0.15}] [expr {$low - 0.5}] [expr {$spine($net) + 0.15}] [expr {$high + 0.5}]
+    mos bleed_cascode_$side sg13_lv_nmos 10 0.5 2 ibleed_$side tail_$side bleed_drain_$side vss
+    mos bleed_ref_$side sg13_lv_nmos 20 2 4 bleed_drain_$side ibleed_$side bleed_ref_$side vss
+    rppd degen_ref_$side 1 7.48 1 bleed_ref_$side vss
+    mos_units bleed_${side}_p sg13_lv_nmos 80 2 16 4 bb_$plus ibleed_$side bleed_p_$side vss
+    rppd degen_${side}_p 4 7.48 1 bleed_p_$side vss
+    mos_units bleed_${side}_n sg13_lv_nmos 80 2 16 4 bb_$minus ibleed_$side bleed_n_$side vss
+    rppd degen_${side}_n 4 7.48 1 bleed_n_$side vss
 }
 
-# port labels
-set order {rf lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vcm_out
-    ibias_i ibias_q ibleed_i ibleed_q vdd vss}
+# end dummies, shorted to vss
+foreach row {a b c d} {
+    cmim dummy_${row}_left 10 57.5 vss vss
+    cmim dummy_${row}_right 10 66 vss vss
+}
+rppd rf_dummy_left 4 18.25 1 vss vss
+rppd rf_dummy_right 4 18.25 1 vss vss
+
+build_block core [list \
+    {ota_i rf_dummy_left rf_i_p rf_q_n rf_q_p rf_i_n rf_dummy_right ota_q degen_ref_i degen_i_p degen_i_n degen_ref_q degen_q_p degen_q_n} \
+    [concat {sw0_1 sw90_1 sw180_1 sw270_1 sw270_2 sw180_2 sw90_2 sw0_2} \
+        bleed_cascode_i bleed_ref_i [centroid bleed_i_p bleed_i_n 4] \
+        [centroid bleed_q_p bleed_q_n 4] bleed_ref_q bleed_cascode_q] \
+    {dummy_a_left cin_i_p1 cin_q_p1 cin_i_n1 cin_q_n1 cf_i_p dummy_a_right} \
+    {dummy_b_left cin_q_n2 cin_i_n2 cin_q_p2 cin_i_p2 cf_q_n dummy_b_right} \
+    {dummy_c_left cin_i_n3 cin_q_n3 cin_i_p3 cin_q_p3 cf_q_p dummy_c_right} \
+    {dummy_d_left cin_q_p4 cin_i_p4 cin_q_n4 cin_i_n4 cf_i_n dummy_d_right} \
+] 5 {0 0 0 2.5 5 7.5} \
+    {rf lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vcm_out ibias_i ibias_q ibleed_i ibleed_q vdd vss} \
+    {{lo_0 lo_90 lo_180 lo_270} {bb_0 bb_90 bb_180 bb_270}}
+
+# port labels at the left ends of the port tracks
+set info $block_info(core)
+set edge [dict get $info edge]
 set index 1
-foreach net $order {
-    if {[info exists spine($net)]} {
-        set high [tcl::mathfunc::max {*}$reach($net)]
-        box [snap [expr {$spine($net) - 0.15}]] [snap [expr {$high + 0.2}]] \
-            [snap [expr {$spine($net) + 0.15}]] [snap [expr {$high + 0.5}]]
-        label $net c metal3
-    } else {
-        set y [expr {$mixer_y + [dict get $mixer_track $net]}]
-        set x [expr {$mixer_x + $mixer_edge0}]
-        rect metal4 [expr {$x - 1.0}] [expr {$y - 0.15}] [expr {$x + 0.5}] [expr {$y + 0.15}]
-        box [snap [expr {$x - 1.0}]] [snap [expr {$y - 0.15}]] [snap [expr {$x - 0.5}]] [snap [expr {$y + 0.15}]]
-        label $net c metal4
-    }
+foreach net {rf lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vcm_out
+        ibias_i ibias_q ibleed_i ibleed_q vdd vss} {
+    set y [dict get $info track $net]
+    box [snap [expr {$edge - 0.25}]] [snap [expr {$y - 0.15}]] [snap [expr {$edge + 0.25}]] [snap [expr {$y + 0.15}]]
+    label $net c metal4
     port make $index
     incr index
 }
