@@ -108,6 +108,7 @@ proc extblock_cell {w l} {
     return $name
 }
 
+# the generator stops at 30 um a side, although the kit allows 5625 um2 per MIM
 proc cmim_cell {w l} {
     return [device_cell cap_cmim [list w $w l $l wmax 75 lmax 75]]
 }
@@ -167,7 +168,7 @@ proc device_size {device} {
                 [expr {2.5 - $x0}] [expr {-$y0}]]
         }
         sub {
-            set info [dict get $block_info($size)]
+            set info $block_info($size)
             lassign [dict get $info bbox] x0 y0 x1 y1
             return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {-$x0}] [expr {-$y0}]]
         }
