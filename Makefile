@@ -1,6 +1,8 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= chain
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 
 .PHONY: all chain bench unit layout picture signoff test lock mismatch crossings clean
 
@@ -20,7 +22,7 @@ layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout.log 2>&1
-	@grep -v 'timestamp' build/layout.log | grep -i 'error' && exit 1 || true
+	@grep -i 'error' build/layout.log && exit 1 || true
 	@test -s build/layout/core.gds
 
 picture: layout

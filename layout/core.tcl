@@ -82,7 +82,7 @@ proc extblock_cell {w l} {
     set half [expr {round(($w / 2.0 + 0.18) * 1000)}]
     set low [expr {round($y0 * 1000)}]
     set high [expr {round($y1 * 1000)}]
-    set stamp [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
+    set stamp [binary format S6 {1970 1 1 0 0 0}]
     set units [binary format H32 3E4189374BC6A7EF3944B82FA09B5A53]
     set points [binary format I10 [list -$half $low $half $low $half $high -$half $high -$half $low]]
     set stream [gds_record 0x0002 [binary format S 600]]
@@ -722,4 +722,25 @@ foreach net {rf lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vcm_out
 }
 
 gds write core.gds
+
+# the project's own extraction, flat and with the fingers of each transistor
+# merged, because signoff's keeps every finger as a transistor of its own and
+# the core's bench then runs for over 30 minutes a corner
+flatten core_flat
+load core_flat
+extract do local
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge aggressive
+ext2spice -o core_flat.spice
+set file [open core_flat.spice]
+set text [read $file]
+close $file
+regsub -all {(\.(subckt|ends)) core_flat} $text {\1 core} text
+set file [open core_extracted.spice w]
+puts -nonewline $file $text
+close $file
 quit -noprompt

@@ -109,6 +109,40 @@ rows, the TIA two-tone bench, the running-LO source impedance and two of the
 three planted faults are among them. The records outside CI, mismatch at
 ss_cold and ff_hot and the crossings of the ranges, are in `doc/corners.rst`.
 
+## Layout
+
+Only `core` is drawn. `layout/core.tcl` builds it in Magic from the kit's
+device generators (`make layout`, into `build/layout/core.gds`), and
+`make picture` renders `doc/core_layout.png`. The OTA with its common-mode
+loop is one cell, placed once for I and once for Q. Each cell is a channel of
+Metal4 tracks, one per net, between rows of devices, and every pin drops to
+its net's track on Metal3. Metal1 and Metal2 stay inside the devices, and
+Metal5 and TopMetal1 carry the MIM capacitors. Ports leave on the left on
+their Metal4 tracks and are labelled there.
+
+From the top, the core holds the two OTA cells with the Rf array between
+them, the core's channel, a row of NMOS with the mixer switches, the bleed
+references and the bleed sinks, and four rows of input filter units, each row
+ending in one feedback capacitor.
+
+| Group | Arrangement |
+|---|---|
+| Mixer switches | two units each, in the order 0, 90, 180, 270, 270, 180, 90, 0 |
+| OTA input pair | four units each, ABBA BAAB |
+| First-stage loads, common-mode pair | two units each, ABBA |
+| Bleed sinks | four units each, ABBA BAAB, in each channel |
+| Rf | dummy, I+, Q-, Q+, I-, dummy |
+| Cin | four rows of four units, each input once in every row and column, a narrow dummy at each end |
+| Cf | one at the end of each row (I+, Q-, Q+, I- from the top), a dummy beyond |
+| LO and baseband lines | tracks of equal length, with a vss track on either side of each |
+
+Dummies have both terminals on `vss`. signoff judges the layout against
+`spice/core_drawn.spice`, the top cell of `spice/core.spice` without its
+estimated wire loads, which the front end still uses until it moves onto the
+extracted core. Magic writes rppd without its EXTBlock layer, so the script
+writes a small GDS cell of EXTBlock for each resistor size and places it
+read-only over every segment.
+
 ## Run times
 
 Wall time of each run in the same sign-off run, with up to eleven
@@ -142,8 +176,8 @@ parts and stays on the schematic once the core is drawn.
 ## Use
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit
-under `$PDK_ROOT`, tclsh 8.6 with tcllib, GNU make and the sign-off command
-`signoff`. `signoff` judges every row of the specification over the corners
+under `$PDK_ROOT`, Magic 8.3, tclsh 8.6 with tcllib, GNU make and the sign-off
+command `signoff`. `signoff` judges every row of the specification over the corners
 and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list `signoff/pending`.
@@ -156,6 +190,8 @@ list `signoff/pending`.
 | `make mismatch` | Runs the 12 fixed-seed samples of `zero_if` and `lo_timing` at ss_cold and ff_hot, outside CI |
 | `make crossings` | Runs `lna`, `lo_timing`, `stability` and `startup` at the crossings of the ranges, outside CI |
 | `make lock` | Copies the locked limits from the steering folder |
+| `make layout` | Draws the core into `build/layout/core.gds` (also run by `make test`) |
+| `make picture` | Draws the core and renders `doc/core_layout.png` with KLayout's Python module |
 
 `.ci/run` installs the Debian packages that the tests use and runs
 `make test`. The block benches `lna_gm`, `lo_chain`, `tia_step` and
@@ -170,4 +206,5 @@ list `signoff/pending`.
 | `tcl/impaq/` | Measurement package: raw files, tones and sidebands, zero IF, power, settling, LO timing |
 | `tests/` | tcltest suite, hand-computed cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations of the front end and of the core, the copies of the locked limits and the pending list |
-| `doc/` | Design review, design failures, and the mismatch and crossing records |
+| `layout/` | Magic Tcl script of the drawn core and the script of its picture |
+| `doc/` | Design review, design failures, the mismatch and crossing records, and the picture of the core |
