@@ -345,3 +345,27 @@ The front end still simulates the schematic with those loads, so the core's
 configuration now reads a copy of the top cell without them, and lvs passes.
 The copy can go once the front end moves onto the extracted core and the
 loads leave the schematic.
+
+Core bench too slow on the drawn core
+-------------------------------------
+
+signoff's own extraction keeps every finger of a transistor as a device of
+its own, about 540 transistors against about 80 in the schematic. On that
+netlist ``core_gain`` reached its 30 minute time-out at tt and ss_cold
+without a result. The layout script now also writes a flat Magic extraction
+of the core with the fingers of each transistor merged (``ext2spice merge
+aggressive``), with all of its capacitance, and the core is signed off on
+that netlist (``extracted`` in the configuration). signoff checks that it
+matches the schematic and holds Magic's capacitance.
+
+Slow tail of the drawn core at ss_cold
+--------------------------------------
+
+On the extracted core the output of ``core_gain`` at ss_cold still creeps by
+about 4 % between 60 ns and 150 ns of the first segment, and every segment
+drifts by 0.15 to 0.26 % between the halves of its window, against 0.1 %. The
+transimpedance would be 55.37 dBohm. tt (54.79 dBohm) and ff_hot
+(53.88 dBohm) settle. The drawn core adds about 380 fF of wiring to each
+baseband node, 230 fF to each output and 23 fF to each LO line, against the
+15, 0 and 10 fF of the estimated wire loads. Which node carries the tail is
+not traced yet, and ``core:spec:core_function`` stays pending.

@@ -47,14 +47,14 @@ common mode and 1 pF to `vss`.
 
 ## Results
 
-Every figure below comes from the schematic: transistors of the kit with
-estimated wire loads, since no block is drawn yet. They were made by the
+Every figure below but the core's transimpedance comes from the schematic:
+transistors of the kit with estimated wire loads. They were made by the
 sign-off run of `.ci/run` on a fresh clone of commit ceb46a6 (21 December
 2026), at the three corners of the specification (tt: 1.2 V, 27 C; ss_cold:
-ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C), except the core's
-transimpedance, which comes from the sign-off run of commit 2c9255e. Image
-rejection and the LO gap under mismatch are the worst of 12 fixed-seed
-samples.
+ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). The core's transimpedance
+comes from the drawn core, extracted by Magic, in a run of
+`signoff/core.toml` on commit 765c519. Image rejection and the LO gap under
+mismatch are the worst of 12 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ samples.
 | Bias start-up settling | at most 5 us | 0.17 | 0.24 | 0.15 | met |
 | Model against transistors | at most 1 dB | | | | model not built |
 | Cascade noise figure, estimate (stretch) | at most 7 dB | 7.04 | 7.18 | 7.42 | missed |
-| Core transimpedance (configuration `core`) | at least 50 dBohm | 54.76 | 55.85 | 53.84 | met on the schematic, core not drawn |
+| Core transimpedance, drawn core (configuration `core`) | at least 50 dBohm | 54.79 | 55.37, not settled | 53.88 | pending at ss_cold |
 | LO gap at the switch threshold (project) | at least 0 ps | 8.28 | 25.66 | 5.06 | met |
 | LO gap, 12 samples (project) | at least 0 ps | 3.13 | | 0.61 | met |
 | LO dead time (project) | at most 8 ps | 8.29 | 25.66 | 5.06 | pending |
@@ -103,10 +103,15 @@ edges (`doc/failures.rst`). The pulse width cannot follow the switch
 threshold with the present gate drive, so `lo_dead` stays pending with its
 best figure after three recorded attempts.
 
+On the drawn core the transimpedance at ss_cold comes to 55.37 dBohm, but
+its zero-IF segments drift by 0.15 to 0.26 % between the halves of their
+windows, against the 0.1 % that a segment may move, so the bench gives no
+figure there.
+
 `signoff/pending` lists every row, part and planted fault that is not met or
-not built, with its reason. The drawn core, the real-number model and its
-rows, the TIA two-tone bench, the running-LO source impedance and two of the
-three planted faults are among them. The records outside CI, mismatch at
+not built, with its reason. The real-number model with its rows and its
+planted fault, the TIA two-tone bench and the running-LO source impedance
+are among them. The records outside CI, mismatch at
 ss_cold and ff_hot and the crossings of the ranges, are in `doc/corners.rst`.
 
 ## Layout
@@ -154,6 +159,7 @@ time:
 | `zero_if` | 270 ns zero-IF transient per sample, 12 samples at tt | 421 to 762 s | | |
 | `gain_pvt` | five 90 ns zero-IF transients, one per supply and temperature point | 1034 s | 998 s | 1101 s |
 | `core_gain` | 330 ns zero-IF transient of the core, fed by the LNA (run of 2c9255e) | 679 s | 591 s | 731 s |
+| `core_gain`, drawn core | the same on the extracted core, two simulations at a time (run of 765c519) | 2900 s | 2462 s | 3037 s |
 | `chain` | 310 ns transient of the front end | 437 s | 367 s | 479 s |
 | `lo_timing` | 13 ns transient, per corner or sample | 35 s (samples 39 to 57 s) | 34 s | 30 s (samples 36 to 56 s) |
 | `stability` | 24 AC loop analyses | 198 s | 425 s | 30 s |
