@@ -1,8 +1,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= chain
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 
-.PHONY: all chain bench unit signoff test lock mismatch crossings clean
+.PHONY: all chain bench unit layout picture signoff test lock mismatch crossings clean
 
 all: chain
 
@@ -15,9 +17,20 @@ bench:
 unit:
 	tclsh tests/all.tcl
 
+# magic carries on after a script error, so success is judged by the gds
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout.log 2>&1
+	@grep -i 'error' build/layout.log && exit 1 || true
+	@test -s build/layout/core.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
+
 # the configurations run side by side, each into its own log, while the
 # cpu time of every simulation is read into build/cputime.txt
-signoff:
+signoff: layout
 	@echo "pending items:"
 	@cat signoff/pending
 	@mkdir -p build

@@ -47,14 +47,14 @@ common mode and 1 pF to `vss`.
 
 ## Results
 
-Every figure below comes from the schematic: transistors of the kit with
-estimated wire loads, since no block is drawn yet. They were made by the
+Every figure below but the core's transimpedance comes from the schematic:
+transistors of the kit with estimated wire loads. They were made by the
 sign-off run of `.ci/run` on a fresh clone of commit ceb46a6 (21 December
 2026), at the three corners of the specification (tt: 1.2 V, 27 C; ss_cold:
-ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C), except the core's
-transimpedance, which comes from the sign-off run of commit 2c9255e. Image
-rejection and the LO gap under mismatch are the worst of 12 fixed-seed
-samples.
+ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). The core's transimpedance
+comes from the drawn core, extracted by Magic, in a run of
+`signoff/core.toml` on commit 765c519. Image rejection and the LO gap under
+mismatch are the worst of 12 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ samples.
 | Bias start-up settling | at most 5 us | 0.17 | 0.24 | 0.15 | met |
 | Model against transistors | at most 1 dB | | | | model not built |
 | Cascade noise figure, estimate (stretch) | at most 7 dB | 7.04 | 7.18 | 7.42 | missed |
-| Core transimpedance (configuration `core`) | at least 50 dBohm | 54.76 | 55.85 | 53.84 | met on the schematic, core not drawn |
+| Core transimpedance, drawn core (configuration `core`) | at least 50 dBohm | 54.79 | 55.37, not settled | 53.88 | pending at ss_cold |
 | LO gap at the switch threshold (project) | at least 0 ps | 8.28 | 25.66 | 5.06 | met |
 | LO gap, 12 samples (project) | at least 0 ps | 3.13 | | 0.61 | met |
 | LO dead time (project) | at most 8 ps | 8.29 | 25.66 | 5.06 | pending |
@@ -103,11 +103,50 @@ edges (`doc/failures.rst`). The pulse width cannot follow the switch
 threshold with the present gate drive, so `lo_dead` stays pending with its
 best figure after three recorded attempts.
 
+On the drawn core the transimpedance at ss_cold comes to 55.37 dBohm, but
+its zero-IF segments drift by 0.15 to 0.26 % between the halves of their
+windows, against the 0.1 % that a segment may move, so the bench gives no
+figure there.
+
 `signoff/pending` lists every row, part and planted fault that is not met or
-not built, with its reason. The drawn core, the real-number model and its
-rows, the TIA two-tone bench, the running-LO source impedance and two of the
-three planted faults are among them. The records outside CI, mismatch at
+not built, with its reason. The real-number model with its rows and its
+planted fault, the TIA two-tone bench and the running-LO source impedance
+are among them. The records outside CI, mismatch at
 ss_cold and ff_hot and the crossings of the ranges, are in `doc/corners.rst`.
+
+## Layout
+
+Only `core` is drawn. `layout/core.tcl` builds it in Magic from the kit's
+device generators (`make layout`, into `build/layout/core.gds`), and
+`make picture` renders `doc/core_layout.png`. The OTA with its common-mode
+loop is one cell, placed once for I and once for Q. Each cell is a channel of
+Metal4 tracks, one per net, between rows of devices, and every pin drops to
+its net's track on Metal3. Metal1 and Metal2 stay inside the devices, and
+Metal5 and TopMetal1 carry the MIM capacitors. Ports leave on the left on
+their Metal4 tracks and are labelled there.
+
+From the top, the core holds the two OTA cells with the Rf array between
+them, the core's channel, a row of NMOS with the mixer switches, the bleed
+references and the bleed sinks, and four rows of input filter units, each row
+ending in one feedback capacitor.
+
+| Group | Arrangement |
+|---|---|
+| Mixer switches | two units each, in the order 0, 90, 180, 270, 270, 180, 90, 0 |
+| OTA input pair | four units each, ABBA BAAB |
+| First-stage loads, common-mode pair | two units each, ABBA |
+| Bleed sinks | four units each, ABBA BAAB, in each channel |
+| Rf | dummy, I+, Q-, Q+, I-, dummy |
+| Cin | four rows of four units, each input once in every row and column, a narrow dummy at each end |
+| Cf | one at the end of each row (I+, Q-, Q+, I- from the top), a dummy beyond |
+| LO and baseband lines | tracks of equal length, with a vss track on either side of each |
+
+Dummies have both terminals on `vss`. signoff judges the layout against
+`spice/core_drawn.spice`, the top cell of `spice/core.spice` without its
+estimated wire loads, which the front end still uses until it moves onto the
+extracted core. Magic writes rppd without its EXTBlock layer, so the script
+writes a small GDS cell of EXTBlock for each resistor size and places it
+read-only over every segment.
 
 ## Run times
 
@@ -120,6 +159,7 @@ time:
 | `zero_if` | 270 ns zero-IF transient per sample, 12 samples at tt | 421 to 762 s | | |
 | `gain_pvt` | five 90 ns zero-IF transients, one per supply and temperature point | 1034 s | 998 s | 1101 s |
 | `core_gain` | 330 ns zero-IF transient of the core, fed by the LNA (run of 2c9255e) | 679 s | 591 s | 731 s |
+| `core_gain`, drawn core | the same on the extracted core, two simulations at a time (run of 765c519) | 2900 s | 2462 s | 3037 s |
 | `chain` | 310 ns transient of the front end | 437 s | 367 s | 479 s |
 | `lo_timing` | 13 ns transient, per corner or sample | 35 s (samples 39 to 57 s) | 34 s | 30 s (samples 36 to 56 s) |
 | `stability` | 24 AC loop analyses | 198 s | 425 s | 30 s |
@@ -142,8 +182,8 @@ parts and stays on the schematic once the core is drawn.
 ## Use
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit
-under `$PDK_ROOT`, tclsh 8.6 with tcllib, GNU make and the sign-off command
-`signoff`. `signoff` judges every row of the specification over the corners
+under `$PDK_ROOT`, Magic 8.3, tclsh 8.6 with tcllib, GNU make and the sign-off
+command `signoff`. `signoff` judges every row of the specification over the corners
 and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list `signoff/pending`.
@@ -156,6 +196,8 @@ list `signoff/pending`.
 | `make mismatch` | Runs the 12 fixed-seed samples of `zero_if` and `lo_timing` at ss_cold and ff_hot, outside CI |
 | `make crossings` | Runs `lna`, `lo_timing`, `stability` and `startup` at the crossings of the ranges, outside CI |
 | `make lock` | Copies the locked limits from the steering folder |
+| `make layout` | Draws the core into `build/layout/core.gds` (also run by `make test`) |
+| `make picture` | Draws the core and renders `doc/core_layout.png` with KLayout's Python module |
 
 `.ci/run` installs the Debian packages that the tests use and runs
 `make test`. The block benches `lna_gm`, `lo_chain`, `tia_step` and
@@ -170,4 +212,5 @@ list `signoff/pending`.
 | `tcl/impaq/` | Measurement package: raw files, tones and sidebands, zero IF, power, settling, LO timing |
 | `tests/` | tcltest suite, hand-computed cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations of the front end and of the core, the copies of the locked limits and the pending list |
-| `doc/` | Design review, design failures, and the mismatch and crossing records |
+| `layout/` | Magic Tcl script of the drawn core and the script of its picture |
+| `doc/` | Design review, design failures, the mismatch and crossing records, and the picture of the core |
