@@ -42,7 +42,9 @@ xload_qn if_q_n vcm 0 if_load
 .option klu
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vprobe)
-.tran 20p {first+2*segment}
+* the step is held to 1/64 of the LO period, so its pattern repeats every
+* period and leaves no numerical wobble at the slow corner
+.tran 20p {first+2*segment} 0 {1/(64*f_lo)}
 
 .control
 set filetype=binary

@@ -18,7 +18,9 @@ xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 .option klu
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
-.tran 20p {first}
+* the step is held to 1/64 of the LO period, so its pattern repeats every
+* period and leaves no numerical wobble at the slow corner
+.tran 20p {first} 0 {1/(64*f_lo)}
 
 .control
 set filetype=binary

@@ -369,12 +369,10 @@ transistors the drain and source pads sat 0.15 um from the body tie's strap
 Wire loads in the core's schematic
 ----------------------------------
 
-signoff's lvs refused the core's schematic, because it holds the estimated
+signoff's lvs refused the core's schematic, because it held the estimated
 wire loads (``xw_*``, ideal cparasitic capacitors) that no layout can draw.
-The front end still simulates the schematic with those loads, so the core's
-configuration now reads a copy of the top cell without them, and lvs passes.
-The copy can go once the front end moves onto the extracted core and the
-loads leave the schematic.
+Once the front end simulated the extracted core, the loads left the core's
+schematic, which both configurations now read.
 
 Core bench too slow on the drawn core
 -------------------------------------
@@ -387,6 +385,16 @@ of the core with the fingers of each transistor merged (``ext2spice merge
 aggressive``), with all of its capacitance, and the core is signed off on
 that netlist (``extracted`` in the configuration). signoff checks that it
 matches the schematic and holds Magic's capacitance.
+
+That netlist still ran about five times slower than the schematic: with its
+2207 coupling capacitors the default sparse solver spent most of each step
+factorising the matrix (42 s of 90 s for 8 ns of the front end at tt). The
+transient benches that place the core now use KLU, which takes 2 s of that,
+and the run costs about what the schematic's does. The extraction also left
+124 resistor bodies as nodes that touch only capacitors, which made the
+operating point singular. The kit's rppd model carries its own body
+capacitance, so the layout script drops those capacitors (560 fF of
+5280 fF), and the operating point is found by source stepping again.
 
 Slow tail of the drawn core at ss_cold
 --------------------------------------

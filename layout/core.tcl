@@ -577,7 +577,7 @@ proc build_block {name rows below offsets ports groups} {
     foreach used [lrange $taken [llength $inherited] end] {
         lappend own $used
     }
-    set block_info($name) [dict create track $track zone [list [expr {$low + 0.3}] [expr {$high - 0.3}]] \
+    set block_info($name) [dict create track $track spans $spans zone [list [expr {$low + 0.3}] [expr {$high - 0.3}]] \
         bbox [box values] taken $own edge $low]
 }
 
@@ -721,6 +721,14 @@ foreach net {rf lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vcm_out
     incr index
 }
 
+# baseband nets named for the benches that probe them
+foreach net {bb_0 bb_90 bb_180 bb_270} {
+    set y [dict get $info track $net]
+    set x [lindex [dict get $info spans $net] 0]
+    box [snap [expr {$x - 0.15}]] [snap [expr {$y - 0.15}]] [snap [expr {$x + 0.15}]] [snap [expr {$y + 0.15}]]
+    label $net c metal4
+}
+
 gds write core.gds
 
 # the project's own extraction, flat and with the fingers of each transistor
@@ -740,7 +748,34 @@ set file [open core_flat.spice]
 set text [read $file]
 close $file
 regsub -all {(\.(subckt|ends)) core_flat} $text {\1 core} text
+regsub -all {\n\+} $text { } text
+
+# resistor bodies come out as nodes of their own that touch only capacitors.
+# the kit's rppd model carries its own body capacitance, and a node with no dc
+# path leaves the operating point singular, so their capacitors are dropped
+set lines [split $text \n]
+set connected {}
+foreach line $lines {
+    if {[regexp {^\.subckt\s+\S+\s+(.*)$} $line -> ports]} {
+        foreach node $ports {
+            dict set connected $node 1
+        }
+    } elseif {[regexp -nocase {^x} $line]} {
+        set nodes [lsearch -all -inline -not [lrange $line 1 end] *=*]
+        foreach node [lrange $nodes 0 end-1] {
+            dict set connected $node 1
+        }
+    }
+}
+set kept {}
+foreach line $lines {
+    if {[regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s} $line -> first second]
+            && !([dict exists $connected $first] && [dict exists $connected $second])} {
+        continue
+    }
+    lappend kept $line
+}
 set file [open core_extracted.spice w]
-puts -nonewline $file $text
+puts -nonewline $file [join $kept \n]
 close $file
 quit -noprompt
