@@ -1,6 +1,8 @@
 IMPAQ LO timing at the switch gates
 .include spice/coil.spice
 .include spice/frontend.spice
+* the drawn core is flat, so the replica switch takes its cell from here
+.include spice/mixer.spice
 .include bench/fixtures.spice
 
 .param f_lo=2.44e9 settle=3n periods=8 threshold_current=20u
