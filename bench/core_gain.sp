@@ -34,8 +34,11 @@ xload_in if_i_n vcm 0 if_load
 xload_qp if_q_p vcm 0 if_load
 xload_qn if_q_n vcm 0 if_load
 
-* rf node starts at the tia input common mode
-.nodeset v(rf)={0.28*vdd}
+* tia inputs, rf node and outputs start at their common modes, which some
+* mismatch samples of the extracted core need to find an operating point
+.nodeset v(rf)={0.28*vdd} v(xcore.bb_0)={0.28*vdd} v(xcore.bb_90)={0.28*vdd}
++ v(xcore.bb_180)={0.28*vdd} v(xcore.bb_270)={0.28*vdd}
++ v(if_i_p)={vdd/2} v(if_i_n)={vdd/2} v(if_q_p)={vdd/2} v(if_q_n)={vdd/2}
 
 * klu, because the extracted core's coupling capacitors leave the default
 * solver factorising for most of the run

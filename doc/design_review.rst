@@ -119,9 +119,11 @@ on the pending list (``signoff/pending``).
      - A 15 MHz closed-loop pole needs about 70 ns to settle to 0.1 %, and the
        64-period window adds 26 ns, so 60 ns segments give no figure.
      - serious
-     - Segments of 90 ns, after the slow tail of the class-AB coupling was
-       removed at its cause.
-     - ``zero_if``, ``core_gain`` and ``gain_pvt`` at every corner with 90 ns
+     - The slow tail of the class-AB coupling was removed at its cause, and
+       the common-mode kick at the start of the bench's LO with it. Segments
+       are 75 ns, with the time step held to 1/64 of the LO period where the
+       numerical wobble of the default step exceeds the drift limit.
+     - ``zero_if``, ``core_gain`` and ``gain_pvt`` at every corner with 75 ns
        segments, and the ``tia_step`` block bench.
    * - 13
      - Gap and dead time are the same interval for nominal chains, so both
@@ -189,7 +191,7 @@ Repairs after the first cut
      - serious
      - The class-AB push is a DC mirror of the opposite driver instead of a
        capacitor with a hold resistor.
-     - ``tia_step`` at every corner, and the 90 ns segments of the zero-IF
+     - ``tia_step`` at every corner, and the 75 ns segments of the zero-IF
        benches.
    * - R5
      - TIA input common mode of 0.39 to 0.40 V at ff_hot, above 0.28 vdd.
@@ -209,13 +211,12 @@ Repairs after the first cut
      - In one ss_cold mismatch sample the operating point ended in NaN, and
        another drifted past 0.1 %.
      - serious
-     - A node set in place of the forced initial condition on the RF node,
-       and the settling repair R4.
+     - The bench's LO starts with phase 0 high, so the operating point ties
+       the RF node to a TIA input, and the mismatch samples at ss_cold hold
+       the time step to 1/64 of the LO period.
      - ``make mismatch`` (``zero_if`` and ``lo_timing`` over 12 samples at
-       ss_cold and ff_hot), recorded in ``doc/corners.rst``. The operating
-       point is found in every sample run, but nine of the 12
-       ``zero_if`` samples at ss_cold still drift in their first segment
-       (pending ``mismatch_settling``).
+       ss_cold and ff_hot), recorded in ``doc/corners.rst``. Every sample
+       finds its operating point and gives a figure.
    * - R8
      - The chain's gain at ss_cold fell 1.5 dB at -22 dBm, which leaves little
        margin for the in-band IIP3.

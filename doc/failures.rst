@@ -265,6 +265,16 @@ the slow tail of the class-AB coupling network (see below). With it removed,
 ``zero_if`` and ``gain_pvt`` settle in segments of 90 ns at every corner and
 point in the sign-off run of commit ceb46a6.
 
+Once the start of the bench's LO no longer kicked the TIA input common mode,
+75 ns segments settled at tt, and ``zero_if``, ``core_gain`` and ``gain_pvt``
+now use them. At ss_cold a numerical wobble of 0.1 to 0.2 % remained, with a
+period of about 40 ns, because the default time step drifts against the LO
+and the pulse width at the switch gates moves by about 0.2 ps from window to
+window. It made one ``gain_pvt`` point on the extracted core drift by 0.101 %.
+``gain_pvt`` and ``core_gain`` therefore hold the step to 1/64 of the LO
+period, which costs about 10 % more CPU time, and ``zero_if`` does so for its
+mismatch samples at ss_cold.
+
 The core's own transimpedance bench did not. Fed through a 1 kOhm rppd and
 the 7.3 pF coupling capacitor in place of the LNA, its first window at
 ss_cold moved by 0.54 % with a first segment of 90 ns in that run, and with a
@@ -399,11 +409,12 @@ capacitance, so the layout script drops those capacitors (560 fF of
 Slow tail of the drawn core at ss_cold
 --------------------------------------
 
-On the extracted core the output of ``core_gain`` at ss_cold still creeps by
-about 4 % between 60 ns and 150 ns of the first segment, and every segment
-drifts by 0.15 to 0.26 % between the halves of its window, against 0.1 %. The
-transimpedance would be 55.37 dBohm. tt (54.79 dBohm) and ff_hot
-(53.88 dBohm) settle. The drawn core adds about 380 fF of wiring to each
-baseband node, 230 fF to each output and 23 fF to each LO line, against the
-15, 0 and 10 fF of the estimated wire loads. Which node carries the tail is
-not traced yet, and ``core:spec:core_function`` stays pending.
+On the extracted core the output of ``core_gain`` at ss_cold crept by about
+4 % between 60 ns and 150 ns of the first segment, and every segment drifted
+by 0.15 to 0.26 % between the halves of its window, against 0.1 %. That run
+still had the bench LO that starts with every switch off, so the RF node
+floated in the operating point and the coupling capacitor's charge kicked the
+TIA input common mode when the LO started (input common-mode kick at LO
+start). With phase 0 starting high the drawn core settles at every corner in
+75 ns segments, and the transimpedance is 54.79, 55.34 and 53.87 dBohm at tt,
+ss_cold and ff_hot.

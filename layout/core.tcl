@@ -349,6 +349,22 @@ proc draw_cmim {size nets ox oy} {
 # the left, each over the whole port strip. nets of a group get tracks of
 # equal length side by side
 
+# one row of devices from x = offset, standing on base (up) or hanging from it
+# (down); returns the pins of its devices
+proc place_row {row offset lookup base direction} {
+    set pins {}
+    set x [expr {$offset + 4.0}]
+    foreach id $row {
+        set device [dict get $lookup $id]
+        lassign [device_size $device] width tall dx dy
+        lassign $device id type size netlist
+        set y [expr {$direction eq "up" ? $base + $dy : $base - $tall + $dy}]
+        set pins [concat $pins [draw_$type $size $netlist [expr {$x + $dx}] $y]]
+        set x [expr {$x + $width + 4.0}]
+    }
+    return $pins
+}
+
 proc build_block {name rows below offsets ports groups} {
     global devices block_info inherited
     set inherited {}
@@ -421,27 +437,13 @@ proc build_block {name rows below offsets ports groups} {
     set base [expr {$channel + $gap}]
     for {set index [expr {$above - 1}]} {$index >= 0} {incr index -1} {
         lassign [lindex $placed $index] row offset height
-        set x [expr {$offset + 4.0}]
-        foreach id $row {
-            set device [dict get $lookup $id]
-            lassign [device_size $device] width tall dx dy
-            lassign $device id type size netlist
-            set pins [concat $pins [draw_$type $size $netlist [expr {$x + $dx}] [expr {$base + $dy}]]]
-            set x [expr {$x + $width + 4.0}]
-        }
+        set pins [concat $pins [place_row $row $offset $lookup $base up]]
         set base [expr {$base + $height + $gap}]
     }
     set base [expr {-$gap}]
     for {set index $above} {$index < [llength $rows]} {incr index} {
         lassign [lindex $placed $index] row offset height
-        set x [expr {$offset + 4.0}]
-        foreach id $row {
-            set device [dict get $lookup $id]
-            lassign [device_size $device] width tall dx dy
-            lassign $device id type size netlist
-            set pins [concat $pins [draw_$type $size $netlist [expr {$x + $dx}] [expr {$base - $tall + $dy}]]]
-            set x [expr {$x + $width + 4.0}]
-        }
+        set pins [concat $pins [place_row $row $offset $lookup $base down]]
         set base [expr {$base - $height - $gap}]
     }
 

@@ -141,12 +141,24 @@ ending in one feedback capacitor.
 | Cf | one at the end of each row (I+, Q-, Q+, I- from the top), a dummy beyond |
 | LO and baseband lines | tracks of equal length, with a vss track on either side of each |
 
-Dummies have both terminals on `vss`. signoff judges the layout against
-`spice/core_drawn.spice`, the top cell of `spice/core.spice` without its
-estimated wire loads, which the front end still uses until it moves onto the
-extracted core. Magic writes rppd without its EXTBlock layer, so the script
-writes a small GDS cell of EXTBlock for each resistor size and places it
-read-only over every segment.
+Dummies have both terminals on `vss`. Magic writes rppd without its EXTBlock
+layer, so the script writes a small GDS cell of EXTBlock for each resistor
+size and places it read-only over every segment. The core measures
+207430 um2 (signoff's `core.area_um2`), 4 % over the area target of
+0.2 mm2 (IMPAQ front end architecture, Layout).
+
+Both configurations simulate the project's own extraction of the core,
+`build/layout/core_extracted.spice`, which the same script writes: a flat
+Magic extraction with the fingers of each transistor merged (signoff's own
+keeps every finger as a device, on which the core's bench reached its
+30 minute time-out), the baseband nets named after the schematic's, and every coupling capacitor
+except those of resistor bodies, which the kit's rppd model already carries
+(4721 of Magic's 5280 fF). signoff checks that it matches the schematic and
+holds at least half of Magic's capacitance. The transient benches that place
+the core run with KLU, because the default solver spends most of each step
+factorising a matrix with that many capacitors. `stability` opens loops
+inside the TIA, so it is built from the core's schematic parts with estimated
+wire loads and does not see the layout.
 
 ## Run times
 
@@ -175,9 +187,6 @@ project's budget of 30 minutes and 180 CPU minutes (pending `ci_budget`). The
 12 zero-IF samples take 38 % of it and `gain_pvt` 18 %. In the run of commit
 2c9255e the core's bench has a first segment 60 ns longer and the LNA as its
 source.
-
-`stability` opens the loops inside the TIA, so it is built from the core's
-parts and stays on the schematic once the core is drawn.
 
 ## Use
 
