@@ -416,5 +416,24 @@ still had the bench LO that starts with every switch off, so the RF node
 floated in the operating point and the coupling capacitor's charge kicked the
 TIA input common mode when the LO started (input common-mode kick at LO
 start). With phase 0 starting high the drawn core settles at every corner in
-75 ns segments, and the transimpedance is 54.79, 55.34 and 53.87 dBohm at tt,
-ss_cold and ff_hot.
+75 ns segments, and the transimpedance is 54.81, 55.29 and 53.87 dBohm at tt,
+ss_cold and ff_hot in the sign-off run of commit e4b8bc4.
+
+CI over its time budget
+-----------------------
+
+The sign-off run of commit ceb46a6 took 35.5 minutes and 215 CPU minutes
+against 30 minutes and 180 CPU minutes. Three changes cut what the benches
+simulate without easing a gate. The zero-IF segments went from 90 ns to 75 ns
+once the bench's LO no longer kicked the TIA input common mode at its start,
+the LO timing bench settles 3 ns instead of 10 ns, and the loop gains are read
+at 20 points a decade. The drawn core then added its extraction, which the
+default solver factorised five times slower than the schematic, and KLU
+brought that back to about the schematic's cost. The run of commit 1feffd9
+took 26.9 minutes and 183 CPU minutes, but one zero-IF sample found no
+operating point there and the planted fault did not apply. The run of commit
+e4b8bc4, with both mended, took 40.1 minutes and 227 CPU minutes, about
+10 to 20 % of it from the host's load, since unchanged decks cost that much
+more than an hour earlier. The 12 zero-IF samples take 39 % of the
+simulation time, and the fault's rerun of the chain adds about 9 minutes of
+wall time after every row is done. ``ci_budget`` stays pending.

@@ -47,66 +47,94 @@ common mode and 1 pF to `vss`.
 
 ## Results
 
-Every figure below but the core's transimpedance comes from the schematic:
-transistors of the kit with estimated wire loads. They were made by the
-sign-off run of `.ci/run` on a fresh clone of commit ceb46a6 (21 December
-2026), at the three corners of the specification (tt: 1.2 V, 27 C; ss_cold:
-ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). The core's transimpedance
-comes from the drawn core, extracted by Magic, in a run of
-`signoff/core.toml` on commit 765c519. Image rejection and the LO gap under
-mismatch are the worst of 12 fixed-seed samples.
+The figures below come from the sign-off run of `.ci/run` on a fresh clone of
+commit e4b8bc4 (21 December 2026), at the three corners of the specification
+(tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). In
+that run every bench that places the core simulates the drawn core as
+extracted from its layout (capacitance only). `stability` and `startup` do not
+place the core, and their figures come from the schematic. Image rejection and
+the LO gap under mismatch are the worst of 12 fixed-seed samples.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Conversion gain, lowest over supply and temperature | at least 24 dB | 30.66 | 30.47 | 30.58 | met on the schematic |
-| Gain spread over supply and temperature | at most 3 dB | 0.68 | 1.07 | 0.54 | met on the schematic |
-| LNA noise figure at 2.44 GHz | at most 4.5 dB | 2.50 | 1.98 | 2.90 | met |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -24.4 | -22.4 | -17.6 | met |
-| Image rejection, untrimmed, 12 samples | at least 30 dB | 36.2 | | | met on the schematic |
-| In-band IIP3 (model) | at least -15 dBm | | | | model not built |
-| Supply power | at most 14 mW at tt | 11.95 | 8.20 | 17.22 | met |
-| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.14 | 30.56 | 31.10 | met |
-| TIA differential phase margin | at least 60 deg | 70.6 | 71.8 | 68.0 | met |
-| TIA common-mode phase margin | at least 45 deg | 83.7 | 83.4 | 85.8 | met |
-| Bias start-up settling | at most 5 us | 0.17 | 0.24 | 0.15 | met |
-| Model against transistors | at most 1 dB | | | | model not built |
-| Cascade noise figure, estimate (stretch) | at most 7 dB | 7.04 | 7.18 | 7.42 | missed |
-| Core transimpedance, drawn core (configuration `core`) | at least 50 dBohm | 54.79 | 55.37, not settled | 53.88 | pending at ss_cold |
-| LO gap at the switch threshold (project) | at least 0 ps | 8.28 | 25.66 | 5.06 | met |
-| LO gap, 12 samples (project) | at least 0 ps | 3.13 | | 0.61 | met |
-| LO dead time (project) | at most 8 ps | 8.29 | 25.66 | 5.06 | pending |
-| Bias replica loop phase margin (project) | at least 60 deg | 73.2 | 72.3 | 73.0 | met |
-| TIA input common mode from 0.28 vdd (project) | at most 20 mV | 2.8 | 8.4 | 1.1 | met |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Conversion gain, lowest over supply and temperature | at least 24 dB | 30.56 | 29.70 | 30.60 | extracted core | met |
+| Gain spread over supply and temperature | at most 3 dB | 0.88 | 1.89 | 0.60 | extracted core | met |
+| LNA noise figure at 2.44 GHz | at most 4.5 dB | 2.50 | 1.98 | 2.90 | extracted core | met |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -24.4 | -22.4 | -17.6 | extracted core | met |
+| Image rejection, untrimmed, 12 samples | at least 30 dB | 37.8 | | | extracted core | met |
+| In-band IIP3 | at least -15 dBm | | | | model | not built |
+| Supply power | at most 14 mW at tt | 12.27 | 8.38 | 17.60 | extracted core | met |
+| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.13 | 29.88 | 31.11 | extracted core | met |
+| TIA differential phase margin | at least 60 deg | 70.6 | 71.7 | 68.0 | schematic | met |
+| TIA common-mode phase margin | at least 45 deg | 83.7 | 83.4 | 85.8 | schematic | met |
+| Bias start-up settling | at most 5 us | 0.17 | 0.24 | 0.15 | schematic | met |
+| Model against transistors | at most 1 dB | | | | model | not built |
+| Cascade noise figure, estimate (stretch) | at most 7 dB | 7.12 | 7.39 | 7.47 | extracted core | missed |
+| Core transimpedance (configuration `core`) | at least 50 dBohm | 54.81 | 55.29 | 53.87 | extracted core | met |
+| LO gap at the switch threshold (project) | at least 0 ps | 11.97 | 35.67 | 6.62 | extracted core | met |
+| LO gap, 12 samples (project) | at least 0 ps | 6.54 | | 2.40 | extracted core | met |
+| LO dead time (project) | at most 8 ps | 12.39 | 36.25 | 6.90 | extracted core | pending |
+| Bias replica loop phase margin (project) | at least 60 deg | 73.2 | 72.3 | 73.2 | schematic | met |
+| TIA input common mode from 0.28 vdd (project) | at most 20 mV | 2.4 | 7.6 | 1.3 | extracted core | met |
 
-Other figures of the same run: the chain's image bin lies 72.3, 55.2 and
-86.6 dB below the wanted tone at tt, ss_cold and ff_hot. The TIA inputs sit
-at 0.333, 0.294 and 0.371 V. The LO pulse at the switch gates is 24.7, 23.4
-and 24.0 % wide at vdd/2, with edges of 32, 41 and 27 ps (10 to 90 %). The
-zero-IF offsets of the 12 samples at tt lie within 8.6 mV, against about
-35 mV of signal, and the 0 and 180 degree segments remove them. The cascade
-noise figure is an estimate from `.noise` with the switches held in one LO
-phase, the mixer factor taken from the LO chains' own pulse in the same deck,
-and a noiseless 450 ohm at each TIA input in place of the running-LO source
-impedance. It does not count harmonic folding.
+The drawn core costs some gain and LO timing. The same rows on the schematic,
+with estimated wire loads, come from the sign-off run (`make signoff`) of
+commit dfcde30 on this machine, whose benches differ only in the solver, the
+time step of two zero-IF benches and the LO timing bench's settling, and the
+core's transimpedance from `signoff sim signoff/core.toml core_gain
+--schematic` on commit e4b8bc4:
+
+| Row | Schematic, tt / ss_cold / ff_hot | Extracted core, tt / ss_cold / ff_hot |
+|---|---|---|
+| Conversion gain (dB) | 30.65 / 30.47 / 30.57 | 30.56 / 29.70 / 30.60 |
+| Gain spread (dB) | 0.69 / 1.07 / 0.54 | 0.88 / 1.89 / 0.60 |
+| Image rejection, worst of 12 at tt (dB) | 36.8 | 37.8 |
+| Chain gain (dB) | 31.14 / 30.54 / 31.10 | 31.13 / 29.88 / 31.11 |
+| Chain's image bin below the wanted tone (dB) | 98.5 / 83.3 / 97.1 | 68.0 / 57.9 / 75.1 |
+| Supply power (mW) | 11.95 / 8.20 / 17.21 | 12.27 / 8.38 / 17.60 |
+| Core transimpedance (dBohm) | 54.77 / 55.84 / 53.82 | 54.81 / 55.29 / 53.87 |
+| LO edge, 10 to 90 % (ps) | 32.0 / 40.7 / 26.5 | 38.7 / 50.1 / 31.6 |
+| LO gap (ps) | 8.61 / 26.90 / 5.14 | 11.97 / 35.67 / 6.62 |
+| LO gap, 12 samples at tt and ff_hot (ps) | 3.44 / 0.68 | 6.54 / 2.40 |
+| LO dead time (ps) | 8.62 / 26.90 / 5.14 | 12.39 / 36.25 / 6.90 |
+| TIA input common mode from 0.28 vdd (mV) | 2.5 / 7.6 / 1.2 | 2.4 / 7.6 / 1.3 |
+| Cascade noise figure, estimate (dB) | 7.04 / 7.18 / 7.42 | 7.12 / 7.39 / 7.47 |
+
+Each LO line of the drawn core carries about 23 fF of wiring against the
+10 fF that the schematic estimated, so the gate edges are slower. The gap
+between phases grows, which leaves more room against overlap, but the dead
+time grows with it. The lowest conversion gain at ss_cold is 0.8 dB below the
+schematic's. The longer dead time is the likely cause, but this run does not
+separate it from the wiring that the layout adds at the RF and baseband
+nodes. The chain's image bin shows a small systematic imbalance of the drawn
+I and Q paths, far from the 30 dB limit.
+
+The planted faults were caught in the same run: the quadrature swap took
+`function_typical` to -37.6 dB, and the short Rf segment failed the core's
+lvs (Rf of I drawn 4.56 um long against 18.25 um).
+
+Other figures of the same run: the TIA inputs sit at 0.334, 0.295 and 0.371 V
+at tt, ss_cold and ff_hot. The LO pulse at the switch gates is 24.2, 22.2 and
+23.7 % wide at vdd/2. The zero-IF offsets of the 12 samples at tt lie within
+10.3 mV, against about 35 mV of signal, and the 0 and 180 degree segments
+remove them. The cascade noise figure is an estimate from `.noise` with the
+switches held in one LO phase, the mixer factor taken from the LO chains' own
+pulse in the same deck, and a noiseless 450 ohm at each TIA input in place of
+the running-LO source impedance. It does not count harmonic folding.
 
 `gain_pvt` reads each of its five supply and temperature points from one
-90 ns segment with the RF tone on the LO, the gain of nominal devices, whose
-Q is I turned by 90 degrees and whose outputs carry no offset. Nominal
-`zero_if` runs at the three corners on commit 2363700 (`signoff sim`) gave
-offsets of 0.05 mV or less against about 35 mV of signal, which would move
-that gain by under 0.02 dB.
+75 ns segment with the RF tone on the LO, the gain of nominal devices, whose
+Q is I turned by 90 degrees and whose outputs carry no offset. The nominal
+`zero_if` run of the extracted core at tt (`signoff sim`, commit 54d2ca2)
+gave offsets of 0.25 mV or less against about 35 mV of signal, which would
+move that gain by under 0.07 dB.
 
 The dead time costs gain. At ss_cold the chain of the first cut, with 28.5 ps
 of it, gave 0.86 dB less zero-IF gain than a chain whose wider pulse leaves
-about 4 ps, and the present chain takes back 0.63 dB of that with faster
-edges (`doc/failures.rst`). The pulse width cannot follow the switch
+about 4 ps, and the chain of the schematic took back 0.63 dB of that with
+faster edges (`doc/failures.rst`). The pulse width cannot follow the switch
 threshold with the present gate drive, so `lo_dead` stays pending with its
 best figure after three recorded attempts.
-
-On the drawn core the transimpedance at ss_cold comes to 55.37 dBohm, but
-its zero-IF segments drift by 0.15 to 0.26 % between the halves of their
-windows, against the 0.1 % that a segment may move, so the bench gives no
-figure there.
 
 `signoff/pending` lists every row, part and planted fault that is not met or
 not built, with its reason. The real-number model with its rows and its
@@ -162,31 +190,33 @@ wire loads and does not see the layout.
 
 ## Run times
 
-Wall time of each run in the same sign-off run, with up to eleven
-simulations sharing the eight cores, so each is somewhat longer than its CPU
-time:
+CPU seconds of every simulation in the sign-off run of commit e4b8bc4, read
+from `/proc` by `bench/cputime.tcl` while the two configurations ran side by
+side on this machine's 8 cores (`build/cputime.txt`). Magic, netgen and
+KLayout are not in it.
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `zero_if` | 270 ns zero-IF transient per sample, 12 samples at tt | 421 to 762 s | | |
-| `gain_pvt` | five 90 ns zero-IF transients, one per supply and temperature point | 1034 s | 998 s | 1101 s |
-| `core_gain` | 330 ns zero-IF transient of the core, fed by the LNA (run of 2c9255e) | 679 s | 591 s | 731 s |
-| `core_gain`, drawn core | the same on the extracted core, two simulations at a time (run of 765c519) | 2900 s | 2462 s | 3037 s |
-| `chain` | 310 ns transient of the front end | 437 s | 367 s | 479 s |
-| `lo_timing` | 13 ns transient, per corner or sample | 35 s (samples 39 to 57 s) | 34 s | 30 s (samples 36 to 56 s) |
-| `stability` | 24 AC loop analyses | 198 s | 425 s | 30 s |
-| `startup` | four start-ups of up to 110 us | 69 s | 67 s | 52 s |
-| `noise` | a 2.5 ns transient, then `.noise` and AC points | 54 s | 68 s | 22 s |
-| `lna` | `.ac` and `.noise` | 18 s | 27 s | 5 s |
+| `zero_if` | 225 ns zero-IF transient per sample, 12 samples at tt | 393 to 473 s, 5255 s in all | | |
+| `gain_pvt` | five 75 ns zero-IF transients, one per supply and temperature point | 774 s | 765 s | 806 s |
+| `core_gain` | 225 ns zero-IF transient of the core, fed by the LNA | 498 s | 436 s | 515 s |
+| `chain` | 310 ns transient of the front end | 596 s | 531 s | 673 s |
+| `lo_timing` | 6.3 ns transient, per corner or sample | 43 s, samples 32 to 43 s | 37 s | 31 s, samples 24 to 36 s |
+| `stability` | 26 AC loop analyses | 202 s | 378 s | 38 s |
+| `startup` | four start-ups of up to 110 us | 68 s | 76 s | 72 s |
+| `noise` | a 2.5 ns transient, then `.noise` and AC points | 92 s | 106 s | 40 s |
+| `lna` | `.ac` and `.noise` | 15 s | 16 s | 4 s |
 
-The planted fault's rerun of the chain took 420 s. The run of commit 2c9255e
-took 35.0 minutes and 215 CPU minutes, with the same figures for the front
-end. The whole of `.ci/run` took 35.5 minutes and 215 CPU minutes on this
-machine's 8 cores, with both configurations run side by side. That is over the
-project's budget of 30 minutes and 180 CPU minutes (pending `ci_budget`). The
-12 zero-IF samples take 38 % of it and `gain_pvt` 18 %. In the run of commit
-2c9255e the core's bench has a first segment 60 ns longer and the LNA as its
-source.
+The planted fault's rerun of the chain took 529 s. No simulation took more
+than 673 s. The whole of `.ci/run` took 40.1 minutes and 227 CPU minutes
+(user and system time of every process), over the project's budget of 30
+minutes and 180 CPU minutes, so `ci_budget` stays pending. The same benches
+cost 10 to 20 % less in the run of commit 1feffd9 an hour earlier (for
+example 509 s against 618 s for the three runs of `stability`, whose deck
+did not change), so
+the figures move with the load of this host. The 12 zero-IF samples take
+39 % of the simulation time, and the planted fault's rerun of the chain
+starts only when every row is done, which adds about 9 minutes of wall time.
 
 ## Use
 
