@@ -38,8 +38,8 @@ on the pending list (``signoff/pending``).
      - 24 % pulses at the switch gates, overlap judged at the switch threshold
        from each corner's operating point, dead time below 8 ps.
      - ``lo_timing`` with the rows ``lo_gap`` and ``lo_dead`` at every
-       corner and ``lo_gap_mismatch`` over 12 mismatch samples at tt.
-       ``lo_dead`` is still missed.
+       corner and ``lo_gap_mismatch`` over 12 mismatch samples at tt and
+       ff_hot. ``lo_dead`` is still missed.
    * - 3
      - A bias stuck at zero current is at its own final value, so a
        settle-time row passes a dead bias.
@@ -147,8 +147,8 @@ on the pending list (``signoff/pending``).
      - minor
      - None. The main-function pair is in the front end's configuration, and
        the core's own row fails a dead switch or half an Rf.
-     - ``core_function`` at every corner, on the schematic until the core is
-       drawn (pending ``core:spec:core_function``).
+     - ``core_function`` at every corner on the extracted core, in the
+       sign-off run of commit e4b8bc4.
 
 Repairs after the first cut
 ---------------------------

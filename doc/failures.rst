@@ -312,7 +312,9 @@ Input common-mode kick at LO start
 ----------------------------------
 
 The bench LO phases all started low, so in the operating point every switch
-was off and the RF node floated. In sample 4 at ss_cold it came out at 0.79 V.
+was off and the RF node floated. In sample 4 at ss_cold (the ``zero_if``
+sample of commit 2c9255e, rerun by hand with every node saved) it came out
+at 0.79 V.
 When the LO started, the node fell to the TIA input common mode within 10 ns
 and the charge of the LNA's 7.3 pF coupling capacitor lifted all four TIA
 inputs by about 30 mV. That common-mode step decayed with a time constant of
@@ -335,7 +337,8 @@ bleed stage was off and the amplifier sat at its rail with no loop gain. The
 copy is now probed at the driver gate by a series voltage source and a shunt
 current source, as the common-mode loops are, and is closed at DC. The
 ordinary operating point then converges at tt and at ss_passives_bcs, and
-the loop's margin is 73.2 degrees at tt, as with the inductor break, and
+in ``signoff sim`` runs of the bench as committed in dfcde30 the loop's
+margin is 73.2 degrees at tt, as with the inductor break, and
 69.5 degrees at ss_passives_bcs.
 
 Input filter capacitor too large for one MIM
@@ -398,7 +401,8 @@ matches the schematic and holds Magic's capacitance.
 
 That netlist still ran about five times slower than the schematic: with its
 2207 coupling capacitors the default sparse solver spent most of each step
-factorising the matrix (42 s of 90 s for 8 ns of the front end at tt). The
+factorising the matrix (42 s of 90 s for 8 ns of the front end at tt, in
+hand runs of the ``zero_if`` deck on the extraction of commit a23255e). The
 transient benches that place the core now use KLU, which takes 2 s of that,
 and the run costs about what the schematic's does. The extraction also left
 124 resistor bodies as nodes that touch only capacitors, which made the

@@ -11,7 +11,8 @@ amplifiers, one for I and one for Q. Four inverter chains square up the four
 gm device is one finger of the LNA's input transistor at its current density,
 so the LNA's transconductance follows the bias resistor, and the TIA's
 feedback resistor is made of the same rppd units, which holds the gain within
-about 1 dB over supply and temperature.
+1.9 dB over supply and temperature at every corner (sign-off run of commit
+e4b8bc4).
 
 ```
                  vdd          vdd
@@ -100,7 +101,9 @@ core's transimpedance from `signoff sim signoff/core.toml core_gain
 | TIA input common mode from 0.28 vdd (mV) | 2.5 / 7.6 / 1.2 | 2.4 / 7.6 / 1.3 |
 | Cascade noise figure, estimate (dB) | 7.04 / 7.18 / 7.42 | 7.12 / 7.39 / 7.47 |
 
-Each LO line of the drawn core carries about 23 fF of wiring against the
+Each LO line of the drawn core carries about 23 fF of wiring (18.8 fF to
+ground and 3.8 fF of coupling on `lo_0` in Magic's extraction by `make layout`
+on commit e4b8bc4) against the
 10 fF that the schematic estimated, so the gate edges are slower. The gap
 between phases grows, which leaves more room against overlap, but the dead
 time grows with it. The lowest conversion gain at ss_cold is 0.8 dB below the
@@ -172,7 +175,8 @@ ending in one feedback capacitor.
 Dummies have both terminals on `vss`. Magic writes rppd without its EXTBlock
 layer, so the script writes a small GDS cell of EXTBlock for each resistor
 size and places it read-only over every segment. The core measures
-207430 um2 (signoff's `core.area_um2`), 4 % over the area target of
+207430 um2 (signoff's `core.area_um2` in the sign-off run of commit e4b8bc4),
+4 % over the area target of
 0.2 mm2 (IMPAQ front end architecture, Layout).
 
 Both configurations simulate the project's own extraction of the core,
@@ -181,7 +185,7 @@ Magic extraction with the fingers of each transistor merged (signoff's own
 keeps every finger as a device, on which the core's bench reached its
 30 minute time-out), the baseband nets named after the schematic's, and every coupling capacitor
 except those of resistor bodies, which the kit's rppd model already carries
-(4721 of Magic's 5280 fF). signoff checks that it matches the schematic and
+(4721 of Magic's 5280 fF, from `make layout` on commit e4b8bc4). signoff checks that it matches the schematic and
 holds at least half of Magic's capacitance. The transient benches that place
 the core run with KLU, because the default solver spends most of each step
 factorising a matrix with that many capacitors. `stability` opens loops
