@@ -3,22 +3,14 @@ IMPAQ chain, wanted tone 2 MHz above the LO
 .include spice/frontend.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 f_if=2e6 rf_amp=2m settle=60n
+.param f_lo=2.44e9 f_if=2e6 rf_amp=2m settle=40n
 
 vsupply vdd 0 {vdd}
 vrf src 0 sin(0 {rf_amp} {f_lo+f_if})
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
 xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 
-* tia inputs, rf node and outputs start at their common modes, which some
-* mismatch samples of the extracted core need to find an operating point
-.nodeset v(xbed.xfe.rf)={0.28*vdd} v(xbed.xfe.xback.xcore.bb_0)={0.28*vdd} v(xbed.xfe.xback.xcore.bb_90)={0.28*vdd}
-+ v(xbed.xfe.xback.xcore.bb_180)={0.28*vdd} v(xbed.xfe.xback.xcore.bb_270)={0.28*vdd}
-+ v(if_i_p)={vdd/2} v(if_i_n)={vdd/2} v(if_q_p)={vdd/2} v(if_q_n)={vdd/2}
-
-* klu, because the extracted core's coupling capacitors leave the default
-* solver factorising for most of the run
-.option klu
+.include bench/testbed_options.spice
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) i(vsupply) v(vdd)
 .save v(xbed.xfe.xback.xcore.bb_0) v(xbed.xfe.xback.xcore.bb_180)

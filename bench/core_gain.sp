@@ -7,7 +7,7 @@ IMPAQ core transimpedance at zero IF, RF current on the LO at 0, 90 and 180 degr
 .include spice/bleed.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 rf_amp=2m first=75n segment=75n measure=64
+.param f_lo=2.44e9 rf_amp=2m first=60n segment=60n measure=32
 
 vsupply vdd 0 {vdd}
 vphase phase 0 pwl(0 0 {first} 0 {first+1p} 90 {first+segment} 90 {first+segment+1p} 180)

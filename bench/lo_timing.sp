@@ -11,9 +11,7 @@ vsupply vdd 0 {vdd}
 vrf src 0 0
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
 xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
-.nodeset v(xbed.xfe.rf)={0.28*vdd} v(xbed.xfe.xback.xcore.bb_0)={0.28*vdd} v(xbed.xfe.xback.xcore.bb_90)={0.28*vdd}
-+ v(xbed.xfe.xback.xcore.bb_180)={0.28*vdd} v(xbed.xfe.xback.xcore.bb_270)={0.28*vdd}
-+ v(if_i_p)={vdd/2} v(if_i_n)={vdd/2} v(if_q_p)={vdd/2} v(if_q_n)={vdd/2}
+.include bench/testbed_options.spice
 
 * switch threshold, one switch of a spare mixer at a constant current with its
 * source at the RF node's mean voltage. it runs in the transient, because an
@@ -25,10 +23,6 @@ cmean mean 0 1p
 ereplica source 0 mean 0 1
 ireplica vdd gate {threshold_current}
 xreplica source gate 0 0 0 gate source source source 0 mixer
-
-* klu, because the extracted core's coupling capacitors leave the default
-* solver factorising for most of the run
-.option klu
 
 .save v(xbed.xfe.xback.sw_0) v(xbed.xfe.xback.sw_90) v(xbed.xfe.xback.sw_180) v(xbed.xfe.xback.sw_270) v(xbed.xfe.rf)
 .save v(gate) v(vdd)

@@ -110,9 +110,6 @@ xreplica_sink_q replica_bleed_q replica_bleed_q 0 0 sg13_lv_nmos w=10u l=1u ng=2
 .control
 set filetype=binary
 
-* at ss_cold gmin and source stepping often miss the operating point; a
-* transient of 4 us in 1 ns steps finds it
-optran 1 1 1 1n 4u 0
 set appendwrite
 shell rm -f stability.raw
 let pm_worst = 1e3
@@ -122,6 +119,12 @@ let failures = 0
 foreach held 0 1 2 3
   alterparam phase = $held
   reset
+
+  * the first newton run and gmin stepping always fail here and cost 5 s per
+  * analysis, so source stepping starts at once. at ss_cold it often misses
+  * too, and a transient of 4 us in 1 ns steps finds the operating point.
+  * reset restores the defaults, so this follows each one
+  optran 0 0 1 1n 4u 0
 
   foreach side 0 1
     if $side = 0
@@ -203,6 +206,7 @@ end
 * bias replica loop, with the lo held in phase 0
 alterparam phase = 0
 reset
+optran 0 0 1 1n 4u 0
 alter @vreplica_probe[acmag] 1
 ac dec 25 10 10g
 let voltage_ratio = -v(replica_out)/v(replica_gate)

@@ -3,7 +3,7 @@ IMPAQ zero IF, RF tone on the LO at 0, 90 and 180 degrees
 .include spice/frontend.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 rf_amp=2m first=75n segment=75n measure=64
+.param f_lo=2.44e9 rf_amp=2m first=60n segment=60n measure=32
 
 * steps_per_period > 0 holds the time step to that fraction of the LO period.
 * the step pattern then repeats every period, which removes a numerical wobble
@@ -16,15 +16,7 @@ brf src 0 v={rf_amp}*cos(2*pi*f_lo*time + v(phase)*pi/180)
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
 xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 
-* tia inputs, rf node and outputs start at their common modes, which some
-* mismatch samples of the extracted core need to find an operating point
-.nodeset v(xbed.xfe.rf)={0.28*vdd} v(xbed.xfe.xback.xcore.bb_0)={0.28*vdd} v(xbed.xfe.xback.xcore.bb_90)={0.28*vdd}
-+ v(xbed.xfe.xback.xcore.bb_180)={0.28*vdd} v(xbed.xfe.xback.xcore.bb_270)={0.28*vdd}
-+ v(if_i_p)={vdd/2} v(if_i_n)={vdd/2} v(if_q_p)={vdd/2} v(if_q_n)={vdd/2}
-
-* klu, because the extracted core's coupling capacitors leave the default
-* solver factorising for most of the run
-.option klu
+.include bench/testbed_options.spice
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
 .tran 20p {first+2*segment} 0 {max_step}

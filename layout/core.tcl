@@ -777,7 +777,113 @@ foreach line $lines {
     }
     lappend kept $line
 }
+# the long serpentines of the sense resistors come out as strings of rppd
+# segments joined by metal, each a model instance of its own, which cost a
+# fifth of a simulation. a string of five or more becomes one device. the
+# contact heads of each joint (2 rzspec/w in the kit's model) are kept as
+# 0.27 um of body at the typical sheet resistance, and the joints' capacitors
+# move to the string's first end. shorter strings stay as drawn, because the
+# schematic draws them segment by segment too
+set ports {}
+set uses {}
+set resistors {}
+foreach line $kept {
+    if {[regexp {^\.subckt\s+\S+\s+(.*)$} $line -> names]} {
+        set ports $names
+    } elseif {[regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+l=(\S+)u\s+w=(\S+)u\s*$} $line \
+            -> name first second body length width]} {
+        dict set resistors $name [list $first $second $body $length $width]
+    } elseif {[regexp -nocase {^x} $line]} {
+        foreach node [lrange [lsearch -all -inline -not [lrange $line 1 end] *=*] 0 end-1] {
+            dict incr uses $node
+        }
+    }
+}
+
+# joints: nodes between exactly two equal segments and nothing else
+set ends {}
+dict for {name device} $resistors {
+    foreach node [lrange $device 0 1] {
+        dict lappend ends $node $name
+    }
+}
+set joints {}
+dict for {node names} $ends {
+    if {[llength $names] != 2 || [dict exists $uses $node] || $node in $ports} {
+        continue
+    }
+    lassign [dict get $resistors [lindex $names 0]] - - body length width
+    lassign [dict get $resistors [lindex $names 1]] - - other_body other_length other_width
+    if {$body eq $other_body && $width == $other_width && $length == $other_length} {
+        dict set joints $node $names
+    }
+}
+
+# strings, walked from a segment with a free end
+set moved {}
+set strings {}
+set done {}
+dict for {name device} $resistors {
+    lassign $device first second
+    if {[dict exists $done $name] || ([dict exists $joints $first] && [dict exists $joints $second])} {
+        continue
+    }
+    set start [expr {[dict exists $joints $first] ? $second : $first}]
+    set node $start
+    set segment $name
+    set members {}
+    set inner {}
+    while 1 {
+        dict set done $segment 1
+        lappend members $segment
+        lassign [dict get $resistors $segment] a b
+        set node [expr {$a eq $node ? $b : $a}]
+        if {![dict exists $joints $node]} {
+            break
+        }
+        lappend inner $node
+        set segment [lindex [lsearch -all -inline -not [dict get $joints $node] $segment] 0]
+    }
+    if {[llength $members] >= 5} {
+        lappend strings [list $start $node $members $inner]
+    }
+}
+foreach string $strings {
+    lassign $string start finish members inner
+    lassign [dict get $resistors [lindex $members 0]] - - body length width
+    set total [expr {[llength $members] * $length + [llength $inner] * 70.0 * ($width + 0.006) / (260.0 * $width)}]
+    foreach member $members {
+        dict unset resistors $member
+    }
+    dict set resistors [lindex $members 0] [list $start $finish $body $total $width]
+    foreach node $inner {
+        dict set moved $node $start
+    }
+}
+
+set merged {}
+foreach line $kept {
+    if {[regexp -nocase {^x\S+\s+\S+\s+\S+\s+\S+\s+rppd\s} $line]} {
+        continue
+    }
+    if {[regexp -nocase {^(c\S*)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> name first second value]} {
+        set first [expr {[dict exists $moved $first] ? [dict get $moved $first] : $first}]
+        set second [expr {[dict exists $moved $second] ? [dict get $moved $second] : $second}]
+        if {$first eq $second} {
+            continue
+        }
+        set line "$name $first $second $value"
+    }
+    if {[string match -nocase .ends* $line]} {
+        dict for {name device} $resistors {
+            lassign $device first second body length width
+            lappend merged [format "X%s %s %s %s rppd l=%.6gu w=%gu" $name $first $second $body $length $width]
+        }
+    }
+    lappend merged $line
+}
+
 set file [open core_extracted.spice w]
-puts -nonewline $file [join $kept \n]
+puts -nonewline $file [join $merged \n]
 close $file
 quit -noprompt
