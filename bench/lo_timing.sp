@@ -24,6 +24,11 @@ ereplica source 0 mean 0 1
 ireplica vdd gate {threshold_current}
 xreplica source gate 0 0 0 gate source source source 0 mixer
 
+* a leak of about 1 nA gives the replica's gate a dc path while source
+* stepping ramps its current, which otherwise lost the operating point of
+* two mismatch samples at ss_cold
+rleak gate 0 1g
+
 .save v(xbed.xfe.xback.sw_0) v(xbed.xfe.xback.sw_90) v(xbed.xfe.xback.sw_180) v(xbed.xfe.xback.sw_270) v(xbed.xfe.rf)
 .save v(gate) v(vdd)
 .tran 1p {settle+periods/f_lo} 0 2p

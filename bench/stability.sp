@@ -122,9 +122,9 @@ foreach held 0 1 2 3
 
   * the first newton run and gmin stepping always fail here and cost 5 s per
   * analysis, so source stepping starts at once. at ss_cold it often misses
-  * too, and a transient of 4 us in 1 ns steps finds the operating point.
+  * too, and a transient of 10 us in 100 ns steps finds the operating point.
   * reset restores the defaults, so this follows each one
-  optran 0 0 1 1n 4u 0
+  optran 0 0 1 100n 10u 0
 
   foreach side 0 1
     if $side = 0
@@ -206,7 +206,7 @@ end
 * bias replica loop, with the lo held in phase 0
 alterparam phase = 0
 reset
-optran 0 0 1 1n 4u 0
+optran 0 0 1 100n 10u 0
 alter @vreplica_probe[acmag] 1
 ac dec 25 10 10g
 let voltage_ratio = -v(replica_out)/v(replica_gate)
