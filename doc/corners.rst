@@ -5,14 +5,18 @@ The sign-off run judges every row at tt, ss_cold and ff_hot, with the 12
 fixed-seed samples of ``zero_if`` at tt and of ``lo_timing`` at tt and ff_hot.
 This page records the runs made outside CI: the same samples at the other
 corners (``make mismatch``) and each block's shortest bench at the crossings
-of the specification's ranges (``make crossings``). Every figure here is from
-the schematic, from the commands of those make targets run on 21 December
-2026: the crossings and the ``zero_if`` samples at ff_hot on commit dfcde30,
-the ``zero_if`` samples at ss_cold and the ``lo_timing`` samples on commit
-9397995. The two differ only in the LO timing bench's settling time (3 ns
-instead of 5 ns, which moves the gaps by under 0.02 ps), the step option of
-the zero-IF bench and the number of AC points of the loop-gain bench.
-Failures are kept in the tables.
+of the specification's ranges (``make crossings``). Failures are kept in the
+tables.
+
+The crossings come from the schematic, from ``make crossings`` on commit
+dfcde30 (21 December 2026). After its operating point search changed, the
+loop-gain bench was run again at the four crossings with ``signoff sim`` and
+the ``stability`` deck of commit 4ba339e, and every margin moved by less than
+0.2 degree. The mismatch samples come from the extracted core: ``zero_if`` at
+both corners and ``lo_timing`` at ff_hot from ``make mismatch`` on commit
+46bb246, and ``lo_timing`` at ss_cold from ``signoff sim`` of the same samples
+on commit 4ba339e, whose LO timing bench finds the operating point of every
+sample (design failures, LO timing operating point under mismatch at ss_cold).
 
 Crossing corners
 ----------------
@@ -140,48 +144,82 @@ Mismatch at ss_cold and ff_hot
      - ff_hot, 12 samples
    * - ``lo_timing`` gap (ps)
      - at least 0
-     - 19.03 to 26.87 (worst sample 3)
-     - 0.68 to 5.15 (worst sample 2)
+     - 26.59 to 35.71 (worst sample 3)
+     - 2.28 to 6.07 (worst sample 2)
    * - ``lo_timing`` dead time (ps)
      - at most 8
-     - 24.82 to 33.25, missed
-     - 5.29 to 8.40, missed in sample 5
+     - 34.69 to 41.27, missed
+     - 7.06 to 10.26, missed in 6 samples
    * - ``lo_timing`` width at vdd/2 (%)
      -
-     - 22.1 to 24.6
-     - 23.3 to 24.9
+     - 20.9 to 22.4
+     - 22.9 to 24.6
    * - ``zero_if`` image rejection (dB)
      - at least 30
-     - 31.98 to 57.53 (worst sample 7)
-     - 38.81 to 63.04 (worst sample 1)
+     - 29.41 to 52.51, missed in sample 9
+     - 40.03 to 77.70 (worst sample 1)
    * - ``zero_if`` gain (dB)
      -
-     - 29.62 to 31.15
-     - 30.67 to 31.44
+     - 29.48 to 30.16
+     - 30.87 to 31.23
    * - ``zero_if`` gain error (dB)
      -
-     - -0.43 to 0.37
-     - -0.09 to 0.20
+     - -0.54 to 0.58
+     - -0.05 to 0.17
    * - ``zero_if`` phase error (degrees)
      -
-     - -0.54 to 0.71
-     - -0.15 to 0.30
+     - -0.45 to 0.68
+     - -0.43 to 0.43
 
-No LO chain overlaps its neighbour in any sample at either corner, and every
-``zero_if`` sample gives a figure above 30 dB. The ff_hot samples of
+No LO chain overlaps its neighbour in any sample at either corner. At ff_hot
+every ``zero_if`` sample gives more than 40 dB of image rejection. At ss_cold
+sample 9 gives 29.41 dB, below the specification's 30 dB, and samples 7 and
+10 give 30.13 dB and 32.28 dB. The gain error dominates there, and it
+follows the difference between the mean widths of the I and Q pulses at the
+switch threshold, read from the raw files of the ``lo_timing`` samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample at ss_cold
+     - I width minus Q width (ps)
+     - Gain error (dB)
+   * - 9
+     - -5.82
+     - 0.58
+   * - 7
+     - 5.89
+     - -0.54
+   * - 10
+     - -5.33
+     - 0.42
+   * - 2
+     - -4.36
+     - 0.37
+   * - 4
+     - 0.37
+     - 0.00
+
+The gain error grows by about 0.1 dB for each ps of that difference. Each
+gate's pulse is about 65 ps wide at the threshold
+and moves by up to 6 ps from chain to chain, because the slow edges at
+ss_cold (50 ps) cross a threshold high in the swing. The same cause keeps
+``lo_dead`` open, and the miss stands on the pending list as
+``image_rejection_ss_cold``. The samples of the schematic at ss_cold, other
+draws, gave 31.98 dB at worst (commit 9397995). The ff_hot samples of
 ``lo_timing`` are those that ``lo_gap_mismatch`` judges in the sign-off run.
+``make mismatch`` ended with an error, because of sample 9 and the dead time.
 
 At ss_cold the ``zero_if`` samples run with the time step held to 1/64 of the
 LO period (``steps_per_period=64``). With the default step, whose pattern
 drifts against the LO, the outputs carry a numerical wobble of 0.1 to 0.2 %
 with a period of about 40 ns. It comes from the pulse width at the switch
 gates, which moves by about 0.2 ps from one window to the next and changes the
-mixer's conversion by as much. Five of the 12 samples then moved by 0.10 to
-0.24 % between the halves of one window and gave no figure, and sample 7 gave
-33.2 dB instead of 32.0 dB. With the step held to the LO period the pattern
-repeats every period, the same sample's first window moves by 0.07 % instead
-of 0.22 %, and the run costs about 10 % more CPU time. At tt and ff_hot the
-default step leaves every sample within the drift limit. The systematic part
-of the first segment's drift at ss_cold, a common-mode kick at the start of
-the LO, is mended in the bench's LO source (design failures, input
-common-mode kick at LO start).
+mixer's conversion by as much. In the schematic's run of commit 9397995 five
+of the 12 samples then moved by 0.10 to 0.24 % between the halves of one
+window and gave no figure. With the step held to the LO period the pattern
+repeats every period, and the run costs about 10 % more CPU time. At tt and
+ff_hot the default step leaves every sample within the drift limit. Source
+stepping missed the operating point of samples 3 and 5 at ss_cold, which
+ngspice's transient fallback found, and their segments settled within the
+drift limit as the others did.

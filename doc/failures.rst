@@ -440,4 +440,78 @@ e4b8bc4, with both mended, took 40.1 minutes and 227 CPU minutes, about
 10 to 20 % of it from the host's load, since unchanged decks cost that much
 more than an hour earlier. The 12 zero-IF samples take 39 % of the
 simulation time, and the fault's rerun of the chain adds about 9 minutes of
-wall time after every row is done. ``ci_budget`` stays pending.
+wall time after every row is done.
+
+The fourth attempt met the budget. The zero-IF window shrank from 64 to 32 LO
+periods (13 ns). Its halves lie closer to the end of the segment, so 60 ns
+segments settle as far within the drift limit as 75 ns segments did with the
+longer window: recomputed from the raw files of the run of commit e4b8bc4, the
+worst drift at 60 ns is 3.9e-4 over the 12 samples at tt, and 8.5e-4 at ss,
+1.32 V and -40 C, where ``gain_pvt`` therefore keeps 65 ns (4.7e-4). The
+extraction merges the strings of 20 and 5 rppd segments of the sense
+resistors, which were 92 of the core's 124 resistor instances and cost about a
+fifth of each simulation. The loop-gain bench no longer spends 5 s per
+analysis on Newton and gmin steps that always fail, and the chain settles 40
+ns before its window instead of 60 ns, which moves its gain by under 0.002 dB.
+The sign-off run of commit 46bb246 took 27.1 minutes and 153 CPU minutes, and
+``ci_budget`` left the pending list. With the loop-gain bench's operating
+point repaired as well (below), the run of commit 4ba339e took 26.1 minutes
+and 140 CPU minutes.
+
+Trapezoidal integration wobbles at ff_hot
+-----------------------------------------
+
+Trapezoidal integration took about a quarter fewer steps than gear on the
+zero-IF decks and moved the figures at tt by about 0.02 dB. At ff_hot it
+left a wobble: the first window of a nominal ``zero_if`` run drifted by
+0.42 % between its halves, against 0.1 %, and the chain's image bin came up
+from 75 dB to about 46 dB below the wanted tone. The trapezoidal rule does
+not damp the ringing of the stiff nodes that the LO edges excite, and gear
+does. These figures come from runs of the decks of commit 46bb246 with
+``method=trap`` added. Every bench keeps gear, the configuration's method.
+
+Loop-gain operating point options lost at reset
+-----------------------------------------------
+
+The ``stability`` bench set ``optran`` once, before its loop over the held LO
+phases, for a transient fallback of 4 us in 1 ns steps. Each ``reset``
+restored ngspice's defaults, so every one of the 26 analyses ran Newton and
+gmin stepping, which always fail here (5 s each at tt), then source stepping,
+and at ss_cold the default transient of 10 us in 100 ns steps. Commit 46bb246
+sets ``optran`` after each ``reset``, with source stepping at once. Its
+fallback of 4 us in 1 ns steps then took 453 s at ss_cold in the sign-off run
+of that commit, so commit 4ba339e falls back to 10 us in 100 ns steps, which
+had found the operating point at ss_cold in the earlier runs. The bench took
+7 s at tt and 113 s at ss_cold in the run of commit 4ba339e, against 202 s
+and 378 s in the run of commit e4b8bc4, with margins within 0.05 degree of
+that run's.
+
+LO timing operating point under mismatch at ss_cold
+---------------------------------------------------
+
+On the extracted core of commit 46bb246, samples 1 and 4 of ``lo_timing`` at
+ss_cold found no operating point in ``make mismatch``. Newton, gmin stepping
+and source stepping failed, and ngspice's transient fallback stopped with a
+time step too small. Without the replica switch that reads the threshold,
+source stepping converged. That replica's gate node has only a current
+source and the diode-connected switch, and while source stepping ramps the
+current, the switch can leave the node without a DC path. A 1 GOhm leak to
+ground (about 1 nA against 20 uA) fixed both samples and moves the other
+samples' figures by under 0.001 ps (``signoff sim`` of the 12 samples on
+commit 4ba339e).
+
+Image rejection at ss_cold under mismatch
+-----------------------------------------
+
+The 12 fixed-seed ``zero_if`` samples of the extracted core at ss_cold gave
+29.41 dB of image rejection in sample 9, below the specification's 30 dB
+(``make mismatch`` on commit 46bb246). The locked row runs at tt, where the
+worst sample gives 38.5 dB, so CI does not see it. The gain error reaches
+0.58 dB at ss_cold against 0.19 dB at tt, and it follows the difference of
+the I and Q pulse widths at the switch threshold, about 0.1 dB for each ps
+(records of ``doc/corners.rst``). At ss_cold each pulse is about 65 ps wide
+at the threshold, and the slow edges crossing a threshold high in the swing
+turn the chains' mismatch into up to 6 ps of width. A gate drive whose pulse
+at the threshold does not depend on the edge rate would serve both this and
+``lo_dead``, and it is not built. The miss stands on the pending list as
+``image_rejection_ss_cold``.

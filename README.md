@@ -12,7 +12,7 @@ gm device is one finger of the LNA's input transistor at its current density,
 so the LNA's transconductance follows the bias resistor, and the TIA's
 feedback resistor is made of the same rppd units, which holds the gain within
 1.9 dB over supply and temperature at every corner (sign-off run of commit
-e4b8bc4).
+4ba339e).
 
 ```
                  vdd          vdd
@@ -49,7 +49,7 @@ common mode and 1 pF to `vss`.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a fresh clone of
-commit e4b8bc4 (21 December 2026), at the three corners of the specification
+commit 4ba339e (21 December 2026), at the three corners of the specification
 (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). In
 that run every bench that places the core simulates the drawn core as
 extracted from its layout (capacitance only). `stability` and `startup` do not
@@ -58,14 +58,14 @@ the LO gap under mismatch are the worst of 12 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, lowest over supply and temperature | at least 24 dB | 30.56 | 29.70 | 30.60 | extracted core | met |
-| Gain spread over supply and temperature | at most 3 dB | 0.88 | 1.89 | 0.60 | extracted core | met |
+| Conversion gain, lowest over supply and temperature | at least 24 dB | 30.56 | 29.70 | 30.61 | extracted core | met |
+| Gain spread over supply and temperature | at most 3 dB | 0.88 | 1.88 | 0.60 | extracted core | met |
 | LNA noise figure at 2.44 GHz | at most 4.5 dB | 2.50 | 1.98 | 2.90 | extracted core | met |
 | S11, 2.40 to 2.48 GHz | at most -7 dB | -24.4 | -22.4 | -17.6 | extracted core | met |
-| Image rejection, untrimmed, 12 samples | at least 30 dB | 37.8 | | | extracted core | met |
+| Image rejection, untrimmed, 12 samples | at least 30 dB | 38.5 | | | extracted core | met |
 | In-band IIP3 | at least -15 dBm | | | | model | not built |
 | Supply power | at most 14 mW at tt | 12.27 | 8.38 | 17.60 | extracted core | met |
-| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.13 | 29.88 | 31.11 | extracted core | met |
+| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.13 | 29.87 | 31.11 | extracted core | met |
 | TIA differential phase margin | at least 60 deg | 70.6 | 71.7 | 68.0 | schematic | met |
 | TIA common-mode phase margin | at least 45 deg | 83.7 | 83.4 | 85.8 | schematic | met |
 | Bias start-up settling | at most 5 us | 0.17 | 0.24 | 0.15 | schematic | met |
@@ -73,32 +73,35 @@ the LO gap under mismatch are the worst of 12 fixed-seed samples.
 | Cascade noise figure, estimate (stretch) | at most 7 dB | 7.12 | 7.39 | 7.47 | extracted core | missed |
 | Core transimpedance (configuration `core`) | at least 50 dBohm | 54.81 | 55.29 | 53.87 | extracted core | met |
 | LO gap at the switch threshold (project) | at least 0 ps | 11.97 | 35.67 | 6.62 | extracted core | met |
-| LO gap, 12 samples (project) | at least 0 ps | 6.54 | | 2.40 | extracted core | met |
+| LO gap, 12 samples (project) | at least 0 ps | 6.47 | | 2.28 | extracted core | met |
 | LO dead time (project) | at most 8 ps | 12.39 | 36.25 | 6.90 | extracted core | pending |
 | Bias replica loop phase margin (project) | at least 60 deg | 73.2 | 72.3 | 73.2 | schematic | met |
-| TIA input common mode from 0.28 vdd (project) | at most 20 mV | 2.4 | 7.6 | 1.3 | extracted core | met |
+| TIA input common mode from 0.28 vdd (project) | at most 20 mV | 2.5 | 7.6 | 1.3 | extracted core | met |
 
 The drawn core costs some gain and LO timing. The same rows on the schematic,
 with estimated wire loads, come from the sign-off run (`make signoff`) of
-commit dfcde30 on this machine, whose benches differ only in the solver, the
-time step of two zero-IF benches and the LO timing bench's settling, and the
-core's transimpedance from `signoff sim signoff/core.toml core_gain
---schematic` on commit e4b8bc4:
+commit dfcde30 on this machine, whose benches differ in the solver, the
+zero-IF windows and segments, the time step of two zero-IF benches, the
+chain's and the LO timing bench's settling and the loop-gain bench's
+operating point, and the core's transimpedance from `signoff sim
+signoff/core.toml core_gain --schematic` on commit e4b8bc4. The 12 image
+rejection samples of the two columns are different draws, because the
+extracted core has other device instances:
 
 | Row | Schematic, tt / ss_cold / ff_hot | Extracted core, tt / ss_cold / ff_hot |
 |---|---|---|
-| Conversion gain (dB) | 30.65 / 30.47 / 30.57 | 30.56 / 29.70 / 30.60 |
-| Gain spread (dB) | 0.69 / 1.07 / 0.54 | 0.88 / 1.89 / 0.60 |
-| Image rejection, worst of 12 at tt (dB) | 36.8 | 37.8 |
-| Chain gain (dB) | 31.14 / 30.54 / 31.10 | 31.13 / 29.88 / 31.11 |
-| Chain's image bin below the wanted tone (dB) | 98.5 / 83.3 / 97.1 | 68.0 / 57.9 / 75.1 |
+| Conversion gain (dB) | 30.65 / 30.47 / 30.57 | 30.56 / 29.70 / 30.61 |
+| Gain spread (dB) | 0.69 / 1.07 / 0.54 | 0.88 / 1.88 / 0.60 |
+| Image rejection, worst of 12 at tt (dB) | 36.8 | 38.5 |
+| Chain gain (dB) | 31.14 / 30.54 / 31.10 | 31.13 / 29.87 / 31.11 |
+| Chain's image bin below the wanted tone (dB) | 98.5 / 83.3 / 97.1 | 67.9 / 59.1 / 75.3 |
 | Supply power (mW) | 11.95 / 8.20 / 17.21 | 12.27 / 8.38 / 17.60 |
 | Core transimpedance (dBohm) | 54.77 / 55.84 / 53.82 | 54.81 / 55.29 / 53.87 |
 | LO edge, 10 to 90 % (ps) | 32.0 / 40.7 / 26.5 | 38.7 / 50.1 / 31.6 |
 | LO gap (ps) | 8.61 / 26.90 / 5.14 | 11.97 / 35.67 / 6.62 |
-| LO gap, 12 samples at tt and ff_hot (ps) | 3.44 / 0.68 | 6.54 / 2.40 |
+| LO gap, 12 samples at tt and ff_hot (ps) | 3.44 / 0.68 | 6.47 / 2.28 |
 | LO dead time (ps) | 8.62 / 26.90 / 5.14 | 12.39 / 36.25 / 6.90 |
-| TIA input common mode from 0.28 vdd (mV) | 2.5 / 7.6 / 1.2 | 2.4 / 7.6 / 1.3 |
+| TIA input common mode from 0.28 vdd (mV) | 2.5 / 7.6 / 1.2 | 2.5 / 7.6 / 1.3 |
 | Cascade noise figure, estimate (dB) | 7.04 / 7.18 / 7.42 | 7.12 / 7.39 / 7.47 |
 
 Each LO line of the drawn core carries about 23 fF of wiring (18.8 fF to
@@ -119,14 +122,17 @@ lvs (Rf of I drawn 4.56 um long against 18.25 um).
 Other figures of the same run: the TIA inputs sit at 0.334, 0.295 and 0.371 V
 at tt, ss_cold and ff_hot. The LO pulse at the switch gates is 24.2, 22.2 and
 23.7 % wide at vdd/2. The zero-IF offsets of the 12 samples at tt lie within
-10.3 mV, against about 35 mV of signal, and the 0 and 180 degree segments
-remove them. The cascade noise figure is an estimate from `.noise` with the
-switches held in one LO phase, the mixer factor taken from the LO chains' own
-pulse in the same deck, and a noiseless 450 ohm at each TIA input in place of
-the running-LO source impedance. It does not count harmonic folding.
+10.2 mV, against about 35 mV of signal, and the 0 and 180 degree segments
+remove them. Source stepping missed the operating point of sample 3, which
+ngspice's transient fallback then found (signoff notes it), and its segments
+settled within the drift limit as the others did. The cascade noise figure is
+an estimate from `.noise` with the switches held in one LO phase, the mixer
+factor taken from the LO chains' own pulse in the same deck, and a noiseless
+450 ohm at each TIA input in place of the running-LO source impedance. It does
+not count harmonic folding.
 
 `gain_pvt` reads each of its five supply and temperature points from one
-75 ns segment with the RF tone on the LO, the gain of nominal devices, whose
+65 ns segment with the RF tone on the LO, the gain of nominal devices, whose
 Q is I turned by 90 degrees and whose outputs carry no offset. The nominal
 `zero_if` run of the extracted core at tt (`signoff sim`, commit 54d2ca2)
 gave offsets of 0.25 mV or less against about 35 mV of signal, which would
@@ -142,8 +148,12 @@ best figure after three recorded attempts.
 `signoff/pending` lists every row, part and planted fault that is not met or
 not built, with its reason. The real-number model with its rows and its
 planted fault, the TIA two-tone bench and the running-LO source impedance
-are among them. The records outside CI, mismatch at
-ss_cold and ff_hot and the crossings of the ranges, are in `doc/corners.rst`.
+are among them. The records outside CI, mismatch at ss_cold and ff_hot and
+the crossings of the ranges, are in `doc/corners.rst`. At ss_cold one of the
+12 samples of the extracted core gives 29.4 dB of image rejection, below the
+specification's 30 dB, because the I and Q pulse widths at the switch
+threshold differ by up to 6 ps there. It stands on the pending list as
+`image_rejection_ss_cold`.
 
 ## Layout
 
@@ -185,8 +195,14 @@ Magic extraction with the fingers of each transistor merged (signoff's own
 keeps every finger as a device, on which the core's bench reached its
 30 minute time-out), the baseband nets named after the schematic's, and every coupling capacitor
 except those of resistor bodies, which the kit's rppd model already carries
-(4721 of Magic's 5280 fF, from `make layout` on commit e4b8bc4). signoff checks that it matches the schematic and
-holds at least half of Magic's capacitance. The transient benches that place
+(4721 of Magic's 5280 fF, from `make layout` on commit e4b8bc4). The
+strings of 20 and 5 rppd segments that draw the OTAs' sense resistors become
+one device each, because every segment is a model instance of its own. The
+contact heads of each joint are kept as 0.27 um of length, and the joints'
+capacitors move to the string's first end, so the core's 124 resistor
+instances fall to 32 and 4719 fF remain (`make layout` on commit 46bb246).
+signoff checks that it matches the schematic and holds at least half of
+Magic's capacitance. The transient benches that place
 the core run with KLU, because the default solver spends most of each step
 factorising a matrix with that many capacitors. `stability` opens loops
 inside the TIA, so it is built from the core's schematic parts with estimated
@@ -194,33 +210,40 @@ wire loads and does not see the layout.
 
 ## Run times
 
-CPU seconds of every simulation in the sign-off run of commit e4b8bc4, read
+CPU seconds of every simulation in the sign-off run of commit 4ba339e, read
 from `/proc` by `bench/cputime.tcl` while the two configurations ran side by
 side on this machine's 8 cores (`build/cputime.txt`). Magic, netgen and
 KLayout are not in it.
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `zero_if` | 225 ns zero-IF transient per sample, 12 samples at tt | 393 to 473 s, 5255 s in all | | |
-| `gain_pvt` | five 75 ns zero-IF transients, one per supply and temperature point | 774 s | 765 s | 806 s |
-| `core_gain` | 225 ns zero-IF transient of the core, fed by the LNA | 498 s | 436 s | 515 s |
-| `chain` | 310 ns transient of the front end | 596 s | 531 s | 673 s |
-| `lo_timing` | 6.3 ns transient, per corner or sample | 43 s, samples 32 to 43 s | 37 s | 31 s, samples 24 to 36 s |
-| `stability` | 26 AC loop analyses | 202 s | 378 s | 38 s |
-| `startup` | four start-ups of up to 110 us | 68 s | 76 s | 72 s |
-| `noise` | a 2.5 ns transient, then `.noise` and AC points | 92 s | 106 s | 40 s |
-| `lna` | `.ac` and `.noise` | 15 s | 16 s | 4 s |
+| `zero_if` | 180 ns zero-IF transient per sample, 12 samples at tt | 235 to 276 s, 3061 s in all | | |
+| `gain_pvt` | five 65 ns zero-IF transients, one per supply and temperature point | 475 s | 459 s | 514 s |
+| `core_gain` | 180 ns zero-IF transient of the core, fed by the LNA | 261 s | 229 s | 262 s |
+| `chain` | 290 ns transient of the front end | 443 s | 402 s | 508 s |
+| `lo_timing` | 6.3 ns transient, per corner or sample | 27 s, samples 26 to 30 s | 27 s | 24 s, samples 23 to 26 s |
+| `stability` | 26 AC loop analyses | 7 s | 113 s | 14 s |
+| `startup` | four start-ups of up to 110 us | 63 s | 62 s | 63 s |
+| `noise` | a 2.5 ns transient, then `.noise` and AC points | 54 s | 67 s | 20 s |
+| `lna` | `.ac` and `.noise` | 8 s | 4 s | 3 s |
 
-The planted fault's rerun of the chain took 529 s. No simulation took more
-than 673 s. The whole of `.ci/run` took 40.1 minutes and 227 CPU minutes
-(user and system time of every process), over the project's budget of 30
-minutes and 180 CPU minutes, so `ci_budget` stays pending. The same benches
-cost 10 to 20 % less in the run of commit 1feffd9 an hour earlier (for
-example 509 s against 618 s for the three runs of `stability`, whose deck
-did not change), so
-the figures move with the load of this host. The 12 zero-IF samples take
-39 % of the simulation time, and the planted fault's rerun of the chain
-starts only when every row is done, which adds about 9 minutes of wall time.
+The planted fault's rerun of the chain took 388 s, and it starts only when
+every row is done. No simulation took more than 508 s. The whole of
+`.ci/run` took 26.1 minutes and 140 CPU minutes (user and system time of
+every process), within the project's budget of 30 minutes and 180 CPU
+minutes. The run of commit 46bb246, an hour earlier and with the loop-gain
+bench still spending 453 s at ss_cold, took 27.1 minutes and 153 CPU
+minutes. CPU times move with the load of this host by 10 to 20 % between
+runs of the same decks.
+
+Each zero-IF window is 32 LO periods, whose two halves may differ by at most
+0.1 % of the settled output. The segments are 60 ns long (65 ns in
+`gain_pvt`, whose point at 1.32 V and -40 C settles slowest). At the end of
+each segment the worst drift, recomputed with this window from the raw files
+of the run of commit e4b8bc4, is about half the limit. The chain at
+ss_cold, whose deck did not change between the two runs, gave 29.89 dB in
+the run of commit 46bb246 and 29.87 dB here, while tt and ff_hot repeated to
+every printed digit.
 
 ## Use
 
