@@ -120,10 +120,10 @@ foreach held 0 1 2 3
   alterparam phase = $held
   reset
 
-  * the first newton run and gmin stepping always fail here and cost 5 s per
-  * analysis, so source stepping starts at once. at ss_cold it often misses
-  * too, and a transient of 10 us in 100 ns steps finds the operating point.
-  * reset restores the defaults, so this follows each one
+  * the first newton run and gmin stepping fail at tt and ss_cold and cost 5 s
+  * per analysis, so source stepping starts at once. at ss_cold it often
+  * misses too, and a transient of 10 us in 100 ns steps finds the operating
+  * point. reset restores the defaults, so this follows each one
   optran 0 0 1 100n 10u 0
 
   foreach side 0 1

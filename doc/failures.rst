@@ -451,7 +451,7 @@ worst drift at 60 ns is 3.9e-4 over the 12 samples at tt, and 8.5e-4 at ss,
 extraction merges the strings of 20 and 5 rppd segments of the sense
 resistors, which were 92 of the core's 124 resistor instances and cost about a
 fifth of each simulation. The loop-gain bench no longer spends 5 s per
-analysis on Newton and gmin steps that always fail, and the chain settles 40
+analysis on Newton and gmin steps that fail at tt and ss_cold, and the chain settles 40
 ns before its window instead of 60 ns, which moves its gain by under 0.002 dB.
 The sign-off run of commit 46bb246 took 27.1 minutes and 153 CPU minutes, and
 ``ci_budget`` left the pending list. With the loop-gain bench's operating
@@ -476,15 +476,15 @@ Loop-gain operating point options lost at reset
 The ``stability`` bench set ``optran`` once, before its loop over the held LO
 phases, for a transient fallback of 4 us in 1 ns steps. Each ``reset``
 restored ngspice's defaults, so every one of the 26 analyses ran Newton and
-gmin stepping, which always fail here (5 s each at tt), then source stepping,
-and at ss_cold the default transient of 10 us in 100 ns steps. Commit 46bb246
-sets ``optran`` after each ``reset``, with source stepping at once. Its
-fallback of 4 us in 1 ns steps then took 453 s at ss_cold in the sign-off run
-of that commit, so commit 4ba339e falls back to 10 us in 100 ns steps, which
-had found the operating point at ss_cold in the earlier runs. The bench took
-7 s at tt and 113 s at ss_cold in the run of commit 4ba339e, against 202 s
-and 378 s in the run of commit e4b8bc4, with margins within 0.05 degree of
-that run's.
+gmin stepping, which fail at tt and ss_cold (5 s each at tt), then source
+stepping, and at ss_cold the default transient of 10 us in 100 ns steps.
+Commit 46bb246 sets ``optran`` after each ``reset``, with source stepping at
+once. Its fallback of 4 us in 1 ns steps then took 453 s at ss_cold in the
+sign-off run of that commit, so commit 4ba339e falls back to 10 us in 100 ns
+steps, which had found the operating point at ss_cold in the earlier runs. The
+bench took 7 s at tt and 113 s at ss_cold in the run of commit 4ba339e,
+against 202 s and 378 s in the run of commit e4b8bc4, with margins within 0.05
+degree of that run's.
 
 LO timing operating point under mismatch at ss_cold
 ---------------------------------------------------

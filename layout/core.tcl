@@ -793,6 +793,10 @@ foreach line $kept {
     } elseif {[regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+l=(\S+)u\s+w=(\S+)u\s*$} $line \
             -> name first second body length width]} {
         dict set resistors $name [list $first $second $body $length $width]
+        dict incr uses $body
+    } elseif {[regexp -nocase {^x\S+\s+\S+\s+\S+\s+\S+\s+rppd\s} $line]} {
+        # the merge below rewrites every rppd line, so one it cannot read would be lost
+        error "unread rppd line in the extraction: $line"
     } elseif {[regexp -nocase {^x} $line]} {
         foreach node [lrange [lsearch -all -inline -not [lrange $line 1 end] *=*] 0 end-1] {
             dict incr uses $node

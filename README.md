@@ -240,10 +240,16 @@ Each zero-IF window is 32 LO periods, whose two halves may differ by at most
 0.1 % of the settled output. The segments are 60 ns long (65 ns in
 `gain_pvt`, whose point at 1.32 V and -40 C settles slowest). At the end of
 each segment the worst drift, recomputed with this window from the raw files
-of the run of commit e4b8bc4, is about half the limit. The chain at
-ss_cold, whose deck did not change between the two runs, gave 29.89 dB in
-the run of commit 46bb246 and 29.87 dB here, while tt and ff_hot repeated to
-every printed digit.
+of the run of commit e4b8bc4, is about half the limit.
+
+The chain at ss_cold does not repeat to the last digit. With the same deck it
+gave 29.89 dB in the run of commit 46bb246, 29.87 dB here and 29.88 dB in the
+run of commit b6dc805, while tt and ff_hot repeated to every printed digit.
+Magic numbers and orders the extracted capacitors differently on each build
+(an extraction built on commit 46bb246 and one built after the layout
+script's last change, from the same drawing, hold the same devices and values
+in another order), which changes the order of the circuit matrix. That
+is the likely cause, and it was not tested further.
 
 ## Use
 
