@@ -214,10 +214,14 @@ Repairs after the first cut
      - serious
      - The bench's LO starts with phase 0 high, so the operating point ties
        the RF node to a TIA input, and the mismatch samples at ss_cold hold
-       the time step to 1/64 of the LO period.
+       the time step to 1/64 of the LO period. On the extracted core the LO
+       timing bench's replica gate has a 1 GOhm leak, without which two
+       samples at ss_cold found no operating point.
      - ``make mismatch`` (``zero_if`` and ``lo_timing`` over 12 samples at
-       ss_cold and ff_hot), recorded in ``doc/corners.rst``. Every sample
-       finds its operating point and gives a figure.
+       ss_cold and ff_hot) on commit 46bb246 and the ``lo_timing`` samples
+       at ss_cold on commit 4ba339e, recorded in ``doc/corners.rst``. Every
+       sample gives a figure, two ``zero_if`` samples at ss_cold through
+       ngspice's transient fallback.
    * - R8
      - The chain's gain at ss_cold fell 1.5 dB at -22 dBm, which leaves little
        margin for the in-band IIP3.
