@@ -8,10 +8,11 @@ PYTHON_EXE ?= python3
 
 all: chain
 
-chain:
+# every bench that places the core reads its extraction, which layout writes
+chain: layout
 	signoff sim signoff/frontend.toml chain --corner tt
 
-bench:
+bench: layout
 	signoff sim signoff/frontend.toml $(BENCH) --corner $(CORNER)
 
 unit:
@@ -52,22 +53,19 @@ signoff: layout
 
 test: unit signoff
 
-# outside CI: the fixed-seed samples at the slow and fast corners, and each
-# block's shortest bench where the specification's ranges cross. at ss_cold
-# the zero-IF time step is held to 1/64 of the LO period, because the
-# numerical wobble of the default step exceeds the drift check there
-mismatch:
+# outside CI: the fixed-seed samples at the corners that CI does not sample,
+# and each block's shortest bench where the specification's ranges cross
+mismatch: layout
 	@status=0; \
-	signoff sim signoff/frontend.toml zero_if --corner ss_cold --samples 12 \
-		--at steps_per_period=64 --out build/signoff/mismatch.zero_if.ss_cold || status=1; \
-	signoff sim signoff/frontend.toml zero_if --corner ff_hot --samples 12 \
-		--out build/signoff/mismatch.zero_if.ff_hot || status=1; \
-	for corner in ss_cold ff_hot; do \
-		signoff sim signoff/frontend.toml lo_timing --corner $$corner --samples 12 \
-			--out build/signoff/mismatch.lo_timing.$$corner || status=1; \
-	done; exit $$status
+	for corner in tt ff_hot; do \
+		signoff sim signoff/frontend.toml zero_if --corner $$corner --samples 12 \
+			--out build/signoff/mismatch.zero_if.$$corner || status=1; \
+	done; \
+	signoff sim signoff/frontend.toml lo_timing --corner ss_cold --samples 12 \
+		--out build/signoff/mismatch.lo_timing.ss_cold || status=1; \
+	exit $$status
 
-crossings:
+crossings: layout
 	@status=0; for corner in ss_high_cold ff_low_hot ss_passives_bcs ff_passives_wcs; do \
 		for bench in lna lo_timing stability startup; do \
 			signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \

@@ -5,11 +5,6 @@ IMPAQ zero IF, RF tone on the LO at 0, 90 and 180 degrees
 
 .param f_lo=2.44e9 rf_amp=2m first=60n segment=60n measure=32
 
-* steps_per_period > 0 holds the time step to that fraction of the LO period.
-* the step pattern then repeats every period, which removes a numerical wobble
-* of about 0.2 % at ss_cold that the drift check refuses, for about 10 % more cpu
-.param steps_per_period=0 max_step={steps_per_period > 0 ? 1/(f_lo*steps_per_period) : 20p}
-
 vsupply vdd 0 {vdd}
 vphase phase 0 pwl(0 0 {first} 0 {first+1p} 90 {first+segment} 90 {first+segment+1p} 180)
 brf src 0 v={rf_amp}*cos(2*pi*f_lo*time + v(phase)*pi/180)
@@ -19,7 +14,10 @@ xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 .include bench/testbed_options.spice
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
-.tran 20p {first+2*segment} 0 {max_step}
+* the step is held to 1/64 of the LO period, so its pattern repeats every
+* period. a free step leaves a numerical wobble of about 0.2 % at ss_cold,
+* which the drift check refuses
+.tran 20p {first+2*segment} 0 {1/(64*f_lo)}
 
 .control
 set filetype=binary

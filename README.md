@@ -60,8 +60,8 @@ the LO gap under mismatch are the worst of 12 fixed-seed samples.
 |---|---|---|---|---|---|---|
 | Conversion gain, lowest over supply and temperature | at least 24 dB | 30.56 | 29.70 | 30.61 | extracted core | met |
 | Gain spread over supply and temperature | at most 3 dB | 0.88 | 1.88 | 0.60 | extracted core | met |
-| LNA noise figure at 2.44 GHz | at most 4.5 dB | 2.50 | 1.98 | 2.90 | extracted core | met |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -24.4 | -22.4 | -17.6 | extracted core | met |
+| LNA noise figure at 2.44 GHz | at most 4.5 dB | 2.50 | 1.98 | 2.90 | schematic LNA, extracted core as its load | met |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -24.4 | -22.4 | -17.6 | schematic LNA, extracted core as its load | met |
 | Image rejection, untrimmed, 12 samples | at least 30 dB | 38.5 | | | extracted core | met |
 | In-band IIP3 | at least -15 dBm | | | | model | not built |
 | Supply power | at most 14 mW at tt | 12.27 | 8.38 | 17.60 | extracted core | met |
@@ -265,9 +265,9 @@ list `signoff/pending`.
 | `make` | Runs the chain at the typical corner and prints its gain, image rejection and power |
 | `make test` | Runs the tcltest suite, prints the pending list and runs `signoff run` on each configuration in `signoff/` |
 | `make bench BENCH=zero_if CORNER=ss_cold` | Runs one bench at one corner |
-| `make mismatch` | Runs the 12 fixed-seed samples of `zero_if` and `lo_timing` at ss_cold and ff_hot, outside CI |
+| `make mismatch` | Runs the 12 fixed-seed samples of `zero_if` at tt and ff_hot and of `lo_timing` at ss_cold, outside CI |
 | `make crossings` | Runs `lna`, `lo_timing`, `stability` and `startup` at the crossings of the ranges, outside CI |
-| `make lock` | Copies the locked limits from the steering folder |
+| `make lock` | Copies the locked limit files from `../shared/lock/signoff/` into `signoff/` |
 | `make layout` | Draws the core into `build/layout/core.gds` (also run by `make test`) |
 | `make picture` | Draws the core and renders `doc/core_layout.png` with KLayout's Python module |
 
