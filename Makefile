@@ -3,8 +3,9 @@ BENCH ?= chain
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
+TWO_TONE_AT ?=
 
-.PHONY: all chain bench unit layout picture signoff test lock mismatch crossings clean
+.PHONY: all chain bench unit layout picture signoff test lock mismatch crossings two-tone clean
 
 all: chain
 
@@ -71,6 +72,19 @@ crossings: layout
 			signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 		done; \
 	done; exit $$status
+
+# outside CI: two tones 2.0 and 2.2 MHz above the LO at tt and ss_cold, two
+# levels each. every run simulates 5 us, about an hour of CPU, so two run at
+# a time. TWO_TONE_AT="--at f_two=2.5e6" takes the 2 us pair
+two-tone: layout
+	@mkdir -p build/two_tone
+	@status=0; \
+	signoff sim signoff/frontend.toml two_tone --corner tt,ss_cold -j 2 \
+		--at p_tone=-40,-34 $(TWO_TONE_AT) --out build/two_tone/signoff \
+		> build/two_tone/signoff.log 2>&1 || status=1; \
+	cat build/two_tone/signoff.log; \
+	tclsh bench/two_tone_slope.tcl build/two_tone/signoff.log || status=1; \
+	exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -18,4 +18,6 @@ guarded {
     figure edge_ps [expr {1e12 * [dict get $result edge]}]
     figure gap_ps [expr {1e12 * [dict get $result gap]}]
     figure dead_ps [expr {1e12 * [dict get $result dead]}]
+    # below a tenth of a femtosecond the difference is the interpolation's own
+    figure width_iq_ps [expr {round(1e16 * abs([dict get $result width_iq])) / 1e4}]
 }

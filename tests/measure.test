@@ -315,8 +315,29 @@ test lo-figures "width, edge, gap and dead time of four hand-made phases" -body 
     set at_threshold [expr {$width - 0.5 * $edge}]
     set gap [expr {$period / 4 - $at_threshold}]
     list [near [dict get $result width_pct] 24 0.01] [near [dict get $result edge] 25e-12 0.01e-12] \
-        [near [dict get $result gap] $gap 0.01e-12] [near [dict get $result dead] $gap 0.01e-12]
-} -result {1 1 1 1}
+        [near [dict get $result gap] $gap 0.01e-12] [near [dict get $result dead] $gap 0.01e-12] \
+        [near [dict get $result width_iq] 0 0.01e-12]
+} -result {1 1 1 1 1}
+
+test lo-width-iq "I less Q width at the threshold, a wider pulse in each phase in turn" -body {
+    set tl [case_grid [expr {6 * $period}] 0.1e-12]
+    set edge [expr {25e-12 / 0.8}]
+    set results {}
+    foreach wide {0 1 2 3} {
+        set gates {}
+        foreach k {0 1 2 3} {
+            set width [expr {0.24 * $period + ($k == $wide ? 3e-12 : 0)}]
+            lappend gates [case_pulses $tl $period [expr {$k * $period / 4 + 0.5 * $edge}] $width $edge 1.2]
+        }
+        set result [impaq::timing::lo $tl $gates 1.2 0.9 $period $period]
+        lappend results [format %.2f [expr {1e12 * [dict get $result width_iq]}]]
+    }
+    set results
+} -result {1.50 -1.50 1.50 -1.50}
+
+test lo-width-iq-missing "a phase with no whole pulse gives no width difference" -body {
+    impaq::timing::width_iq {{{0 1e-10}} {} {{0 1e-10}} {{0 1e-10}}}
+} -returnCodes error -result "a phase has no whole pulse"
 
 test lo-overlap "an overlapping phase gives a negative gap, skew in either phase" -body {
     set tl [case_grid [expr {6 * $period}] 0.1e-12]

@@ -1,5 +1,5 @@
 namespace eval ::impaq::timing {
-    namespace export crossings pulses handovers lo
+    namespace export crossings pulses handovers width_iq lo
 }
 
 # Times at which y crosses level, as {time direction} with direction rise or
@@ -65,10 +65,32 @@ proc ::impaq::timing::handovers {pulse_lists} {
     return $gaps
 }
 
+# Mean width of the I pulses (phases 0 and 180) less that of the Q pulses (90
+# and 270), from each phase's list of pulses.
+proc ::impaq::timing::width_iq {pulse_lists} {
+    if {[llength $pulse_lists] != 4} {
+        error "four phases expected, [llength $pulse_lists] given"
+    }
+    set means {}
+    foreach pulses $pulse_lists {
+        if {[llength $pulses] == 0} {
+            error "a phase has no whole pulse"
+        }
+        set sum 0.0
+        foreach pulse $pulses {
+            set sum [expr {$sum + [lindex $pulse 1] - [lindex $pulse 0]}]
+        }
+        lappend means [expr {$sum / [llength $pulses]}]
+    }
+    lassign $means width_0 width_90 width_180 width_270
+    expr {($width_0 + $width_180 - $width_90 - $width_270) / 2.0}
+}
+
 # LO figures of the four switch gates (in phase order) from t0: widths at the
 # middle level in percent of the period (the one furthest from target), edge
-# time from 10 to 90 % of the swing (the slowest), and the least gap and the
-# longest dead time at the switch threshold, in seconds.
+# time from 10 to 90 % of the swing (the slowest), the least gap and the
+# longest dead time at the switch threshold, and the I less Q width there, in
+# seconds.
 proc ::impaq::timing::lo {t gates swing threshold period t0 {target 24.0}} {
     if {[llength $gates] != 4} {
         error "four gates expected, [llength $gates] given"
@@ -108,5 +130,6 @@ proc ::impaq::timing::lo {t gates swing threshold period t0 {target 24.0}} {
         width_pct [::impaq::furthest $widths $target] \
         edge [::impaq::worst $edges max] \
         gap [::impaq::worst $gaps min] \
-        dead [::impaq::worst $gaps max]]
+        dead [::impaq::worst $gaps max] \
+        width_iq [width_iq $at_threshold]]
 }
