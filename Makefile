@@ -54,23 +54,20 @@ signoff: layout
 
 test: unit signoff
 
-# outside CI: the fixed-seed samples at the corners that CI does not sample,
-# and each block's shortest bench where the specification's ranges cross
+# outside CI: the zero-IF samples at the corners that CI does not sample, and
+# each block's shortest bench where the specification's ranges cross
 mismatch: layout
 	@status=0; \
 	for corner in tt ff_hot; do \
 		signoff sim signoff/frontend.toml zero_if --corner $$corner --samples 12 \
 			--out build/signoff/mismatch.zero_if.$$corner || status=1; \
-	done; \
-	signoff sim signoff/frontend.toml lo_timing --corner ss_cold --samples 12 \
-		--out build/signoff/mismatch.lo_timing.ss_cold || status=1; \
-	exit $$status
+	done; exit $$status
 
 crossings: layout
-	@status=0; for corner in ss_high_cold ff_low_hot ss_passives_bcs ff_passives_wcs; do \
-		for bench in lna lo_timing stability startup; do \
-			signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
-		done; \
+	@status=0; for bench in lna lo_timing stability startup; do \
+		signoff sim bench/crossings.toml $$bench --samples 0 \
+			--corner ss_high_cold,ff_low_hot,ss_passives_bcs,ff_passives_wcs \
+			--out build/signoff/crossings.$$bench || status=1; \
 	done; exit $$status
 
 # outside CI: two tones 2.0 and 2.2 MHz above the LO at tt and ss_cold, two

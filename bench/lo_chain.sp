@@ -29,7 +29,7 @@ xreplica source gate 0 0 0 gate source source source 0 mixer
 * supply power of the four chains in mW
 bpower power 0 v=-1000*v(vdd)*i(vsupply)
 
-.save v(sw_0) v(sw_90) v(sw_180) v(sw_270) v(rf) v(gate) v(vdd) v(power)
+.save v(sw_0) v(sw_90) v(sw_180) v(sw_270) v(rf) v(gate) v(power)
 .tran 1p {settle+periods/f_lo} 0 2p
 .meas tran chain_mw avg v(power) from={settle} to={settle+periods/f_lo}
 
@@ -43,7 +43,6 @@ let gate_270 = v(sw_270)
 let rf = v(rf)
 write lo_timing.raw gate_0 gate_90 gate_180 gate_270 rf
 let threshold = v(gate)[length(v(gate)) - 1]
-let supply = v(vdd)[length(v(vdd)) - 1]
-write lo_threshold.raw threshold supply
+write lo_threshold.raw threshold
 .endc
 .end

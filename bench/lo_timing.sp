@@ -30,7 +30,7 @@ xreplica source gate 0 0 0 gate source source source 0 mixer
 rleak gate 0 1g
 
 .save v(xbed.xfe.xback.sw_0) v(xbed.xfe.xback.sw_90) v(xbed.xfe.xback.sw_180) v(xbed.xfe.xback.sw_270) v(xbed.xfe.rf)
-.save v(gate) v(vdd)
+.save v(gate)
 .tran 1p {settle+periods/f_lo} 0 2p
 
 .control
@@ -43,7 +43,6 @@ let gate_270 = v(xbed.xfe.xback.sw_270)
 let rf = v(xbed.xfe.rf)
 write lo_timing.raw gate_0 gate_90 gate_180 gate_270 rf
 let threshold = v(gate)[length(v(gate)) - 1]
-let supply = v(vdd)[length(v(vdd)) - 1]
-write lo_threshold.raw threshold supply
+write lo_threshold.raw threshold
 .endc
 .end

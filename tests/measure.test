@@ -310,7 +310,7 @@ test lo-figures "width, edge, gap and dead time of four hand-made phases" -body 
     foreach k {0 1 2 3} {
         lappend gates [case_pulses $tl $period [expr {$k * $period / 4 + 0.5 * $edge}] $width $edge 1.2]
     }
-    set result [impaq::timing::lo $tl $gates 1.2 0.9 $period $period]
+    set result [impaq::timing::lo $tl $gates 0.9 $period $period]
     # at 0.9 V each pulse is 2 x 0.15 x edge shorter than at 0.6 V
     set at_threshold [expr {$width - 0.5 * $edge}]
     set gap [expr {$period / 4 - $at_threshold}]
@@ -329,7 +329,7 @@ test lo-width-iq "I less Q width at the threshold, a wider pulse in each phase i
             set width [expr {0.24 * $period + ($k == $wide ? 3e-12 : 0)}]
             lappend gates [case_pulses $tl $period [expr {$k * $period / 4 + 0.5 * $edge}] $width $edge 1.2]
         }
-        set result [impaq::timing::lo $tl $gates 1.2 0.9 $period $period]
+        set result [impaq::timing::lo $tl $gates 0.9 $period $period]
         lappend results [format %.2f [expr {1e12 * [dict get $result width_iq]}]]
     }
     set results
@@ -338,6 +338,26 @@ test lo-width-iq "I less Q width at the threshold, a wider pulse in each phase i
 test lo-width-iq-missing "a phase with no whole pulse gives no width difference" -body {
     impaq::timing::width_iq {{{0 1e-10}} {} {{0 1e-10}} {{0 1e-10}}}
 } -returnCodes error -result "a phase has no whole pulse"
+
+test lo-coupled "a gate that swings from 0.2 to 1.3 V is read against its own swing" -body {
+    set tl [case_grid [expr {6 * $period}] 0.1e-12]
+    set edge [expr {25e-12 / 0.8}]
+    set width [expr {0.24 * $period}]
+    set gates {}
+    foreach k {0 1 2 3} {
+        set pulses [case_pulses $tl $period [expr {$k * $period / 4 + 0.5 * $edge}] $width $edge 1.1]
+        lappend gates [lmap value $pulses {expr {$value + 0.2}}]
+    }
+    # the threshold at the middle of the swing leaves the whole period less the widths
+    set result [impaq::timing::lo $tl $gates 0.75 $period $period]
+    list [near [dict get $result width_pct] 24 0.01] [near [dict get $result edge] 25e-12 0.01e-12] \
+        [near [dict get $result low] 0.2 1e-9] [near [dict get $result high] 1.3 1e-9] \
+        [near [dict get $result gap] [expr {$period / 4 - $width}] 0.01e-12]
+} -result {1 1 1 1 1}
+
+test lo-levels "the lowest low and highest high after t0, and none without samples" -body {
+    list [impaq::timing::levels {0 1 2 3} {5 0.5 1.5 0.2} 1] [catch {impaq::timing::levels {0 1} {0 1} 2}]
+} -result {{0.2 1.5} 1}
 
 test lo-overlap "an overlapping phase gives a negative gap, skew in either phase" -body {
     set tl [case_grid [expr {6 * $period}] 0.1e-12]
@@ -349,7 +369,7 @@ test lo-overlap "an overlapping phase gives a negative gap, skew in either phase
             set delay [expr {$k * $period / 4 - ($k == $late ? 20e-12 : 0)}]
             lappend gates [case_pulses $tl $period $delay [expr {0.26 * $period}] $edge 1.2]
         }
-        set result [impaq::timing::lo $tl $gates 1.2 0.6 $period $period]
+        set result [impaq::timing::lo $tl $gates 0.6 $period $period]
         lappend results [expr {[dict get $result gap] < -20e-12}] [expr {[dict get $result dead] > 0}]
     }
     set results

@@ -1,5 +1,5 @@
 namespace eval ::impaq::timing {
-    namespace export crossings pulses handovers width_iq lo
+    namespace export crossings pulses handovers width_iq levels lo
 }
 
 # Times at which y crosses level, as {time direction} with direction rise or
@@ -86,34 +86,63 @@ proc ::impaq::timing::width_iq {pulse_lists} {
     expr {($width_0 + $width_180 - $width_90 - $width_270) / 2.0}
 }
 
-# LO figures of the four switch gates (in phase order) from t0: widths at the
-# middle level in percent of the period (the one furthest from target), edge
-# time from 10 to 90 % of the swing (the slowest), the least gap and the
+# Least and greatest value of y from t0 on.
+proc ::impaq::timing::levels {t y t0} {
+    set low ""
+    set high ""
+    foreach time $t value $y {
+        if {$time < $t0} {
+            continue
+        }
+        if {$low eq "" || $value < $low} {
+            set low $value
+        }
+        if {$high eq "" || $value > $high} {
+            set high $value
+        }
+    }
+    if {$low eq ""} {
+        error "no sample after [format %g $t0] s"
+    }
+    return [list $low $high]
+}
+
+# LO figures of the four switch gates (in phase order) from t0, each gate read
+# against its own swing from t0 on, since a coupled gate does not swing from
+# rail to rail: widths at the middle of the swing in percent of the period
+# (the one furthest from target), edge time from 10 to 90 % of the swing (the
+# slowest), the greatest low and least high level, the least gap and the
 # longest dead time at the switch threshold, and the I less Q width there, in
 # seconds.
-proc ::impaq::timing::lo {t gates swing threshold period t0 {target 24.0}} {
+proc ::impaq::timing::lo {t gates threshold period t0 {target 24.0}} {
     if {[llength $gates] != 4} {
         error "four gates expected, [llength $gates] given"
     }
     set widths {}
     set edges {}
+    set lows {}
+    set highs {}
     set at_threshold {}
     foreach gate $gates {
-        set middle [pulses $t $gate [expr {$swing / 2.0}] $t0]
+        lassign [levels $t $gate $t0] low high
+        lappend lows $low
+        lappend highs $high
+        set swing [expr {$high - $low}]
+        set middle [pulses $t $gate [expr {$low + $swing / 2.0}] $t0]
         if {[llength $middle] < 2} {
             error "fewer than two whole pulses at a switch gate"
         }
         foreach pulse $middle {
             lappend widths [expr {100.0 * ([lindex $pulse 1] - [lindex $pulse 0]) / $period}]
         }
-        set low [crossings $t $gate [expr {0.1 * $swing}]]
-        set high [crossings $t $gate [expr {0.9 * $swing}]]
-        foreach crossing $low {
+        set starts [crossings $t $gate [expr {$low + 0.1 * $swing}]]
+        set ends [crossings $t $gate [expr {$low + 0.9 * $swing}]]
+        foreach crossing $starts {
             lassign $crossing time direction
             if {$time < $t0 || $direction ne "rise"} {
                 continue
             }
-            foreach other $high {
+            foreach other $ends {
                 if {[lindex $other 1] eq "rise" && [lindex $other 0] > $time} {
                     lappend edges [expr {[lindex $other 0] - $time}]
                     break
@@ -129,6 +158,8 @@ proc ::impaq::timing::lo {t gates swing threshold period t0 {target 24.0}} {
     return [dict create \
         width_pct [::impaq::furthest $widths $target] \
         edge [::impaq::worst $edges max] \
+        low [::impaq::worst $lows max] \
+        high [::impaq::worst $highs min] \
         gap [::impaq::worst $gaps min] \
         dead [::impaq::worst $gaps max] \
         width_iq [width_iq $at_threshold]]
