@@ -2,11 +2,14 @@ Corners, mismatch and crossings
 ===============================
 
 The sign-off run judges every row at tt, ss_cold and ff_hot, with the 12
-fixed-seed samples of ``zero_if`` at tt and of ``lo_timing`` at tt and ff_hot.
-This page records the runs made outside CI: the same samples at the other
-corners (``make mismatch``) and each block's shortest bench at the crossings
-of the specification's ranges (``make crossings``). Failures are kept in the
-tables.
+fixed-seed samples of ``zero_if`` at ss_cold, the worst corner for I and Q
+balance, and of ``lo_timing`` at every corner. This page records the runs made
+outside CI: the zero-IF samples at the other corners (``make mismatch``, now
+at tt and ff_hot) and each block's shortest bench at the crossings of the
+specification's ranges (``make crossings``). Failures are kept in the tables.
+Until commit cff1e62 the locked image-rejection row ran its samples at tt and
+``make mismatch`` ran them at ss_cold and ff_hot. The records below come from
+those runs, and ``make mismatch`` has not been run in its present form.
 
 The crossings come from the schematic, from ``make crossings`` on commit
 dfcde30 (21 December 2026). After its operating point search changed, the

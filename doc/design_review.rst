@@ -237,3 +237,128 @@ Repairs after the first cut
      - The tracking bias narrows the LNA current to 3.0 to 5.4 mA over the
        corners' own points.
      - ``chain`` prints power at every corner, and the README gives each.
+
+Gate drive
+----------
+
+After the drawn core missed image rejection at ss_cold in 1 of 12 samples,
+the plan gained a pulse-width row in the image-rejection budget and a gate
+drive, reviewed before design work (findings 16 to 20). Of its two
+candidates, the duty-cycle loop was tried first and dropped (design
+failures, duty-cycle loop around each chain). The plan of the AC-coupled
+drive, with the numbers of its first cut, was then reviewed by hand
+calculation against the specification alone (findings 21 to 27). Each
+finding was checked against the cut's simulations before it was accepted.
+Two were not held, and the table says why. The drive is not landed, so most
+of the runs that cover these findings are pending under ``gate_drive``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A 1 ps limit on the I less Q pulse width fails most seed sets even
+       with a perfect drive, since the worst of 12 samples lies near 1.9
+       sigma of 0.85 ps.
+     - serious
+     - Both LO rows of the budget come from one sigma of 0.6 ps an edge, with
+       2 ps of width difference (0.20 dB) and 0.8 degrees of delay.
+     - ``lo_width_iq`` at every corner and ``lo_width_iq_mismatch`` over 12
+       samples at every corner (pending, 3.11 / 5.89 / 2.57 ps on the
+       present drive in the sign-off run of commit 27fa851), and
+       ``image_rejection`` over 12 samples at ss_cold (pending).
+   * - 17
+     - An AC-coupled gate rests below the threshold with the LO held, so
+       the held benches lose the RF path.
+     - serious
+     - A hold path in each phase, driven by a hold input that the held
+       benches assert.
+     - The cut's transmission gate held the gate within 47 to 57 mV of vdd
+       and the others within 79 mV of ground at the three corners (block
+       runs while designing). Not landed (``gate_drive``).
+   * - 18
+     - A lower TIA input common mode cannot follow the threshold: the bleed
+       sinks and the PMOS pair run out of room, and ff_hot overlaps.
+     - serious
+     - Dropped, the input common mode stays at 0.28 vdd.
+     - ``tia_input_cm`` at every corner.
+   * - 19
+     - Smaller switches with a stronger last stage cannot reach the edge
+       rate within the power row.
+     - serious
+     - Dropped.
+     - ``lo_dead`` (pending) and ``supply_power``.
+   * - 20
+     - Gates that rest at the bias before the LO starts overlap by about
+       18 ps for two time constants.
+     - minor
+     - The hold path precharges the coupling capacitors and is released at
+       LO start, so the first pulses start from the chain's levels.
+     - In the cut's block runs no handover overlapped after the release. At
+       tt and ss_cold the first gap equalled the settled one, and at ff_hot
+       it was 4.5 ps against 5.7 ps. Not landed (``gate_drive``).
+   * - 21
+     - The gate levels of the plan imply a coupling ratio near 0.98, so the
+       bench seemed to lack the switch, and the power would exceed 14 mW.
+     - serious, not held
+     - None. The block bench carried the switches and 23 fF of wire. The
+       swing exceeds k vdd because the last inverter's output overshoots
+       the rails (-0.04 to 1.27 V at tt on the present drive). The whole
+       front end with the first cut took 13.31 mW at tt in a ``chain``
+       run while designing.
+     - ``supply_power`` at tt.
+   * - 22
+     - An NMOS pair that buffers the bias at 0.37 to 0.56 V leaves its tail
+       a few tens of mV.
+     - serious, not held
+     - None. The pair compares the replica's gate with the top of the shift
+       string, 0.70 to 0.90 V, and its tail sat at 0.37 V at ss_cold in an
+       operating point of the cut.
+     - Not landed (``gate_drive``).
+   * - 23
+     - Offsets common to the four phases (replica, shift mirrors, amplifier,
+       divider tap), about 7 mV sigma, move every gap by 1.3 ps at the
+       worst of 12 samples, more than the nominal gap leaves.
+     - serious
+     - Held: the cut's bias spread by 10 to 12 mV, and 1 of 12 samples
+       overlapped at tt and 2 at ss_cold. The next cut needs a spread of
+       about 4 mV.
+     - ``lo_gap_mismatch`` at every corner (met by the present drive), and
+       ``gate_drive``.
+   * - 24
+     - Splitting devices into instances averages only their length error;
+       the threshold term of small devices keeps the I less Q width above
+       2 ps at ss_cold.
+     - serious
+     - Held: splitting cut the worst width difference at ss_cold from 3.65
+       to 2.55 ps. The small chain devices must also grow in area.
+     - ``lo_width_iq_mismatch`` (pending).
+   * - 25
+     - The bias amplifier is a feedback amplifier whose load current moves
+       tenfold between hold and running, and its stability is not shown.
+     - serious
+     - A loop gain of a copy of the bias generator, with its own chains on
+       hold and released, in the ``stability`` deck. The cut gave 70.0 and
+       70.2 degrees at tt and 74.5 and 69.9 degrees at ff_hot, and no
+       operating point at ss_cold.
+     - Not landed (``gate_drive``).
+   * - 26
+     - With a 6.3 kOhm bias resistor the gates take about 31 ns to settle
+       to 0.1 ps after release, against the 15 ns aimed at.
+     - minor
+     - Held: the cut's 4.3 kOhm still took 23.5 ns at ss_cold, mostly the
+       bias amplifier's recovery from hold.
+     - ``gate_drive``.
+   * - 27
+     - The held gate sits about 50 mV below vdd, so the held benches see
+       about half the running overdrive at ss_cold.
+     - minor
+     - None for noise, where it is conservative. The stability margin with
+       the LO held is to be compared with the TIA's settling in a zero-IF
+       run at ss_cold once the drive lands.
+     - ``gate_drive``.

@@ -515,3 +515,112 @@ turn the chains' mismatch into up to 6 ps of width. A gate drive whose pulse
 at the threshold does not depend on the edge rate would serve both this and
 ``lo_dead``, and it is not built. The miss stands on the pending list as
 ``image_rejection_ss_cold``.
+
+Duty-cycle loop around each chain
+---------------------------------
+
+The first of the two gate drives that the plan left open was a loop around
+each chain. A replica switch at the TIA input common mode senses its own
+chain's gate against the switch threshold, the time above it is averaged and
+compared with 24 % of the period, and an integrator trims the first stage's
+pull-up. No detector could slice a 100 ps pulse at 2.44 GHz. A
+mirror-loaded pair at 60 to 120 uA delayed the edges by 75 to 195 ps and gave
+no clean pulse, a pair with resistive loads read 166 to 200 ps for pulses of
+78 to 147 ps, and an inverter slicer with a replica trip point disturbed its
+own bias node with 50 to 100 uA of switching current. A detector that works
+was estimated at 0.3 to 0.5 mA per chain, more than the power row leaves.
+With an ideal detector in its place, as a study on copies of the
+``lo_chain`` deck, the loop brought the dead time to 2 to 3 ps at every
+corner, but its trim gain moved 6 to 10 times over the corners, so it did not
+settle to 0.1 ps within the 60 ns first segment of the zero-IF benches (a
+time constant of 25.7 ns at tt). Its sense offsets, about 0.95 ps sigma per
+chain by hand estimate, would have left the I and Q widths no better matched
+than the plain chain. The loop was dropped. It is the fourth recorded
+attempt at a pulse width that follows the threshold.
+
+AC-coupled gate drive
+---------------------
+
+The second drive couples each chain's last inverter to its switch gate
+through 0.6 pF and sets the gate's mean through 4.3 kOhm from a common bias,
+which a replica switch at the TIA input common mode places so that the
+threshold lies at the middle of the gate's swing. A transmission gate across
+each coupling capacitor, driven by a hold input, ties the gates to their
+chains for the held benches and precharges the capacitors before the LO
+starts. On the ``lo_chain`` block bench, with 23 fF of wire on each gate and the
+bias cell feeding resistive loads (``signoff sim`` runs of the second cut while
+designing), its nominal gap was 3.4, 5.4 and 5.7 ps at tt, ss_cold and ff_hot and 3.6 to
+6.7 ps at the four crossings, the gate swung from 0.27 to 1.30 V at ss_cold
+(0.47 V above the threshold against a triangular tip of 0.30 V today), and
+the chains and bias took 1.12 mW more than the present ones at tt. It was
+not landed, for three reasons.
+
+- Over 12 fixed-seed samples it still overlapped, in 1 sample at tt
+  (-0.61 ps) and 2 at ss_cold (down to -0.29 ps), and the I less Q width
+  reached 2.55 ps at ss_cold. The common bias spreads by 10 to 12 mV from
+  sample to sample (the replica, the shift current's mirrors, the amplifier
+  and the divider tap that gives the TIA input common mode), at about
+  0.12 ps of gap per mV. The kit draws one channel-length error of 2 nm for
+  every device instance whatever its width, so the chains were split into
+  separate instances, which cut the worst I less Q width at ss_cold from 3.65
+  to 2.55 ps without more power.
+- With the chains on hold the bias amplifier sinks and sources up to 0.3 mA
+  and runs at its limit at ss_cold, and the operating point of the
+  ``stability`` deck (held phase 90) and of the ``zero_if`` deck failed
+  there: gmin and source stepping gave up, and the transient fallback
+  stopped with a time step too small. With hold released at DC the zero-IF
+  operating point converged at once.
+- The gates settle within 0.1 ps of their gap 23.5 ns after hold is released
+  at ss_cold, so every ``lo_timing`` run would simulate about eight times
+  longer than today's.
+
+Each chain device of that cut was two to four instances of two fingers, the
+last stage 22 um of NMOS and 15 um of PMOS, and the hold path a 12 um PMOS and
+two 2 um NMOS in series, the upper one's gate at vdd, because the gate node
+reaches 1.50 V at 1.32 V and -40 C. The bias replica was four 3 um switch
+fingers at 10 uA, the shift four copies of 10 uA of the bleed replica's
+current into rppd, and the amplifier an NMOS pair at 20 uA with a 16 times
+output stage (160 uA standing) into 2 pF. The design review's gate-drive
+findings (21 to 27) name what the next cut must change: a bias spread of
+about 4 mV, a bias amplifier that is not at its limit on hold, and settling
+within about 15 ns.
+
+In-band IIP3 at ss_cold
+-----------------------
+
+The two-tone transient of the front end on the extracted core (tones 2.0 and
+2.5 MHz above the LO, -40 and -34 dBm per tone, ``signoff sim`` runs of the
+``two_tone`` deck of commit b0df925 on the circuit of commit f729db3) gave an in-band
+IIP3 of -6.97 and -6.55 dBm at tt and -18.60 and -18.84 dBm at ss_cold, the
+products rising 2.86 and 2.99 dB per dB. The specification asks for -15 dBm.
+Runs of copies of that deck with ammeters at the RF node and at each TIA input
+(schematic core), of the LNA alone into the RF node's measured impedance and
+of one TIA alone behind 450 ohm per side put 92 % of the third-order product
+at ss_cold in the switches, 5 % in the TIA and 3 % in the LNA. The RF node
+sees 169 ohm at ss_cold against 80 ohm at tt, because the switches conduct
+with at most 0.26 V of overdrive at the tip of a triangular gate pulse there,
+and the node's swing modulates their resistance. The schematic core gives
+-13.8 dBm at ss_cold, the extracted core's slower gate edges the rest. A gate
+drive with a flat top well above the threshold is the fix, and it is not
+landed. The ``model`` row ``iip3_inband`` is not built.
+
+LO timing read against the supply
+---------------------------------
+
+``lo_timing`` read each gate's width at vdd/2 and its edge between 10 and
+90 % of vdd. A coupled gate that swings from 0.17 to 1.33 V never crosses
+0.1 vdd, so the bench found no rising edge and gave no figure. Each gate is
+now read against its own least and greatest value after the settling time.
+On the present drive the gates overshoot the rails (-0.04 to 1.27 V at tt),
+so the edge figure reads 47.6 ps at tt in the sign-off run of commit 27fa851
+against 38.7 ps for the old definition, while the gap and dead time, read at
+the switch threshold, are unchanged.
+
+The first command in a fresh clone
+----------------------------------
+
+``make`` ran the chain at tt, which reads the extraction of the drawn core,
+but only ``make layout`` writes it, so in a fresh clone the first command
+failed within a second. Every target that simulates the core now draws it
+first, and the tcltest cases ``make-first``, ``make-bench`` and
+``make-records`` read make's dry run for that order without simulating.

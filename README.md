@@ -265,8 +265,9 @@ list `signoff/pending`.
 | `make` | Runs the chain at the typical corner and prints its gain, image rejection and power |
 | `make test` | Runs the tcltest suite, prints the pending list and runs `signoff run` on each configuration in `signoff/` |
 | `make bench BENCH=zero_if CORNER=ss_cold` | Runs one bench at one corner |
-| `make mismatch` | Runs the 12 fixed-seed samples of `zero_if` at tt and ff_hot and of `lo_timing` at ss_cold, outside CI |
+| `make mismatch` | Runs the 12 fixed-seed samples of `zero_if` at tt and ff_hot, outside CI |
 | `make crossings` | Runs `lna`, `lo_timing`, `stability` and `startup` at the crossings of the ranges, outside CI |
+| `make two-tone` | Runs the two-tone transient of the front end at tt and ss_cold at two levels and prints IIP3 and the slope of the products, outside CI (`TWO_TONE_AT="--at f_two=2.5e6"` for the 2 us pair) |
 | `make lock` | Copies the locked limit files from `../shared/lock/signoff/` into `signoff/` |
 | `make layout` | Draws the core into `build/layout/core.gds` (also run by `make test`) |
 | `make picture` | Draws the core and renders `doc/core_layout.png` with KLayout's Python module |
@@ -281,7 +282,7 @@ list `signoff/pending`.
 |---|---|
 | `spice/` | One subcircuit per block: `frontend`, `coil`, `lna`, `lo_buffer`, `core`, `mixer`, `tia`, `ota`, `bias`, and `bleed` for the bias's bleed replica and dividers |
 | `bench/` | ngspice testbenches, their Tcl post scripts, the shared fixtures and the crossing corners (`crossings.toml`) |
-| `tcl/impaq/` | Measurement package: raw files, tones and sidebands, zero IF, power, settling, LO timing |
+| `tcl/impaq/` | Measurement package: raw files, tones and sidebands, zero IF, power, settling, LO timing, two tones |
 | `tests/` | tcltest suite, hand-computed cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations of the front end and of the core, the copies of the locked limits and the pending list |
 | `layout/` | Magic Tcl script of the drawn core and the script of its picture |
