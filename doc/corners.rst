@@ -206,11 +206,12 @@ switch threshold, read from the raw files of the ``lo_timing`` samples:
 The gain error grows by about 0.1 dB for each ps of that difference. Each
 gate's pulse is about 65 ps wide at the threshold and moves by up to 6 ps from
 chain to chain, because the slow edges at ss_cold (50 ps) cross a threshold
-high in the swing. The same cause keeps ``lo_dead`` open, and the miss stands
-on the pending list as ``image_rejection_ss_cold``. The samples of the
+high in the swing. The same cause keeps ``lo_dead`` open. The locked row now
+runs these samples at ss_cold in CI, where the sign-off run of commit 02adf09
+gave the same 29.41 dB, and it stands on the pending list. The samples of the
 schematic at ss_cold, other draws, gave 31.98 dB at worst (commit 9397995).
-The ff_hot samples of ``lo_timing`` are those that ``lo_gap_mismatch`` judges
-in the sign-off run. ``make mismatch`` ended with an error, because of sample
+The ``lo_timing`` samples at both corners are those that ``lo_gap_mismatch``
+and ``lo_width_iq_mismatch`` now judge in the sign-off run. ``make mismatch`` ended with an error, because of sample
 9, the dead time and two ``lo_timing`` samples at ss_cold that found no
 operating point before the LO timing bench's repair.
 

@@ -513,8 +513,9 @@ the I and Q pulse widths at the switch threshold, about 0.1 dB for each ps
 at the threshold, and the slow edges crossing a threshold high in the swing
 turn the chains' mismatch into up to 6 ps of width. A gate drive whose pulse
 at the threshold does not depend on the edge rate would serve both this and
-``lo_dead``, and it is not built. The miss stands on the pending list as
-``image_rejection_ss_cold``.
+``lo_dead``, and it is not built. The locked row now runs its samples at
+ss_cold, and the sign-off run of commit 02adf09 gave the same 29.41 dB, so the
+row stands on the pending list.
 
 Duty-cycle loop around each chain
 ---------------------------------
@@ -569,7 +570,11 @@ not landed, for three reasons.
   ``stability`` deck (held phase 90) and of the ``zero_if`` deck failed
   there: gmin and source stepping gave up, and the transient fallback
   stopped with a time step too small. With hold released at DC the zero-IF
-  operating point converged at once.
+  operating point converged at once. A single release switch between the
+  amplifier and the bias resistors' common node, which takes the hold
+  current off the amplifier, did not help: the stability deck then found no
+  operating point at ss_cold for any held phase, its transient fallback
+  stopping at the LNA's input node.
 - The gates settle within 0.1 ps of their gap 23.5 ns after hold is released
   at ss_cold, so every ``lo_timing`` run would simulate about eight times
   longer than today's.

@@ -12,7 +12,7 @@ gm device is one finger of the LNA's input transistor at its current density,
 so the LNA's transconductance follows the bias resistor, and the TIA's
 feedback resistor is made of the same rppd units, which holds the gain within
 1.9 dB over supply and temperature at every corner (sign-off run of commit
-4ba339e).
+02adf09).
 
 ```
                  vdd          vdd
@@ -49,12 +49,14 @@ common mode and 1 pF to `vss`.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a fresh clone of
-commit 4ba339e (21 December 2026), at the three corners of the specification
+commit 02adf09 (21 December 2026), at the three corners of the specification
 (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). In
 that run every bench that places the core simulates the drawn core as
-extracted from its layout (capacitance only). `stability` and `startup` do not
-place the core, and their figures come from the schematic. Image rejection and
-the LO gap under mismatch are the worst of 12 fixed-seed samples.
+extracted from its layout (capacitance only), with the LNA, the LO chains and
+the bias from their schematics. `stability` and `startup` do not place the
+core, and their figures come from the schematic. Figures over mismatch are the
+worst of 12 fixed-seed samples: image rejection at ss_cold, and the LO gap and
+I less Q pulse width at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -62,10 +64,10 @@ the LO gap under mismatch are the worst of 12 fixed-seed samples.
 | Gain spread over supply and temperature | at most 3 dB | 0.88 | 1.88 | 0.60 | extracted core | met |
 | LNA noise figure at 2.44 GHz | at most 4.5 dB | 2.50 | 1.98 | 2.90 | schematic LNA, extracted core as its load | met |
 | S11, 2.40 to 2.48 GHz | at most -7 dB | -24.4 | -22.4 | -17.6 | schematic LNA, extracted core as its load | met |
-| Image rejection, untrimmed, 12 samples | at least 30 dB | 38.5 | | | extracted core | met |
+| Image rejection, untrimmed, 12 samples at ss_cold | at least 30 dB | | 29.41 | | extracted core | pending |
 | In-band IIP3 | at least -15 dBm | | | | model | not built |
-| Supply power | at most 14 mW at tt | 12.27 | 8.38 | 17.60 | extracted core | met |
-| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.13 | 29.87 | 31.11 | extracted core | met |
+| Supply power | at most 14 mW at tt | 12.27 | | | extracted core | met |
+| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.13 | 29.88 | 31.11 | extracted core | met |
 | TIA differential phase margin | at least 60 deg | 70.6 | 71.7 | 68.0 | schematic | met |
 | TIA common-mode phase margin | at least 45 deg | 83.7 | 83.4 | 85.8 | schematic | met |
 | Bias start-up settling | at most 5 us | 0.17 | 0.24 | 0.15 | schematic | met |
@@ -73,20 +75,72 @@ the LO gap under mismatch are the worst of 12 fixed-seed samples.
 | Cascade noise figure, estimate (stretch) | at most 7 dB | 7.12 | 7.39 | 7.47 | extracted core | missed |
 | Core transimpedance (configuration `core`) | at least 50 dBohm | 54.81 | 55.29 | 53.87 | extracted core | met |
 | LO gap at the switch threshold (project) | at least 0 ps | 11.97 | 35.67 | 6.62 | extracted core | met |
-| LO gap, 12 samples (project) | at least 0 ps | 6.47 | | 2.28 | extracted core | met |
+| LO gap, 12 samples (project) | at least 0 ps | 6.47 | 26.59 | 2.28 | extracted core | met |
 | LO dead time (project) | at most 8 ps | 12.39 | 36.25 | 6.90 | extracted core | pending |
+| I less Q pulse width at the switch threshold (project) | at most 2 ps | 0.04 | 0.12 | 0.02 | extracted core | met |
+| I less Q pulse width, 12 samples (project) | at most 2 ps | 3.11 | 5.89 | 2.57 | extracted core | pending |
 | Bias replica loop phase margin (project) | at least 60 deg | 73.2 | 72.3 | 73.2 | schematic | met |
 | TIA input common mode from 0.28 vdd (project) | at most 20 mV | 2.5 | 7.6 | 1.3 | extracted core | met |
 
+The core's transimpedance comes from the configuration `core`, which signed
+off in the same run (DRC, LVS, extraction and its row). Supply power is a row
+at tt only; the chain gave 8.38 and 17.60 mW at ss_cold and ff_hot in the
+sign-off run of commit 4ba339e.
+
+### Image rejection and the gate drive
+
+At ss_cold sample 9 gives 29.41 dB of image rejection and sample 7 30.13 dB,
+the others 32.3 dB or more. The gain error of those two samples (0.58 and
+-0.54 dB) follows the difference between the mean widths of the I and Q
+pulses at the switch threshold, about 0.1 dB for each ps, and that difference
+reaches 5.89 ps at ss_cold, 3.11 ps at tt and 2.57 ps at ff_hot over the
+samples. The gates swing from rail to rail, while the switch threshold lies at
+0.64 vdd at tt, 0.76 vdd at ss_cold and 0.53 vdd at ff_hot, so each pulse's
+width at the threshold depends on its edge rate, and the chains' delay
+mismatch turns into width there, most of all at ss_cold with its 57 ps edges
+(10 to 90 % of the gate's own swing). The same cause keeps the dead time
+above 8 ps at tt and ss_cold.
+
+Two drives that hold the pulse at the threshold were tried and are not
+landed. A duty-cycle loop around each chain found no detector fast enough
+within the power row. AC-coupled gates centred on the threshold by a replica
+bias met the gap and dead time at every corner and crossing with nominal
+devices on the `lo_chain` block bench, at 1.12 mW more at tt, but their
+common bias spread by 10 to 12 mV over the samples, which overlapped 1 of 12
+samples at tt and 2 at ss_cold, and with the chains on hold the operating
+point of the `stability` and `zero_if` decks failed at ss_cold. Both are in
+`doc/failures.rst`, and the design review's gate-drive findings in
+`doc/design_review.rst` name what the next cut must change.
+`image_rejection`, `lo_dead`, `lo_width_iq_mismatch` and `gate_drive` stand on
+the pending list.
+
+### Linearity
+
+`make two-tone` runs the front end with two tones above the LO at tt and
+ss_cold, two levels each. Runs of its deck with tones 2.0 and 2.5 MHz above
+the LO on the circuit of commit f729db3 (`signoff sim ... two_tone --at
+f_two=2.5e6`, 1445 to 1744 CPU-s each) gave an in-band IIP3 of -6.97 and
+-6.55 dBm at tt and -18.60 and -18.84 dBm at ss_cold at -40 and -34 dBm per
+tone, the products rising 2.86 and 2.99 dB per dB. At ss_cold 92 % of the
+third-order product comes from the switches, which conduct with at most
+0.26 V of overdrive at the tip of the gate pulse there, so the RF node's swing
+(169 ohm at ss_cold against 80 ohm at tt) modulates their resistance. The
+specification's row is judged on the model, which is not built. The record
+with the default tones, 2.0 and 2.2 MHz, has not been run.
+
+### Schematic against drawn core
+
 The drawn core costs some gain and LO timing. The same rows on the schematic,
 with estimated wire loads, come from the sign-off run (`make signoff`) of
-commit dfcde30 on this machine, whose benches differ in the solver, the
-zero-IF windows and segments, the time step of two zero-IF benches, the
-chain's and the LO timing bench's settling and the loop-gain bench's
-operating point, and the core's transimpedance from `signoff sim
-signoff/core.toml core_gain --schematic` on commit e4b8bc4. The 12 image
-rejection samples of the two columns are different draws, because the
-extracted core has other device instances:
+commit dfcde30 on this machine, and the drawn core's from the sign-off run of
+commit 4ba339e, whose circuit is that of commit 02adf09. The schematic run's
+benches differ in the solver, the zero-IF windows and segments, the time step
+of two zero-IF benches, the chain's and the LO timing bench's settling and the
+loop-gain bench's operating point, and the core's transimpedance comes from
+`signoff sim signoff/core.toml core_gain --schematic` on commit e4b8bc4. Both
+image rejection columns were read at tt then, from different draws, because
+the extracted core has other device instances. The LO edge was then read
+from 10 to 90 % of vdd:
 
 | Row | Schematic, tt / ss_cold / ff_hot | Extracted core, tt / ss_cold / ff_hot |
 |---|---|---|
@@ -97,7 +151,7 @@ extracted core has other device instances:
 | Chain's image bin below the wanted tone (dB) | 98.5 / 83.3 / 97.1 | 67.9 / 59.1 / 75.3 |
 | Supply power (mW) | 11.95 / 8.20 / 17.21 | 12.27 / 8.38 / 17.60 |
 | Core transimpedance (dBohm) | 54.77 / 55.84 / 53.82 | 54.81 / 55.29 / 53.87 |
-| LO edge, 10 to 90 % (ps) | 32.0 / 40.7 / 26.5 | 38.7 / 50.1 / 31.6 |
+| LO edge, 10 to 90 % of vdd (ps) | 32.0 / 40.7 / 26.5 | 38.7 / 50.1 / 31.6 |
 | LO gap (ps) | 8.61 / 26.90 / 5.14 | 11.97 / 35.67 / 6.62 |
 | LO gap, 12 samples at tt and ff_hot (ps) | 3.44 / 0.68 | 6.47 / 2.28 |
 | LO dead time (ps) | 8.62 / 26.90 / 5.14 | 12.39 / 36.25 / 6.90 |
@@ -115,17 +169,20 @@ separate it from the wiring that the layout adds at the RF and baseband
 nodes. The chain's image bin shows a small systematic imbalance of the drawn
 I and Q paths, far from the 30 dB limit.
 
-The planted faults were caught in the same run: the quadrature swap took
-`function_typical` to -37.6 dB, and the short Rf segment failed the core's
-lvs (Rf of I drawn 4.56 um long against 18.25 um).
+### Other figures
 
-Other figures of the same run: the TIA inputs sit at 0.334, 0.295 and 0.371 V
-at tt, ss_cold and ff_hot. The LO pulse at the switch gates is 24.2, 22.2 and
-23.7 % wide at vdd/2. The zero-IF offsets of the 12 samples at tt lie within
-10.2 mV, against about 35 mV of signal, and the 0 and 180 degree segments
-remove them. Source stepping missed the operating point of sample 3, which
-ngspice's transient fallback then found (signoff notes it), and its segments
-settled within the drift limit as the others did. The cascade noise figure is
+The planted faults were caught in the sign-off run of commit 02adf09: the
+quadrature swap took `function_typical` to -37.3 dB, and the short Rf segment
+failed the core's lvs (Rf of I drawn 4.56 um long against 18.25 um).
+
+In the same run the TIA inputs sit at 0.334, 0.295 and 0.371 V at tt, ss_cold
+and ff_hot, and the LO pulse at the switch gates is 24.0, 22.7 and 23.5 %
+wide at the middle of the gate's swing. The zero-IF offsets of the 12 samples
+at ss_cold lie within 9.6 mV, against about 35 mV of signal, and the 0 and 180
+degree segments remove them. signoff notes that an operating point of
+`zero_if` and one of `stability` converged only through ngspice's transient
+fallback, and their segments and loop gains passed their checks as the
+others did. The cascade noise figure is
 an estimate from `.noise` with the switches held in one LO phase, the mixer
 factor taken from the LO chains' own pulse in the same deck, and a noiseless
 450 ohm at each TIA input in place of the running-LO source impedance. It does
@@ -143,17 +200,14 @@ of it, gave 0.86 dB less zero-IF gain than a chain whose wider pulse leaves
 about 4 ps, and the chain of the schematic took back 0.63 dB of that with
 faster edges (`doc/failures.rst`). The pulse width cannot follow the switch
 threshold with the present gate drive, so `lo_dead` stays pending with its
-best figure after three recorded attempts.
+best figure after four recorded attempts.
 
 `signoff/pending` lists every row, part and planted fault that is not met or
 not built, with its reason. The real-number model with its rows and its
-planted fault, the TIA two-tone bench and the running-LO source impedance
-are among them. The records outside CI, mismatch at ss_cold and ff_hot and
-the crossings of the ranges, are in `doc/corners.rst`. At ss_cold one of the
-12 samples of the extracted core gives 29.4 dB of image rejection, below the
-specification's 30 dB, because the I and Q pulse widths at the switch
-threshold differ by up to 6 ps there. It stands on the pending list as
-`image_rejection_ss_cold`.
+planted fault, the TIA two-tone bench, the running-LO source impedance and the
+gate drive are among them. The records outside CI, the zero-IF samples at the
+corners that CI does not sample and the crossings of the ranges, are in
+`doc/corners.rst`.
 
 ## Layout
 
@@ -210,31 +264,32 @@ wire loads and does not see the layout.
 
 ## Run times
 
-CPU seconds of every simulation in the sign-off run of commit 4ba339e, read
+CPU seconds of every simulation in the sign-off run of commit 02adf09, read
 from `/proc` by `bench/cputime.tcl` while the two configurations ran side by
 side on this machine's 8 cores (`build/cputime.txt`). Magic, netgen and
 KLayout are not in it.
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `zero_if` | 180 ns zero-IF transient per sample, 12 samples at tt | 235 to 276 s, 3061 s in all | | |
-| `gain_pvt` | five 65 ns zero-IF transients, one per supply and temperature point | 475 s | 459 s | 514 s |
-| `core_gain` | 180 ns zero-IF transient of the core, fed by the LNA | 261 s | 229 s | 262 s |
-| `chain` | 290 ns transient of the front end | 443 s | 402 s | 508 s |
-| `lo_timing` | 6.3 ns transient, per corner or sample | 27 s, samples 26 to 30 s | 27 s | 24 s, samples 23 to 26 s |
-| `stability` | 26 AC loop analyses | 7 s | 113 s | 14 s |
-| `startup` | four start-ups of up to 110 us | 63 s | 62 s | 63 s |
-| `noise` | a 2.5 ns transient, then `.noise` and AC points | 54 s | 67 s | 20 s |
-| `lna` | `.ac` and `.noise` | 8 s | 4 s | 3 s |
+| `zero_if` | 180 ns zero-IF transient per sample, 12 samples at ss_cold | | 95 to 114 s, 1245 s in all | |
+| `gain_pvt` | five 65 ns zero-IF transients, one per supply and temperature point | 208 s | 205 s | 220 s |
+| `core_gain` | 180 ns zero-IF transient of the core, fed by the LNA | 124 s | 109 s | 129 s |
+| `chain` | 290 ns transient of the front end | 170 s | 152 s | 195 s |
+| `lo_timing` | 6.3 ns transient, per corner or sample | 9 s, samples 9 to 12 s | 10 s, samples 10 to 17 s | 9 s, samples 8 to 15 s |
+| `stability` | 26 AC loop analyses | 4 s | 44 s | 6 s |
+| `startup` | four start-ups of up to 110 us | 26 s | 25 s | 24 s |
+| `noise` | a 2.5 ns transient, then `.noise` and AC points | 25 s | 29 s | 8 s |
+| `lna` | `.ac` and `.noise` | 4 s | 2 s | 1 s |
 
-The planted fault's rerun of the chain took 388 s, and it starts only when
-every row is done. No simulation took more than 508 s. The whole of
-`.ci/run` took 26.1 minutes and 140 CPU minutes (user and system time of
-every process), within the project's budget of 30 minutes and 180 CPU
-minutes. The run of commit 46bb246, an hour earlier and with the loop-gain
-bench still spending 453 s at ss_cold, took 27.1 minutes and 153 CPU
-minutes. CPU times move with the load of this host by 10 to 20 % between
-runs of the same decks.
+The planted fault's rerun of the chain took 156 s, and it starts only when
+every row is done. No simulation took more than 195 s. The whole of `.ci/run`
+took 10.7 minutes and 60.7 CPU minutes (user and system time of every
+process), within the project's budget of 30 minutes and 200 CPU minutes. The
+same decks took about 2.6 times as long in the sign-off run of commit 4ba339e
+(26.1 minutes and 140 CPU minutes, with the 12 zero-IF samples at tt), and
+the cause of that difference was not traced. CPU times also move by 10 to
+20 % between runs of the same decks an hour apart, so the slower record is
+the one to hold against the budget.
 
 Each zero-IF window is 32 LO periods, whose two halves may differ by at most
 0.1 % of the settled output. The segments are 60 ns long (65 ns in
@@ -243,8 +298,9 @@ each segment the worst drift, recomputed with this window from the raw files
 of the run of commit e4b8bc4, is about half the limit.
 
 The chain at ss_cold does not repeat to the last digit. With the same deck it
-gave 29.89 dB in the run of commit 46bb246, 29.87 dB here and 29.88 dB in the
-run of commit b6dc805, while tt and ff_hot repeated to every printed digit.
+gave 29.89 dB in the run of commit 46bb246, 29.87 dB in that of commit
+4ba339e, 29.88 dB in those of commits b6dc805 and 02adf09, while tt and ff_hot
+repeated to every printed digit.
 Magic numbers and orders the extracted capacitors differently on each build
 (an extraction built on commit 46bb246 and one built after the layout
 script's last change, from the same drawing, hold the same devices and values
@@ -274,7 +330,8 @@ list `signoff/pending`.
 
 `.ci/run` installs the Debian packages that the tests use and runs
 `make test`. The block benches `lna_gm`, `lo_chain`, `tia_step` and
-`tia_swing` have no rows and run only by name with `signoff sim`.
+`tia_swing` and the front end's `two_tone` have no rows and run only by name
+with `signoff sim` (`two_tone` also through `make two-tone`).
 
 ## Files
 
