@@ -574,7 +574,11 @@ not landed, for three reasons.
   amplifier and the bias resistors' common node, which takes the hold
   current off the amplifier, did not help: the stability deck then found no
   operating point at ss_cold for any held phase, its transient fallback
-  stopping at the LNA's input node.
+  stopping at the LNA's input node. Without the copy of the bias generator
+  the deck failed the same way, and a fallback of 4 us in 10 ns steps
+  converged but gave 80.2 degrees of differential margin in held phase 0,
+  against 72.6 degrees from source stepping, so it had found another
+  operating point.
 - The gates settle within 0.1 ps of their gap 23.5 ns after hold is released
   at ss_cold, so every ``lo_timing`` run would simulate about eight times
   longer than today's.
