@@ -270,7 +270,7 @@ of the runs that cover these findings are pending under ``gate_drive``.
        2 ps of width difference (0.20 dB) and 0.8 degrees of delay.
      - ``lo_width_iq`` at every corner and ``lo_width_iq_mismatch`` over 12
        samples at every corner (pending, 3.11 / 5.89 / 2.57 ps on the
-       present drive in the sign-off run of commit 27fa851), and
+       present drive in the sign-off run of commit 02adf09), and
        ``image_rejection`` over 12 samples at ss_cold (pending).
    * - 17
      - An AC-coupled gate rests below the threshold with the LO held, so
@@ -308,7 +308,8 @@ of the runs that cover these findings are pending under ``gate_drive``.
      - serious, not held
      - None. The block bench carried the switches and 23 fF of wire. The
        swing exceeds k vdd because the last inverter's output overshoots
-       the rails (-0.04 to 1.27 V at tt on the present drive). The whole
+       the rails (-0.04 to 1.27 V at tt on the present drive, sign-off run
+       of commit 02adf09). The whole
        front end with the first cut took 13.31 mW at tt in a ``chain``
        run while designing.
      - ``supply_power`` at tt.
@@ -318,7 +319,8 @@ of the runs that cover these findings are pending under ``gate_drive``.
      - serious, not held
      - None. The pair compares the replica's gate with the top of the shift
        string, 0.70 to 0.90 V, and its tail sat at 0.37 V at ss_cold in an
-       operating point of the cut.
+       operating point of the cut's ``stability`` deck, run by hand while
+       designing.
      - Not landed (``gate_drive``).
    * - 23
      - Offsets common to the four phases (replica, shift mirrors, amplifier,
@@ -345,7 +347,7 @@ of the runs that cover these findings are pending under ``gate_drive``.
      - A loop gain of a copy of the bias generator, with its own chains on
        hold and released, in the ``stability`` deck. The cut gave 70.0 and
        70.2 degrees at tt and 74.5 and 69.9 degrees at ff_hot, and no
-       operating point at ss_cold.
+       operating point at ss_cold (``signoff sim`` runs while designing).
      - Not landed (``gate_drive``).
    * - 26
      - With a 6.3 kOhm bias resistor the gates take about 31 ns to settle

@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 
 Each entry is a failure met while the front end was built, with its cause and
 its fix. An entry whose fix is still open names the pending row that carries
@@ -618,10 +618,12 @@ LO timing read against the supply
 
 ``lo_timing`` read each gate's width at vdd/2 and its edge between 10 and
 90 % of vdd. A coupled gate that swings from 0.17 to 1.33 V never crosses
-0.1 vdd, so the bench found no rising edge and gave no figure. Each gate is
+0.1 vdd, so the bench found no rising edge and gave no figure (a ``signoff
+sim`` run of the first AC-coupled cut at tt while designing). Each gate is
 now read against its own least and greatest value after the settling time.
 On the present drive the gates overshoot the rails (-0.04 to 1.27 V at tt),
-so the edge figure reads 47.6 ps at tt in the sign-off run of commit 27fa851
+so the edge figure reads 47.6 ps at tt in the sign-off runs of commits
+27fa851 and 02adf09
 against 38.7 ps for the old definition, while the gap and dead time, read at
 the switch threshold, are unchanged.
 

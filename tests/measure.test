@@ -355,6 +355,17 @@ test lo-coupled "a gate that swings from 0.2 to 1.3 V is read against its own sw
         [near [dict get $result gap] [expr {$period / 4 - $width}] 0.01e-12]
 } -result {1 1 1 1 1}
 
+test lo-dead-phase "a gate that only ripples below the threshold gives no figure" -body {
+    set tl [case_grid [expr {6 * $period}] 0.1e-12]
+    set edge [expr {25e-12 / 0.8}]
+    set gates {}
+    foreach k {0 1 2 3} {
+        set swing [expr {$k == 2 ? 0.01 : 1.2}]
+        lappend gates [case_pulses $tl $period [expr {$k * $period / 4 + 0.5 * $edge}] [expr {0.24 * $period}] $edge $swing]
+    }
+    impaq::timing::lo $tl $gates 0.75 $period $period
+} -returnCodes error -result "a phase has no whole pulse"
+
 test lo-levels "the lowest low and highest high after t0, and none without samples" -body {
     list [impaq::timing::levels {0 1 2 3} {5 0.5 1.5 0.2} 1] [catch {impaq::timing::levels {0 1} {0 1} 2}]
 } -result {{0.2 1.5} 1}
