@@ -8,7 +8,8 @@ IMPAQ chain, wanted tone 2 MHz above the LO
 vsupply vdd 0 {vdd}
 vrf src 0 sin(0 {rf_amp} {f_lo+f_if})
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
-xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
+xhold lo_hold 0 lo_release vhi={vdd}
+xbed src lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 
 .include bench/testbed_options.spice
 

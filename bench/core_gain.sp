@@ -5,6 +5,7 @@ IMPAQ core transimpedance at zero IF, RF current on the LO at 0, 90 and 180 degr
 .include spice/lo_buffer.spice
 .include spice/bias.spice
 .include spice/bleed.spice
+.include spice/lo_bias.spice
 .include bench/fixtures.spice
 
 .param f_lo=2.44e9 rf_amp=2m first=60n segment=60n measure=32
@@ -20,13 +21,14 @@ xinput rf_in lna_out ibias_lna vdd 0 frontend_input
 vprobe lna_out rf 0
 
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
-xbuffer_0 lo_0 sw_0 vdd 0 lo_buffer
-xbuffer_90 lo_90 sw_90 vdd 0 lo_buffer
-xbuffer_180 lo_180 sw_180 vdd 0 lo_buffer
-xbuffer_270 lo_270 sw_270 vdd 0 lo_buffer
+xhold lo_hold 0 lo_release vhi={vdd}
+xbuffer_0 lo_0 sw_0 lo_bias lo_hold vdd 0 lo_buffer
+xbuffer_90 lo_90 sw_90 lo_bias lo_hold vdd 0 lo_buffer
+xbuffer_180 lo_180 sw_180 lo_bias lo_hold vdd 0 lo_buffer
+xbuffer_270 lo_270 sw_270 lo_bias lo_hold vdd 0 lo_buffer
 
 xcore rf sw_0 sw_90 sw_180 sw_270 if_i_p if_i_n if_q_p if_q_n vcm_out ibias_i ibias_q ibleed_i ibleed_q vdd 0 core
-xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out vdd 0 bias
+xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias vdd 0 bias
 
 xcm vcm vdd 0 filter_cm
 xload_ip if_i_p vcm 0 if_load

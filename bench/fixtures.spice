@@ -15,6 +15,13 @@ r180 s180 lo_180 100
 r270 s270 lo_270 100
 .ends lo_phases
 
+* hold input of the LO chains, asserted for the operating point and released
+* as the bench LO starts, with a 25 ps edge behind 100 ohm
+.subckt lo_release hold vss vhi=1.2
+v1 source vss pwl(0 {vhi} {25p/0.8} 0)
+r1 source hold 100
+.ends lo_release
+
 * input of the later complex filter, on each IF output
 .subckt if_load out vcm vss
 xr out vcm vss rppd w=1u l=76u
@@ -28,11 +35,11 @@ xr2 vcm vss vss rppd w=1u l=76u
 .ends filter_cm
 
 * the front end between its 50 ohm source and the filter's input
-.subckt testbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd vss
+.subckt testbed src lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n vdd vss
 * source resistor at 290 K wherever noise is read
 rsource src rf_in 50 temp=16.85
 xpad rf_in vss cap_cmim w=7.3u l=7.3u
-xfe rf_in lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd vss frontend
+xfe rf_in lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n vdd vss frontend
 xcm vcm vdd vss filter_cm
 xload_ip if_i_p vcm vss if_load
 xload_in if_i_n vcm vss if_load

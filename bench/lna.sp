@@ -8,15 +8,16 @@ IMPAQ LNA, S11 and noise figure with the LO held in phase 0
 
 vsupply vdd 0 {vdd}
 
-* lo held with phase 0 on, each phase behind 100 ohm
+* lo held with phase 0 on and the chains on hold, each input behind 100 ohm
 vhigh lo_high 0 {vdd}
 rlo_0 lo_high lo_0 100
 rlo_90 lo_90 0 100
 rlo_180 lo_180 0 100
 rlo_270 lo_270 0 100
+rhold lo_high lo_hold 100
 
 vrf src 0 dc 0 ac 1
-xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
+xbed src lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 
 .control
 set filetype=binary

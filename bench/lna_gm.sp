@@ -8,12 +8,13 @@ IMPAQ LNA transconductance over supply and temperature, LO held in phase 0
 
 vsupply vdd 0 {vdd}
 
-* held lo, phase 0 on, each phase behind 100 ohm
+* held lo, phase 0 on and the chains on hold, each input behind 100 ohm
 vhigh lo_high 0 {vdd}
 rlo_0 lo_high lo_0 100
 rlo_90 lo_90 0 100
 rlo_180 lo_180 0 100
 rlo_270 lo_270 0 100
+rhold lo_high lo_hold 100
 
 * 50 ohm source and the pad
 vrf src 0 dc 0 ac 1
@@ -23,7 +24,7 @@ xpad rf_in 0 cap_cmim w=7.3u l=7.3u
 * the front end's two halves, with an ammeter between the LNA and the core
 xinput rf_in lna_out ibias_lna vdd 0 frontend_input
 vprobe lna_out rf 0
-xback rf lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n ibias_lna vdd 0 frontend_back
+xback rf lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n ibias_lna vdd 0 frontend_back
 xcm vcm vdd 0 filter_cm
 xload_ip if_i_p vcm 0 if_load
 xload_in if_i_n vcm 0 if_load

@@ -5,12 +5,13 @@ IMPAQ LO timing at the switch gates
 .include spice/mixer.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 settle=3n periods=8 threshold_current=20u
+.param f_lo=2.44e9 settle=25n periods=8 threshold_current=20u
 
 vsupply vdd 0 {vdd}
 vrf src 0 0
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
-xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
+xhold lo_hold 0 lo_release vhi={vdd}
+xbed src lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 .include bench/testbed_options.spice
 
 * switch threshold, one switch of a spare mixer at a constant current with its

@@ -3,8 +3,8 @@ IMPAQ cascade noise figure, estimate with the switches held in each LO phase
 .include spice/frontend.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 f_if=2e6 running_impedance=450
-.csparam f_lo={f_lo} f_if={f_if} supply={vdd}
+.param f_lo=2.44e9 f_if=2e6 running_impedance=450 settle=20n
+.csparam f_lo={f_lo} f_if={f_if} supply={vdd} settle={settle}
 
 vsupply vdd 0 {vdd}
 
@@ -17,6 +17,8 @@ rlo_0 hold_0 lo_0 100
 rlo_90 hold_90 lo_90 100
 rlo_180 hold_180 lo_180 100
 rlo_270 hold_270 lo_270 100
+vhold_chains hold_chains 0 {vdd}
+rhold_chains hold_chains lo_hold 100
 
 * running phases, connected only for the short transient that gives the
 * pulse width of the mixer factor
@@ -25,6 +27,8 @@ rphase_0 phase_0 lo_0 1e12
 rphase_90 phase_90 lo_90 1e12
 rphase_180 phase_180 lo_180 1e12
 rphase_270 phase_270 lo_270 1e12
+xrelease release 0 lo_release vhi={vdd}
+rrelease release lo_hold 1e12
 
 * 50 ohm source at 290 K and the pad
 vrf src 0 dc 0 ac 1
@@ -34,7 +38,7 @@ xpad rf_in 0 cap_cmim w=7.3u l=7.3u
 * the front end's two halves, with an ammeter between the LNA and the core
 xinput rf_in lna_out ibias_lna vdd 0 frontend_input
 vprobe lna_out rf 0
-xback rf lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n ibias_lna vdd 0 frontend_back
+xback rf lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n ibias_lna vdd 0 frontend_back
 xcm vcm vdd 0 filter_cm
 xload_ip if_i_p vcm 0 if_load
 xload_in if_i_n vcm 0 if_load
@@ -65,18 +69,22 @@ setplot new
 set results = $curplot
 let figures = vector(2)
 
-* pulse width at half the supply at the switch gate, from its fourth rise.
-* phase 0 starts high, so that pulse ends at the gate's fifth fall
+* pulse width at the switch gate, read at the middle of its swing, where the
+* switch threshold sits, once the coupled gates have settled after the release
 foreach phase 0 90 180 270
   alter rlo_$phase 1e12
   alter rphase_$phase 100
 end
-let stop = 6 / f_lo
+alter rhold_chains 1e12
+alter rrelease 100
+let stop = settle + 6 / f_lo
 tran 1p $&stop
 set chain = $curplot
-let half = supply / 2
-meas tran pulse_rise when v(xback.sw_0)=$&half rise=4
-meas tran pulse_fall when v(xback.sw_0)=$&half fall=5
+meas tran gate_low min v(xback.sw_0) from=$&settle to=$&stop
+meas tran gate_high max v(xback.sw_0) from=$&settle to=$&stop
+let middle = (gate_low + gate_high) / 2
+meas tran pulse_rise when v(xback.sw_0)=$&middle rise=1 td=$&settle
+meas tran pulse_fall when v(xback.sw_0)=$&middle fall=1 td=$&pulse_rise
 let pulse_width = (pulse_fall - pulse_rise) * f_lo
 setplot $results
 let pulse = {$chain}.pulse_width
@@ -87,6 +95,8 @@ foreach phase 0 90 180 270
   alter rlo_$phase 100
   alter rphase_$phase 1e12
 end
+alter rhold_chains 100
+alter rrelease 1e12
 let mixer = 2 / pi * sin(pi * pulse)
 echo "pulse width $&pulse of the LO period, mixer factor $&mixer"
 

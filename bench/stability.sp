@@ -15,9 +15,9 @@ rport rf_in 0 50
 xpad rf_in 0 cparasitic c=80f
 xinput rf_in rf ibias_lna vdd 0 frontend_input
 
-xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out vdd 0 bias
+xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias vdd 0 bias
 
-* held lo, one phase high
+* held lo, one phase high, the chains on hold
 vhold_0 hold_0 0 {phase == 0 ? vdd : 0}
 vhold_90 hold_90 0 {phase == 1 ? vdd : 0}
 vhold_180 hold_180 0 {phase == 2 ? vdd : 0}
@@ -26,10 +26,12 @@ rhold_0 hold_0 lo_0 100
 rhold_90 hold_90 lo_90 100
 rhold_180 hold_180 lo_180 100
 rhold_270 hold_270 lo_270 100
-xbuffer_0 lo_0 sw_0 vdd 0 lo_buffer
-xbuffer_90 lo_90 sw_90 vdd 0 lo_buffer
-xbuffer_180 lo_180 sw_180 vdd 0 lo_buffer
-xbuffer_270 lo_270 sw_270 vdd 0 lo_buffer
+vhold_chains hold_chains 0 {vdd}
+rhold_chains hold_chains lo_hold 100
+xbuffer_0 lo_0 sw_0 lo_bias lo_hold vdd 0 lo_buffer
+xbuffer_90 lo_90 sw_90 lo_bias lo_hold vdd 0 lo_buffer
+xbuffer_180 lo_180 sw_180 lo_bias lo_hold vdd 0 lo_buffer
+xbuffer_270 lo_270 sw_270 lo_bias lo_hold vdd 0 lo_buffer
 
 * core from its parts, connected as in core
 xmixer rf sw_0 sw_90 sw_180 sw_270 bb_0 bb_90 bb_180 bb_270 0 mixer
@@ -84,18 +86,49 @@ xfilter_cm vcm_filter vdd 0 filter_cm
 * which the slow corners need, also holds it: an inductor break never charged
 * there and left the copy's driver off at ss with low-resistance passives
 xreplica_reference replica_pgate replica_pcas replica_ngate replica_ncas vdd 0 bias_reference
-xreplica_divider replica_vcm replica_ref vdd 0 bias_divider
+xreplica_divider replica_vcm replica_ref replica_vcm_in vdd 0 bias_divider
 xreplica_amp replica_ref replica_sense replica_out replica_pgate vdd 0 bias_replica_amp
-xreplica_bleed replica_gate replica_sense replica_pcas replica_bleed_i replica_bleed_q vdd 0 bias_bleed
+xreplica_bleed replica_gate replica_sense replica_pcas replica_bleed_i replica_bleed_q replica_pb vdd 0 bias_bleed
 vreplica_probe replica_gate replica_out dc 0 ac 0
 ireplica_probe 0 replica_gate dc 0 ac 0
 xreplica_sink_i replica_bleed_i replica_bleed_i 0 0 sg13_lv_nmos w=10u l=1u ng=2
 xreplica_sink_q replica_bleed_q replica_bleed_q 0 0 sg13_lv_nmos w=10u l=1u ng=2
 
+* lo bias loop, a copy of the bias's lo bias generator fed from the bias's own
+* references, with a probe between its output and the foot of its shift
+* string. it drives four chains of its own, on hold with the lo held as the
+* others are, or released with their gates resting at the bias
+xlo_copy lo_copy_out lo_copy_sense xbias.vcm_in xbias.pgate xbias.pb xbias.nref vdd 0 bias_lo
+vlo_probe lo_copy_sense lo_copy_out dc 0 ac 0
+ilo_probe 0 lo_copy_sense dc 0 ac 0
+vlo_copy_hold lo_copy_hold 0 {vdd}
+rlo_copy_hold lo_copy_hold lo_copy_hold_in 100
+xlo_copy_0 lo_0 lo_copy_sw_0 lo_copy_out lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_90 lo_90 lo_copy_sw_90 lo_copy_out lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_180 lo_180 lo_copy_sw_180 lo_copy_out lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_270 lo_270 lo_copy_sw_270 lo_copy_out lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_mixer lo_copy_rf lo_copy_sw_0 lo_copy_sw_90 lo_copy_sw_180 lo_copy_sw_270
++ lo_copy_rf lo_copy_rf lo_copy_rf lo_copy_rf 0 mixer
+rlo_copy_rf lo_copy_rf xbias.vcm_in 1k
+xw_lo_copy0 lo_copy_sw_0 0 cparasitic c=23f
+xw_lo_copy90 lo_copy_sw_90 0 cparasitic c=23f
+xw_lo_copy180 lo_copy_sw_180 0 cparasitic c=23f
+xw_lo_copy270 lo_copy_sw_270 0 cparasitic c=23f
+
 * the copy's beta multiplier starts away from its zero-current state, which
 * the transient operating point at ss_cold otherwise keeps
 .nodeset v(replica_pgate)={0.51*vdd} v(replica_ngate)={0.48*vdd} v(replica_pcas)={0.22*vdd}
 + v(xreplica_reference.core_cas)={0.68*vdd}
+
+* the lo bias generators as they sit with their chains on hold, from an
+* operating point at ss_cold; without them source stepping missed the
+* operating point of some held phases there
+.nodeset v(lo_bias)={0.44*vdd} v(xbias.xlo.shifted)={0.69*vdd} v(xbias.xlo.replica)={0.74*vdd}
++ v(xbias.xlo.tail)={0.35*vdd} v(xbias.xlo.left)={0.48*vdd} v(xbias.xlo.right)={0.37*vdd}
++ v(xbias.xlo.turn)={0.43*vdd}
++ v(lo_copy_out)={0.44*vdd} v(xlo_copy.shifted)={0.69*vdd} v(xlo_copy.replica)={0.74*vdd}
++ v(xlo_copy.tail)={0.35*vdd} v(xlo_copy.left)={0.48*vdd} v(xlo_copy.right)={0.37*vdd}
++ v(xlo_copy.turn)={0.43*vdd}
 
 * starting values, because the operating point at ss_cold needs source stepping
 .nodeset v(sw_0)={phase == 0 ? vdd : 0} v(sw_90)={phase == 1 ? vdd : 0}
@@ -105,7 +138,7 @@ xreplica_sink_q replica_bleed_q replica_bleed_q 0 0 sg13_lv_nmos w=10u l=1u ng=2
 
 .save v(bb_0) v(bb_90) v(bb_180) v(bb_270) v(gate_0) v(gate_90) v(gate_180) v(gate_270)
 + v(cmfb_i) v(cmfb_q) v(cmfb_gate_i) v(cmfb_gate_q) i(vprobe_i) i(vprobe_q)
-+ v(replica_out) v(replica_gate) i(vreplica_probe)
++ v(replica_out) v(replica_gate) i(vreplica_probe) v(lo_copy_out) v(lo_copy_sense) i(vlo_probe)
 
 .control
 set filetype=binary
@@ -114,6 +147,8 @@ set appendwrite
 shell rm -f stability.raw
 let pm_worst = 1e3
 let cm_pm_worst = 1e3
+let bias_pm = -1e3
+let lo_pm_worst = 1e3
 let failures = 0
 
 foreach held 0 1 2 3
@@ -232,8 +267,44 @@ end
 let bias_replica = loop_gain
 write stability.raw bias_replica
 
+* lo bias loop, with the copy's chains on hold, then released
+foreach released 0 1
+  if $released = 1
+    alter vlo_copy_hold dc = 0
+  end
+  alter @vlo_probe[acmag] 1
+  ac dec 25 10 10g
+  let voltage_ratio = -v(lo_copy_out)/v(lo_copy_sense)
+  set voltage_plot = $curplot
+  alter @vlo_probe[acmag] 0
+  alter @ilo_probe[acmag] 1
+  ac dec 25 10 10g
+  let current_ratio = i(vlo_probe)/(1 - i(vlo_probe))
+  let voltage_ratio = {$voltage_plot}.voltage_ratio
+  alter @ilo_probe[acmag] 0
+  let loop_gain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+  let loop_db = db(loop_gain)
+  let loop_deg = 180/pi*cph(loop_gain)
+  let crossing = -1
+  let margin = -1e3
+  meas ac crossing when loop_db=0 fall=1 > /dev/null
+  meas ac margin find loop_deg when loop_db=0 fall=1 > /dev/null
+  if crossing > 0 & margin > -1e3
+    let margin = margin + 180
+    echo "lo bias released $released: crossing $&crossing Hz margin $&margin deg"
+    if margin < lo_pm_worst
+      let lo_pm_worst = margin
+    end
+  else
+    let failures = failures + 1
+  end
+  let lo_bias_released{$released} = loop_gain
+  write stability.raw lo_bias_released{$released}
+end
+
 if failures = 0
   echo "bias_phase_margin_deg = $&bias_pm"
+  echo "lo_bias_phase_margin_deg = $&lo_pm_worst"
   echo "phase_margin_deg = $&pm_worst"
   echo "cm_phase_margin_deg = $&cm_pm_worst"
 else

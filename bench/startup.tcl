@@ -1,14 +1,15 @@
 source [file join [file dirname [info script]] post.tcl]
 
-# expected output currents of the bias at each corner and crossing, from its operating point
+# expected output currents of the bias and its lo bias at each corner and
+# crossing, from its operating point
 set expected {
-    tt      {i(vlna) 99.14e-6 i(vota_i) 19.94e-6 i(vota_q) 19.94e-6 i(vbleed_i) 55.07e-6 i(vbleed_q) 55.07e-6}
-    ss_cold {i(vlna) 74.00e-6 i(vota_i) 14.54e-6 i(vota_q) 14.54e-6 i(vbleed_i) 45.29e-6 i(vbleed_q) 45.29e-6}
-    ff_hot  {i(vlna) 133.2e-6 i(vota_i) 27.87e-6 i(vota_q) 27.87e-6 i(vbleed_i) 66.79e-6 i(vbleed_q) 66.79e-6}
-    ss_high_cold    {i(vlna) 76.88e-6 i(vota_i) 15.00e-6 i(vota_q) 15.00e-6 i(vbleed_i) 55.46e-6 i(vbleed_q) 55.46e-6}
-    ff_low_hot      {i(vlna) 130.3e-6 i(vota_i) 26.56e-6 i(vota_q) 26.56e-6 i(vbleed_i) 54.61e-6 i(vbleed_q) 54.61e-6}
-    ss_passives_bcs {i(vlna) 96.78e-6 i(vota_i) 19.31e-6 i(vota_q) 19.31e-6 i(vbleed_i) 55.33e-6 i(vbleed_q) 55.33e-6}
-    ff_passives_wcs {i(vlna) 102.4e-6 i(vota_i) 21.38e-6 i(vota_q) 21.38e-6 i(vbleed_i) 54.44e-6 i(vbleed_q) 54.44e-6}
+    tt      {i(vlna) 99.14e-6 i(vota_i) 19.94e-6 i(vota_q) 19.94e-6 i(vbleed_i) 55.07e-6 i(vbleed_q) 55.07e-6 v(lo_bias) 0.465}
+    ss_cold {i(vlna) 74.00e-6 i(vota_i) 14.54e-6 i(vota_q) 14.54e-6 i(vbleed_i) 45.29e-6 i(vbleed_q) 45.29e-6 v(lo_bias) 0.559}
+    ff_hot  {i(vlna) 133.2e-6 i(vota_i) 27.87e-6 i(vota_q) 27.87e-6 i(vbleed_i) 66.79e-6 i(vbleed_q) 66.79e-6 v(lo_bias) 0.360}
+    ss_high_cold    {i(vlna) 76.88e-6 i(vota_i) 15.00e-6 i(vota_q) 15.00e-6 i(vbleed_i) 55.46e-6 i(vbleed_q) 55.46e-6 v(lo_bias) 0.559}
+    ff_low_hot      {i(vlna) 130.3e-6 i(vota_i) 26.56e-6 i(vota_q) 26.56e-6 i(vbleed_i) 54.61e-6 i(vbleed_q) 54.61e-6 v(lo_bias) 0.363}
+    ss_passives_bcs {i(vlna) 96.78e-6 i(vota_i) 19.31e-6 i(vota_q) 19.31e-6 i(vbleed_i) 55.33e-6 i(vbleed_q) 55.33e-6 v(lo_bias) 0.558}
+    ff_passives_wcs {i(vlna) 102.4e-6 i(vota_i) 21.38e-6 i(vota_q) 21.38e-6 i(vbleed_i) 54.44e-6 i(vbleed_q) 54.44e-6 v(lo_bias) 0.348}
 }
 
 guarded {

@@ -9,7 +9,8 @@ vsupply vdd 0 {vdd}
 vphase phase 0 pwl(0 0 {first} 0 {first+1p} 90 {first+segment} 90 {first+segment+1p} 180)
 brf src 0 v={rf_amp}*cos(2*pi*f_lo*time + v(phase)*pi/180)
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
-xbed src lo_0 lo_90 lo_180 lo_270 if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
+xhold lo_hold 0 lo_release vhi={vdd}
+xbed src lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 
 .include bench/testbed_options.spice
 

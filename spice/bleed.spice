@@ -1,13 +1,15 @@
-.subckt bias_divider vcm ref vdd vss
-* 60 kOhm, taps at 0.5 and 0.22 of vdd, two contacts on each side of vcm
+.subckt bias_divider vcm ref vcm_in vdd vss
+* 60 kOhm, taps at 0.5, 0.28 and 0.22 of vdd, two contacts on each side of vcm
 xd1 vdd d1 vss rppd w=1u l=58.1u
 xd2 d1 vcm vss rppd w=1u l=58.1u
-xd3 vcm ref vss rppd w=1u l=65.1u
+xd3 vcm vcm_in vss rppd w=1u l=51.07u
+xd5 vcm_in ref vss rppd w=1u l=13.7u
 xd4 ref vss vss rppd w=1u l=51.1u
 
 * decoupling, 2 pF and 1 pF
 xc1 vcm vss cap_cmim w=36u l=36u
 xc2 ref vss cap_cmim w=26u l=26u
+xc3 vcm_in vss cap_cmim w=18u l=18u
 .ends bias_divider
 
 .subckt bias_replica_amp ref sense out tail vdd vss
@@ -23,7 +25,7 @@ xlb out ma vss vss sg13_lv_nmos w=1u l=2u
 xcc out vss cap_cmim w=26u l=26u
 .ends bias_replica_amp
 
-.subckt bias_bleed gate sense pcas out_i out_q vdd vss
+.subckt bias_bleed gate sense pcas out_i out_q pb vdd vss
 * driver, 30 uA into a cascoded diode
 xn pb gate vss vss sg13_lv_nmos w=12u l=2u ng=6
 xd pd pb vdd vdd sg13_lv_pmos w=12u l=1u ng=6
