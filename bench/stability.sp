@@ -15,7 +15,7 @@ rport rf_in 0 50
 xpad rf_in 0 cparasitic c=80f
 xinput rf_in rf ibias_lna vdd 0 frontend_input
 
-xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias vdd 0 bias
+xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_hold vdd 0 bias
 
 * held lo, one phase high, the chains on hold
 vhold_0 hold_0 0 {phase == 0 ? vdd : 0}
@@ -98,15 +98,15 @@ xreplica_sink_q replica_bleed_q replica_bleed_q 0 0 sg13_lv_nmos w=10u l=1u ng=2
 * references, with a probe between its output and the foot of its shift
 * string. it drives four chains of its own, on hold with the lo held as the
 * others are, or released with their gates resting at the bias
-xlo_copy lo_copy_out lo_copy_sense xbias.vcm_in xbias.pgate xbias.pb xbias.nref vdd 0 bias_lo
+xlo_copy lo_copy_out lo_copy_sense lo_copy_rest lo_copy_hold_in xbias.vcm_in xbias.pgate xbias.pb xbias.nref vdd 0 bias_lo
 vlo_probe lo_copy_sense lo_copy_out dc 0 ac 0
 ilo_probe 0 lo_copy_sense dc 0 ac 0
 vlo_copy_hold lo_copy_hold 0 {vdd}
 rlo_copy_hold lo_copy_hold lo_copy_hold_in 100
-xlo_copy_0 lo_0 lo_copy_sw_0 lo_copy_out lo_copy_hold_in vdd 0 lo_buffer
-xlo_copy_90 lo_90 lo_copy_sw_90 lo_copy_out lo_copy_hold_in vdd 0 lo_buffer
-xlo_copy_180 lo_180 lo_copy_sw_180 lo_copy_out lo_copy_hold_in vdd 0 lo_buffer
-xlo_copy_270 lo_270 lo_copy_sw_270 lo_copy_out lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_0 lo_0 lo_copy_sw_0 lo_copy_rest lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_90 lo_90 lo_copy_sw_90 lo_copy_rest lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_180 lo_180 lo_copy_sw_180 lo_copy_rest lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_270 lo_270 lo_copy_sw_270 lo_copy_rest lo_copy_hold_in vdd 0 lo_buffer
 xlo_copy_mixer lo_copy_rf lo_copy_sw_0 lo_copy_sw_90 lo_copy_sw_180 lo_copy_sw_270
 + lo_copy_rf lo_copy_rf lo_copy_rf lo_copy_rf 0 mixer
 rlo_copy_rf lo_copy_rf xbias.vcm_in 1k
@@ -119,16 +119,6 @@ xw_lo_copy270 lo_copy_sw_270 0 cparasitic c=23f
 * the transient operating point at ss_cold otherwise keeps
 .nodeset v(replica_pgate)={0.51*vdd} v(replica_ngate)={0.48*vdd} v(replica_pcas)={0.22*vdd}
 + v(xreplica_reference.core_cas)={0.68*vdd}
-
-* the lo bias generators as they sit with their chains on hold, from an
-* operating point at ss_cold; without them source stepping missed the
-* operating point of some held phases there
-.nodeset v(lo_bias)={0.44*vdd} v(xbias.xlo.shifted)={0.69*vdd} v(xbias.xlo.replica)={0.74*vdd}
-+ v(xbias.xlo.tail)={0.35*vdd} v(xbias.xlo.left)={0.48*vdd} v(xbias.xlo.right)={0.37*vdd}
-+ v(xbias.xlo.turn)={0.43*vdd}
-+ v(lo_copy_out)={0.44*vdd} v(xlo_copy.shifted)={0.69*vdd} v(xlo_copy.replica)={0.74*vdd}
-+ v(xlo_copy.tail)={0.35*vdd} v(xlo_copy.left)={0.48*vdd} v(xlo_copy.right)={0.37*vdd}
-+ v(xlo_copy.turn)={0.43*vdd}
 
 * starting values, because the operating point at ss_cold needs source stepping
 .nodeset v(sw_0)={phase == 0 ? vdd : 0} v(sw_90)={phase == 1 ? vdd : 0}

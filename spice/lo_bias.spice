@@ -1,4 +1,4 @@
-.subckt bias_lo out sense vcm_in pgate pb nref vdd vss
+.subckt bias_lo out sense rest hold vcm_in pgate pb nref vdd vss
 * replica switch, half of one switch in four instances of its 3 um fingers,
 * at half of 20 uA. separate instances average their length errors
 xrep1 replica replica vcm_in vss sg13_lv_nmos w=3u l=0.13u ng=1
@@ -53,4 +53,14 @@ xnd turn turn vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xp out right vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
 xn out turn vss vss sg13_lv_nmos w=16u l=0.5u ng=8
 xcd out vss cap_cmim w=36u l=36u
+
+* release switch. on hold the coupled gates are tied to their chains and
+* would draw up to 0.3 mA through their bias resistors, so their common node
+* floats at the gates' mean instead. the switch is shared, because the four
+* phases' currents cancel there while the lo runs, and one in each phase
+* rectified its own phase's current
+xhold_p hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u
+xhold_n hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrelease_n out hold_b rest vss sg13_lv_nmos w=16u l=0.13u ng=4
+xrelease_p out hold rest vdd sg13_lv_pmos w=32u l=0.13u ng=8
 .ends bias_lo
