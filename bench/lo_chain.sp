@@ -15,7 +15,7 @@ xchain_180 lo_180 sw_180 lo_bias hold vdd 0 lo_buffer
 xchain_270 lo_270 sw_270 lo_bias hold vdd 0 lo_buffer
 
 * bias with its outputs on resistors at their usual voltages
-xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias hold vdd_bias 0 bias
+xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias vdd_bias 0 bias
 rlna ibias_lna 0 9k
 rsink_i vdd_bias ibias_i 30k
 rsink_q vdd_bias ibias_q 30k

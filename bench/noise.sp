@@ -78,10 +78,11 @@ end
 alter rhold_chains 1e12
 alter rrelease 100
 let stop = settle + 6 / f_lo
-tran 1p $&stop
+set stop = $&stop
+tran 1p $stop
 set chain = $curplot
-meas tran gate_low min v(xback.sw_0) from=$&settle to=$&stop
-meas tran gate_high max v(xback.sw_0) from=$&settle to=$&stop
+meas tran gate_low min v(xback.sw_0) from=$&settle to=$stop
+meas tran gate_high max v(xback.sw_0) from=$&settle to=$stop
 let middle = (gate_low + gate_high) / 2
 meas tran pulse_rise when v(xback.sw_0)=$&middle rise=1 td=$&settle
 meas tran pulse_fall when v(xback.sw_0)=$&middle fall=1 td=$&pulse_rise

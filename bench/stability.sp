@@ -15,7 +15,7 @@ rport rf_in 0 50
 xpad rf_in 0 cparasitic c=80f
 xinput rf_in rf ibias_lna vdd 0 frontend_input
 
-xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_hold vdd 0 bias
+xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias vdd 0 bias
 
 * held lo, one phase high, the chains on hold
 vhold_0 hold_0 0 {phase == 0 ? vdd : 0}
@@ -86,7 +86,7 @@ xfilter_cm vcm_filter vdd 0 filter_cm
 * which the slow corners need, also holds it: an inductor break never charged
 * there and left the copy's driver off at ss with low-resistance passives
 xreplica_reference replica_pgate replica_pcas replica_ngate replica_ncas vdd 0 bias_reference
-xreplica_divider replica_vcm replica_ref replica_vcm_in vdd 0 bias_divider
+xreplica_divider replica_vcm replica_ref vdd 0 bias_divider
 xreplica_amp replica_ref replica_sense replica_out replica_pgate vdd 0 bias_replica_amp
 xreplica_bleed replica_gate replica_sense replica_pcas replica_bleed_i replica_bleed_q replica_pb vdd 0 bias_bleed
 vreplica_probe replica_gate replica_out dc 0 ac 0
@@ -98,18 +98,18 @@ xreplica_sink_q replica_bleed_q replica_bleed_q 0 0 sg13_lv_nmos w=10u l=1u ng=2
 * references, with a probe between its output and the foot of its shift
 * string. it drives four chains of its own, on hold with the lo held as the
 * others are, or released with their gates resting at the bias
-xlo_copy lo_copy_out lo_copy_sense lo_copy_rest lo_copy_hold_in xbias.vcm_in xbias.pgate xbias.pb xbias.nref vdd 0 bias_lo
+xlo_copy lo_copy_out lo_copy_sense xbias.pcas xbias.pb xbias.nref vdd 0 bias_lo
 vlo_probe lo_copy_sense lo_copy_out dc 0 ac 0
 ilo_probe 0 lo_copy_sense dc 0 ac 0
 vlo_copy_hold lo_copy_hold 0 {vdd}
 rlo_copy_hold lo_copy_hold lo_copy_hold_in 100
-xlo_copy_0 lo_0 lo_copy_sw_0 lo_copy_rest lo_copy_hold_in vdd 0 lo_buffer
-xlo_copy_90 lo_90 lo_copy_sw_90 lo_copy_rest lo_copy_hold_in vdd 0 lo_buffer
-xlo_copy_180 lo_180 lo_copy_sw_180 lo_copy_rest lo_copy_hold_in vdd 0 lo_buffer
-xlo_copy_270 lo_270 lo_copy_sw_270 lo_copy_rest lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_0 lo_0 lo_copy_sw_0 lo_copy_out lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_90 lo_90 lo_copy_sw_90 lo_copy_out lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_180 lo_180 lo_copy_sw_180 lo_copy_out lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_270 lo_270 lo_copy_sw_270 lo_copy_out lo_copy_hold_in vdd 0 lo_buffer
 xlo_copy_mixer lo_copy_rf lo_copy_sw_0 lo_copy_sw_90 lo_copy_sw_180 lo_copy_sw_270
 + lo_copy_rf lo_copy_rf lo_copy_rf lo_copy_rf 0 mixer
-rlo_copy_rf lo_copy_rf xbias.vcm_in 1k
+rlo_copy_rf lo_copy_rf xbias.xlo.source 1k
 xw_lo_copy0 lo_copy_sw_0 0 cparasitic c=23f
 xw_lo_copy90 lo_copy_sw_90 0 cparasitic c=23f
 xw_lo_copy180 lo_copy_sw_180 0 cparasitic c=23f

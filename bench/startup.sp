@@ -8,7 +8,7 @@ IMPAQ bias start-up with its loads
 .param tramp=100n vstart=0 vhold=0
 vsup vdd 0 pwl(0 {vstart*vdd} {tramp} {vdd})
 
-xbias lna_bias ota_i ota_q bleed_i bleed_q vcm_out lo_bias lo_hold vdd 0 bias
+xbias lna_bias ota_i ota_q bleed_i bleed_q vcm_out lo_bias vdd 0 bias
 
 * ammeters, each positive in the direction of its output
 vlna lna_bias lna_ibias 0

@@ -1,28 +1,36 @@
-.subckt bias_divider vcm ref vcm_in vdd vss
-* 60 kOhm, taps at 0.5, 0.28 and 0.22 of vdd, two contacts on each side of vcm
+.subckt bias_divider vcm ref vdd vss
+* 60 kOhm, taps at 0.5 and 0.22 of vdd, two contacts on each side of vcm
 xd1 vdd d1 vss rppd w=1u l=58.1u
 xd2 d1 vcm vss rppd w=1u l=58.1u
-xd3 vcm vcm_in vss rppd w=1u l=51.07u
-xd5 vcm_in ref vss rppd w=1u l=13.7u
+xd3 vcm ref vss rppd w=1u l=65.1u
 xd4 ref vss vss rppd w=1u l=51.1u
 
 * decoupling, 2 pF and 1 pF
 xc1 vcm vss cap_cmim w=36u l=36u
 xc2 ref vss cap_cmim w=26u l=26u
-xc3 vcm_in vss cap_cmim w=18u l=18u
 .ends bias_divider
 
-.subckt bias_replica_amp ref sense out tail vdd vss
-* pmos pair for the low input level, 5 uA tail
-* the loads run at the driver's current density, so out sits near their own gate voltage
-xt st tail vdd vdd sg13_lv_pmos w=2u l=1u
-xa ma ref st st sg13_lv_pmos w=4u l=2u
-xb out sense st st sg13_lv_pmos w=4u l=2u
-xla ma ma vss vss sg13_lv_nmos w=1u l=2u
-xlb out ma vss vss sg13_lv_nmos w=1u l=2u
 
-* dominant pole, 1 pF
-xcc out vss cap_cmim w=26u l=26u
+.subckt bias_replica_amp ref sense out tail vdd vss
+* pmos pair for the low input level, 20 uA tail. four times the first cut's
+* width at the same density, because the loads' mismatch moved the lo bias
+* by 7 mV sigma through the shift current copied from pb
+* the loads run at the driver's current density, so out sits near their own gate voltage
+xt1 st tail vdd vdd sg13_lv_pmos w=2u l=1u
+xt2 st tail vdd vdd sg13_lv_pmos w=2u l=1u
+xt3 st tail vdd vdd sg13_lv_pmos w=2u l=1u
+xt4 st tail vdd vdd sg13_lv_pmos w=2u l=1u
+xa1 ma ref st st sg13_lv_pmos w=8u l=2u
+xa2 ma ref st st sg13_lv_pmos w=8u l=2u
+xb1 out sense st st sg13_lv_pmos w=8u l=2u
+xb2 out sense st st sg13_lv_pmos w=8u l=2u
+xla1 ma ma vss vss sg13_lv_nmos w=2u l=2u
+xla2 ma ma vss vss sg13_lv_nmos w=2u l=2u
+xlb1 out ma vss vss sg13_lv_nmos w=2u l=2u
+xlb2 out ma vss vss sg13_lv_nmos w=2u l=2u
+
+* dominant pole, 4 pF for the fourfold gm
+xcc out vss cap_cmim w=52u l=52u
 .ends bias_replica_amp
 
 .subckt bias_bleed gate sense pcas out_i out_q pb vdd vss

@@ -1,16 +1,38 @@
-.subckt bias_lo out sense rest hold vcm_in pgate pb nref vdd vss
-* replica switch, half of one switch in four instances of its 3 um fingers,
-* at half of 20 uA. separate instances average their length errors
-xrep1 replica replica vcm_in vss sg13_lv_nmos w=3u l=0.13u ng=1
-xrep2 replica replica vcm_in vss sg13_lv_nmos w=3u l=0.13u ng=1
-xrep3 replica replica vcm_in vss sg13_lv_nmos w=3u l=0.13u ng=1
-xrep4 replica replica vcm_in vss sg13_lv_nmos w=3u l=0.13u ng=1
-xrs1 replica pgate vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xrs2 replica pgate vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-* takes the replica's 10 uA back out of the 12 kOhm tap, which it would
-* otherwise lift by about 120 mV
-xrt1 vcm_in nref vss vss sg13_lv_nmos w=1u l=2u ng=1
-xrt2 vcm_in nref vss vss sg13_lv_nmos w=1u l=2u ng=1
+.subckt bias_lo out sense pcas pb nref vdd vss
+* replica switch, one switch's eight 3 um fingers as separate instances, at
+* 20 uA as the threshold is defined
+xrep1 replica replica source vss sg13_lv_nmos w=3u l=0.13u ng=1
+xrep2 replica replica source vss sg13_lv_nmos w=3u l=0.13u ng=1
+xrep3 replica replica source vss sg13_lv_nmos w=3u l=0.13u ng=1
+xrep4 replica replica source vss sg13_lv_nmos w=3u l=0.13u ng=1
+xrep5 replica replica source vss sg13_lv_nmos w=3u l=0.13u ng=1
+xrep6 replica replica source vss sg13_lv_nmos w=3u l=0.13u ng=1
+xrep7 replica replica source vss sg13_lv_nmos w=3u l=0.13u ng=1
+xrep8 replica replica source vss sg13_lv_nmos w=3u l=0.13u ng=1
+
+* four fingers of the bleed replica's source for 20 uA, 2.5 % narrower for
+* their larger drain voltage. a cascode as the bleed's own left 0.09 V across
+* it at ss_cold
+xrs replica pb vdd vdd sg13_lv_pmos w=7.8u l=1u ng=4
+
+* the replica's source sits at 0.28 vdd on its own rf units, 14/4 of the
+* bleed replica's string at 4/11 of its current. on the divider's tap the
+* replica's current and its return sink differed by 1.2 uA at ss_cold, which
+* moved vcm_out by 10 mV
+xsr1 source sr1 vss rppd w=4u l=18.25u
+xsr2 sr1 sr2 vss rppd w=4u l=18.25u
+xsr3 sr2 sr3 vss rppd w=4u l=18.25u
+xsr4 sr3 sr4 vss rppd w=4u l=18.25u
+xsr5 sr4 sr5 vss rppd w=4u l=18.25u
+xsr6 sr5 sr6 vss rppd w=4u l=18.25u
+xsr7 sr6 sr7 vss rppd w=4u l=18.25u
+xsr8 sr7 sr8 vss rppd w=4u l=18.25u
+xsr9 sr8 sr9 vss rppd w=4u l=18.25u
+xsr10 sr9 sr10 vss rppd w=4u l=18.25u
+xsr11 sr10 sr11 vss rppd w=4u l=18.25u
+xsr12 sr11 sr12 vss rppd w=4u l=18.25u
+xsr13 sr12 sr13 vss rppd w=4u l=18.25u
+xsr14 sr13 vss vss rppd w=4u l=18.25u
 
 * shift, a part that follows vdd less a share of the threshold, so that the threshold
 * sits at the middle of the coupled gates' swing. the vdd part is four
@@ -18,49 +40,51 @@ xrt2 vcm_in nref vss vss sg13_lv_nmos w=1u l=2u ng=1
 * string of a quarter of the resistance, so it follows vdd and the rppd
 * corner and averages the copies' mismatch. the threshold part lowers the
 * shift where the threshold is high, because the slow edges of ss_cold put
-* the middle of the swing lower against its mean than at tt
+* the middle of the swing lower against its mean than at tt. its string is
+* a fifth shorter than the first cut's, which brings the gap at ss_cold and
+* ff_hot down by about 5 and 2 ps against 3 ps at tt
 xss1 shifted pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xss2 shifted pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xss3 shifted pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xss4 shifted pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-xs1 shifted s1 vss rppd w=4u l=45.6u
-xs2 s1 s2 vss rppd w=4u l=45.6u
-xs3 s2 s3 vss rppd w=4u l=45.6u
-xs4 s3 sense vss rppd w=4u l=45.6u
-xv1 shifted v1 vss rppd w=2u l=129.4u
-xv2 v1 v2 vss rppd w=2u l=129.4u
-xv3 v2 v3 vss rppd w=2u l=129.4u
-xv4 v3 vss vss rppd w=2u l=129.4u
+xs1 shifted s1 vss rppd w=4u l=51.4u
+xs2 s1 s2 vss rppd w=4u l=51.4u
+xs3 s2 s3 vss rppd w=4u l=51.4u
+xs4 s3 sense vss rppd w=4u l=51.4u
+xv1 shifted v1 vss rppd w=2u l=87.7u
+xv2 v1 v2 vss rppd w=2u l=87.7u
+xv3 v2 v3 vss rppd w=2u l=87.7u
+xv4 v3 vss vss rppd w=2u l=87.7u
 * carries fast steps of out past the string to the amplifier. sized with the
 * pair's gate so that the string divides steps as it divides dc; a smaller
 * one leaves a slow tail of a few mV after hold release
 xsf shifted sense cap_cmim w=18u l=18u
 
-* amplifier, nmos pair at the threshold level, 20 uA tail
-xt tail nref vss vss sg13_lv_nmos w=4u l=2u ng=4
-* wide for gm at 10 uA and a low offset, two instances a side
+* amplifier, nmos pair at the threshold level, 40 uA tail
+xt1 tail nref vss vss sg13_lv_nmos w=4u l=2u ng=4
+xt2 tail nref vss vss sg13_lv_nmos w=4u l=2u ng=4
+* wide for gm at 20 uA and a low offset, two instances a side
 xa1 left shifted tail vss sg13_lv_nmos w=16u l=0.5u ng=4
 xa2 left shifted tail vss sg13_lv_nmos w=16u l=0.5u ng=4
 xb1 right replica tail vss sg13_lv_nmos w=16u l=0.5u ng=4
 xb2 right replica tail vss sg13_lv_nmos w=16u l=0.5u ng=4
-xla left left vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xlb right right vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xlc turn left vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xnd turn turn vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* loads and mirrors two instances each. their mismatch, the output's ratio
+* error, sets most of the offset
+xla1 left left vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xla2 left left vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xlb1 right right vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xlb2 right right vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xlc1 turn left vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xlc2 turn left vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xnd1 turn turn vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+xnd2 turn turn vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
-* output, sixteen times each side, 160 uA standing and up to 320 uA for the
-* gates in hold and just after release
+* output, eight times each side, 160 uA standing and up to 320 uA for the
+* gates just after release
 xp out right vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
 xn out turn vss vss sg13_lv_nmos w=16u l=0.5u ng=8
-xcd out vss cap_cmim w=36u l=36u
+* 2.9 pF for a phase margin above 60 degrees at ss_cold with the chains
+* released; 1.9 pF gave 58.8
+xcd out vss cap_cmim w=44u l=44u
 
-* release switch. on hold the coupled gates are tied to their chains and
-* would draw up to 0.3 mA through their bias resistors, so their common node
-* floats at the gates' mean instead. the switch is shared, because the four
-* phases' currents cancel there while the lo runs, and one in each phase
-* rectified its own phase's current
-xhold_p hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u
-xhold_n hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrelease_n out hold_b rest vss sg13_lv_nmos w=16u l=0.13u ng=4
-xrelease_p out hold rest vdd sg13_lv_pmos w=32u l=0.13u ng=8
 .ends bias_lo

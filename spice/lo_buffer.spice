@@ -1,54 +1,103 @@
 .subckt lo_buffer in out bias hold vdd vss
-* every device is split into two or four separate instances, so that their
-* length errors average as in one wide device. two fingers an instance keep
-* the drain area, and the power, of the unsplit devices
+* every chain device is eight separate instances of two fingers, so that
+* eight length errors average. two fingers an instance keep the drain area,
+* and the power, of one wide device
 
-* first stage, twice the old one; the weak pull-up keeps the trip point low
-xn1a n1 in vss vss sg13_lv_nmos w=3.8u l=0.13u ng=2
-xn1b n1 in vss vss sg13_lv_nmos w=3.8u l=0.13u ng=2
-xp1a n1 in vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=2
-xp1b n1 in vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=2
+* first stage, 7.6 um against 8.4 um; the weak pull-up keeps the trip point low
+xn1a n1 in vss vss sg13_lv_nmos w=0.95u l=0.13u ng=2
+xn1b n1 in vss vss sg13_lv_nmos w=0.95u l=0.13u ng=2
+xn1c n1 in vss vss sg13_lv_nmos w=0.95u l=0.13u ng=2
+xn1d n1 in vss vss sg13_lv_nmos w=0.95u l=0.13u ng=2
+xn1e n1 in vss vss sg13_lv_nmos w=0.95u l=0.13u ng=2
+xn1f n1 in vss vss sg13_lv_nmos w=0.95u l=0.13u ng=2
+xn1g n1 in vss vss sg13_lv_nmos w=0.95u l=0.13u ng=2
+xn1h n1 in vss vss sg13_lv_nmos w=0.95u l=0.13u ng=2
+xp1a n1 in vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=2
+xp1b n1 in vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=2
+xp1c n1 in vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=2
+xp1d n1 in vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=2
+xp1e n1 in vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=2
+xp1f n1 in vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=2
+xp1g n1 in vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=2
+xp1h n1 in vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=2
 
-* second stage. the weak pull-down widens the pulse, half as much again at
-* ss_cold as at tt; 0.1 um per instance moves the tt gap by 0.4 ps
-xn2a n2 n1 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=2
-xn2b n2 n1 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=2
-xp2a n2 n1 vdd vdd sg13_lv_pmos w=8.2u l=0.13u ng=2
-xp2b n2 n1 vdd vdd sg13_lv_pmos w=8.2u l=0.13u ng=2
+* second stage, 6.8 um against 16.4 um. the weak pull-down widens the pulse,
+* half as much again at ss_cold as at tt
+xn2a n2 n1 vss vss sg13_lv_nmos w=0.85u l=0.13u ng=2
+xn2b n2 n1 vss vss sg13_lv_nmos w=0.85u l=0.13u ng=2
+xn2c n2 n1 vss vss sg13_lv_nmos w=0.85u l=0.13u ng=2
+xn2d n2 n1 vss vss sg13_lv_nmos w=0.85u l=0.13u ng=2
+xn2e n2 n1 vss vss sg13_lv_nmos w=0.85u l=0.13u ng=2
+xn2f n2 n1 vss vss sg13_lv_nmos w=0.85u l=0.13u ng=2
+xn2g n2 n1 vss vss sg13_lv_nmos w=0.85u l=0.13u ng=2
+xn2h n2 n1 vss vss sg13_lv_nmos w=0.85u l=0.13u ng=2
+xp2a n2 n1 vdd vdd sg13_lv_pmos w=2.05u l=0.13u ng=2
+xp2b n2 n1 vdd vdd sg13_lv_pmos w=2.05u l=0.13u ng=2
+xp2c n2 n1 vdd vdd sg13_lv_pmos w=2.05u l=0.13u ng=2
+xp2d n2 n1 vdd vdd sg13_lv_pmos w=2.05u l=0.13u ng=2
+xp2e n2 n1 vdd vdd sg13_lv_pmos w=2.05u l=0.13u ng=2
+xp2f n2 n1 vdd vdd sg13_lv_pmos w=2.05u l=0.13u ng=2
+xp2g n2 n1 vdd vdd sg13_lv_pmos w=2.05u l=0.13u ng=2
+xp2h n2 n1 vdd vdd sg13_lv_pmos w=2.05u l=0.13u ng=2
 
-* fan-out of about 2.6 into the last stage
-xn3a n3 n2 vss vss sg13_lv_nmos w=2.95u l=0.13u ng=2
-xn3b n3 n2 vss vss sg13_lv_nmos w=2.95u l=0.13u ng=2
-xp3a n3 n2 vdd vdd sg13_lv_pmos w=6.6u l=0.13u ng=2
-xp3b n3 n2 vdd vdd sg13_lv_pmos w=6.6u l=0.13u ng=2
+* fan-out of about 2.6 into the last stage, 5.9 um against 13.2 um
+xn3a n3 n2 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=2
+xn3b n3 n2 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=2
+xn3c n3 n2 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=2
+xn3d n3 n2 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=2
+xn3e n3 n2 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=2
+xn3f n3 n2 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=2
+xn3g n3 n2 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=2
+xn3h n3 n2 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=2
+xp3a n3 n2 vdd vdd sg13_lv_pmos w=1.65u l=0.13u ng=2
+xp3b n3 n2 vdd vdd sg13_lv_pmos w=1.65u l=0.13u ng=2
+xp3c n3 n2 vdd vdd sg13_lv_pmos w=1.65u l=0.13u ng=2
+xp3d n3 n2 vdd vdd sg13_lv_pmos w=1.65u l=0.13u ng=2
+xp3e n3 n2 vdd vdd sg13_lv_pmos w=1.65u l=0.13u ng=2
+xp3f n3 n2 vdd vdd sg13_lv_pmos w=1.65u l=0.13u ng=2
+xp3g n3 n2 vdd vdd sg13_lv_pmos w=1.65u l=0.13u ng=2
+xp3h n3 n2 vdd vdd sg13_lv_pmos w=1.65u l=0.13u ng=2
 
-* last stage, into the coupling capacitor in series with the gate, about
-* 0.1 pF. a tenth smaller than the first cut's for power, at 58 ps edges
-* on the gate at tt. the pull-up is the weaker and trims the width at tt
-xn4a drive n3 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2
-xn4b drive n3 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2
-xn4c drive n3 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2
-xn4d drive n3 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2
-xp4a drive n3 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-xp4b drive n3 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-xp4c drive n3 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+* last stage, 22 um against 15 um, into the coupling capacitor in series with
+* the gate, about 0.1 pF. the weaker pull-up trims the width at tt
+xn4a drive n3 vss vss sg13_lv_nmos w=2.75u l=0.13u ng=2
+xn4b drive n3 vss vss sg13_lv_nmos w=2.75u l=0.13u ng=2
+xn4c drive n3 vss vss sg13_lv_nmos w=2.75u l=0.13u ng=2
+xn4d drive n3 vss vss sg13_lv_nmos w=2.75u l=0.13u ng=2
+xn4e drive n3 vss vss sg13_lv_nmos w=2.75u l=0.13u ng=2
+xn4f drive n3 vss vss sg13_lv_nmos w=2.75u l=0.13u ng=2
+xn4g drive n3 vss vss sg13_lv_nmos w=2.75u l=0.13u ng=2
+xn4h drive n3 vss vss sg13_lv_nmos w=2.75u l=0.13u ng=2
+xp4a drive n3 vdd vdd sg13_lv_pmos w=1.875u l=0.13u ng=2
+xp4b drive n3 vdd vdd sg13_lv_pmos w=1.875u l=0.13u ng=2
+xp4c drive n3 vdd vdd sg13_lv_pmos w=1.875u l=0.13u ng=2
+xp4d drive n3 vdd vdd sg13_lv_pmos w=1.875u l=0.13u ng=2
+xp4e drive n3 vdd vdd sg13_lv_pmos w=1.875u l=0.13u ng=2
+xp4f drive n3 vdd vdd sg13_lv_pmos w=1.875u l=0.13u ng=2
+xp4g drive n3 vdd vdd sg13_lv_pmos w=1.875u l=0.13u ng=2
+xp4h drive n3 vdd vdd sg13_lv_pmos w=1.875u l=0.13u ng=2
 
 * coupling
-* 0.6 pF against the switch gate, 23 fF of wire and the hold devices, k near 0.86
+* 0.6 pF against the switch gate and its 23 fF of wire, k near 0.88
 xc drive out cap_cmim w=20u l=20u
-* 4.3 kOhm with the gate node's 0.72 pF, 3.1 ns, settles tt within 15 ns of
+* 3.3 kOhm with the gate node's 0.7 pF, 2.3 ns, for settling within 15 ns of
 * release. the four phases' currents cancel at the bias while the lo runs
-xr out bias vss rppd w=1u l=16.2u
+xr out rest vss rppd w=1u l=12.4u
 
-* hold
-* hold inverter, minimum, it only drives the gate of xtp
+* hold. the resistor's far end moves from the bias to the chain's own drive,
+* so on hold each gate takes its chain's dc level as a direct drive would,
+* and nothing but the resistor touches the gate. every hold device sits
+* between rail levels, and the bias carries no current on hold
 xhn hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xhp hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* the cascode keeps the hold nmos clear of the gate, which rises 0.2 V above
-* vdd at ss_high_cold. 2 um holds the three low gates near 40 mV
-xtc out vdd hold_mid vss sg13_lv_nmos w=2u l=0.13u ng=1
-xtn hold_mid hold drive vss sg13_lv_nmos w=2u l=0.13u ng=1
-* the held gate draws up to 0.2 mA from the bias through xr; 12 um keeps it
-* within about 50 mV of vdd. a wider one loads the drive, 0.07 mW for 4 um
-xtp drive hold_b out vdd sg13_lv_pmos w=12u l=0.13u ng=3
+* in series with 3.3 kOhm at dc only, so minimum devices serve
+xhold_n rest hold drive vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xhold_p rest hold_b drive vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* in series with the resistor while the lo runs, with up to 0.2 mA of gate
+* current through it. wide, because the bias sits mid-rail, where neither
+* half has much overdrive at ss_cold. a narrow pair rectifies the rest
+* node's ripple and moved the gates' mean off the bias by 20 mV at tt and
+* by -40 mV at ss_cold
+xrun_n rest hold_b bias vss sg13_lv_nmos w=24u l=0.13u ng=12
+xrun_p rest hold bias vdd sg13_lv_pmos w=48u l=0.13u ng=24
 .ends lo_buffer
