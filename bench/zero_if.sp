@@ -3,7 +3,7 @@ IMPAQ zero IF, RF tone on the LO at 0, 90 and 180 degrees
 .include spice/frontend.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 rf_amp=2m first=60n segment=60n measure=32
+.param f_lo=2.44e9 rf_amp=2m first=60n segment=72n measure=32
 
 vsupply vdd 0 {vdd}
 vphase phase 0 pwl(0 0 {first} 0 {first+1p} 90 {first+segment} 90 {first+segment+1p} 180)

@@ -249,8 +249,10 @@ failures, duty-cycle loop around each chain). The plan of the AC-coupled
 drive, with the numbers of its first cut, was then reviewed by hand
 calculation against the specification alone (findings 21 to 27). Each
 finding was checked against the cut's simulations before it was accepted.
-Two were not held, and the table says why. The drive is not landed, so most
-of the runs that cover these findings are pending under ``gate_drive``.
+Two were not held, and the table says why. The landed cut (commit a01936d)
+moved the hold to the bias resistor's far end and the bias replica off the
+divider (design failures, hold across the coupling capacitor), and the table
+gives the runs that cover each finding on it.
 
 .. list-table::
    :header-rows: 1
@@ -269,18 +271,21 @@ of the runs that cover these findings are pending under ``gate_drive``.
      - Both LO rows of the budget come from one sigma of 0.6 ps an edge, with
        2 ps of width difference (0.20 dB) and 0.8 degrees of delay.
      - ``lo_width_iq`` at every corner and ``lo_width_iq_mismatch`` over 12
-       samples at every corner (pending, 3.11 / 5.89 / 2.57 ps on the
-       present drive in the sign-off run of commit 02adf09), and
-       ``image_rejection`` over 12 samples at ss_cold (pending).
+       samples at every corner, worst 1.14, 1.73 and 0.90 ps at tt, ss_cold
+       and ff_hot on the AC-coupled drive (@RUN@; 3.11, 5.89 and 2.57 ps on
+       the direct drive in the sign-off run of commit 02adf09), and
+       ``image_rejection`` over 12 samples at ss_cold.
    * - 17
      - An AC-coupled gate rests below the threshold with the LO held, so
        the held benches lose the RF path.
      - serious
-     - A hold path in each phase, driven by a hold input that the held
-       benches assert.
-     - The cut's transmission gate held the gate within 47 to 57 mV of vdd
-       and the others within 79 mV of ground at the three corners (block
-       runs while designing). Not landed (``gate_drive``).
+     - A hold input in each phase, which the held benches assert. On hold
+       the bias resistor's far end moves from the bias to the chain's own
+       output, so each gate rests at its chain's level.
+     - ``lna``, ``noise`` and ``stability`` assert the hold, and their rows
+       hold (@RUN@). A block run of the held chains (``lo_held`` copy
+       while designing) put the held gate at vdd and the others within
+       0.1 mV of ground at the three corners.
    * - 18
      - A lower TIA input common mode cannot follow the threshold: the bleed
        sinks and the PMOS pair run out of room, and ff_hot overlaps.
@@ -292,27 +297,25 @@ of the runs that cover these findings are pending under ``gate_drive``.
        rate within the power row.
      - serious
      - Dropped.
-     - ``lo_dead`` (pending) and ``supply_power``.
+     - ``lo_dead`` and ``supply_power``.
    * - 20
      - Gates that rest at the bias before the LO starts overlap by about
        18 ps for two time constants.
      - minor
-     - The hold path precharges the coupling capacitors and is released at
-       LO start, so the first pulses start from the chain's levels.
-     - In the cut's block runs no handover overlapped after the release. At
-       tt and ss_cold the first gap equalled the settled one, and at ff_hot
-       it was 4.5 ps against 5.7 ps. Not landed (``gate_drive``).
+     - The hold is released as the LO starts, so the first pulses start
+       from the chain's levels, narrower than the settled ones.
+     - No handover overlapped while settling in ``lo_chain`` block runs of
+       the landed cut at the three corners (while designing), and
+       ``lo_timing`` reads the gap 25 ns after the release (design
+       failures, settling after the hold is released).
    * - 21
      - The gate levels of the plan imply a coupling ratio near 0.98, so the
        bench seemed to lack the switch, and the power would exceed 14 mW.
      - serious, not held
-     - None. The block bench carried the switches and 23 fF of wire. The
-       swing exceeds k vdd because the last inverter's output overshoots
-       the rails (-0.04 to 1.27 V at tt on the present drive, sign-off run
-       of commit 02adf09). The whole
-       front end with the first cut took 13.31 mW at tt in a ``chain``
-       run while designing.
-     - ``supply_power`` at tt.
+     - None. The block bench carried the switches and 23 fF of wire, and the
+       last inverter's output overshoots the rails, so the swing exceeds
+       k vdd.
+     - ``supply_power`` at tt, 13.22 mW on the landed cut (@RUN@).
    * - 22
      - An NMOS pair that buffers the bias at 0.37 to 0.56 V leaves its tail
        a few tens of mV.
@@ -321,46 +324,54 @@ of the runs that cover these findings are pending under ``gate_drive``.
        string, 0.70 to 0.90 V, and its tail sat at 0.37 V at ss_cold in an
        operating point of the cut's ``stability`` deck, run by hand while
        designing.
-     - Not landed (``gate_drive``).
+     - ``lo_bias_phase_margin`` at every corner.
    * - 23
      - Offsets common to the four phases (replica, shift mirrors, amplifier,
        divider tap), about 7 mV sigma, move every gap by 1.3 ps at the
        worst of 12 samples, more than the nominal gap leaves.
      - serious
-     - Held: the cut's bias spread by 10 to 12 mV, and 1 of 12 samples
-       overlapped at tt and 2 at ss_cold. The next cut needs a spread of
-       about 4 mV.
-     - ``lo_gap_mismatch`` at every corner (met by the present drive), and
-       ``gate_drive``.
+     - Held. The replica left the divider's tap for its own rf units, the
+       bias amplifier and the bleed replica's amplifier took four times
+       their area. With the earlier replica those amplifiers cut the bias's
+       spread from 9.9 to 7.0 mV sigma at tt (block runs of the operating
+       point while designing). The gap moves only about 0.06 ps per mV at
+       tt.
+     - ``lo_gap_mismatch`` at every corner, worst 1.32, 4.15 and 5.23 ps at
+       tt, ss_cold and ff_hot (@RUN@).
    * - 24
      - Splitting devices into instances averages only their length error;
        the threshold term of small devices keeps the I less Q width above
        2 ps at ss_cold.
      - serious
-     - Held: splitting cut the worst width difference at ss_cold from 3.65
-       to 2.55 ps. The small chain devices must also grow in area.
-     - ``lo_width_iq_mismatch`` (pending).
+     - Not held on the landed cut: with every chain device in eight
+       instances of the same total width, the worst I less Q width at
+       ss_cold is 1.73 ps. The length error was the larger term.
+     - ``lo_width_iq_mismatch``.
    * - 25
      - The bias amplifier is a feedback amplifier whose load current moves
        tenfold between hold and running, and its stability is not shown.
      - serious
      - A loop gain of a copy of the bias generator, with its own chains on
-       hold and released, in the ``stability`` deck. The cut gave 70.0 and
-       70.2 degrees at tt and 74.5 and 69.9 degrees at ff_hot, and no
-       operating point at ss_cold (``signoff sim`` runs while designing).
-     - Not landed (``gate_drive``).
+       hold and released, in the ``stability`` deck. On the landed cut the
+       bias carries no current on hold, and its output capacitor is 2.9 pF.
+     - ``lo_bias_phase_margin`` at every corner, 62.8, 74.1 and 62.6
+       degrees (@RUN@).
    * - 26
      - With a 6.3 kOhm bias resistor the gates take about 31 ns to settle
        to 0.1 ps after release, against the 15 ns aimed at.
      - minor
-     - Held: the cut's 4.3 kOhm still took 23.5 ns at ss_cold, mostly the
-       bias amplifier's recovery from hold.
-     - ``gate_drive``.
+     - Held in part: 3.3 kOhm settles within 13.8 ns at tt and 5.1 ns at
+       ff_hot, but the bias dips by 71 mV at ss_cold when the capacitors
+       take their charge, and the gap there settles in 22.1 ns (block runs
+       while designing).
+     - ``lo_timing`` reads after 25 ns, at about five times the old cost
+       (README, run times).
    * - 27
      - The held gate sits about 50 mV below vdd, so the held benches see
        about half the running overdrive at ss_cold.
      - minor
-     - None for noise, where it is conservative. The stability margin with
-       the LO held is to be compared with the TIA's settling in a zero-IF
-       run at ss_cold once the drive lands.
-     - ``gate_drive``.
+     - On the landed cut the held gate sits at vdd, since the bias carries
+       no current on hold. The held ``stability`` margins at ss_cold equal
+       the direct drive's (71.7 degrees), and the 12 ``zero_if`` samples at
+       ss_cold settle within the drift limit.
+     - ``tia_phase_margin`` and ``image_rejection`` (@RUN@).

@@ -635,3 +635,95 @@ but only ``make layout`` writes it, so in a fresh clone the first command
 failed within a second. Every target that simulates the core now draws it
 first, and the tcltest cases ``make-first``, ``make-bench`` and
 ``make-records`` read make's dry run for that order without simulating.
+
+Hold across the coupling capacitor
+----------------------------------
+
+The second AC-coupled cut held each gate through a transmission gate across
+its coupling capacitor, so on hold the gate was tied to its chain while its
+4.3 kOhm resistor still led to the common bias. The held gates then pulled up
+to 0.3 mA through the resistors, and the operating point at ss_cold failed
+(AC-coupled gate drive, above). The landed cut moves the hold to the
+resistor's far end instead: on hold a small transmission gate ties that end
+to the chain's own last-stage output and a wide one parts it from the bias,
+so each gate rests at its chain's level, nothing but the resistor and the
+capacitor touches the gate, and the bias carries no current on hold. Every
+hold device then sits between the rails, which also drops the cascode that
+the gate's 1.5 V at ss_high_cold needed. With it the ``stability`` deck found
+its operating point at ss_cold at once.
+
+The same run gave 82.0 degrees of differential margin at ss_cold, against
+71.7 degrees on the direct drive. The replica switch of the bias took its
+source from a 0.28 vdd tap of the divider that sets ``vcm_out``, and a sink
+from another reference took its current back out. The two differed by about
+1.2 uA at ss_cold, which pulled ``vcm_out`` 10 mV and the bleed reference
+11 mV low (operating points of the ``stability`` deck at ss_cold of the
+branch and of the direct drive, compared by hand). That was the "other
+operating point" of the second cut. The replica's source now sits on its own
+string of 14 rf units fed by four fingers of the bleed replica's source, at
+0.2799, 0.2773 and 0.2807 vdd at tt, ss_cold and ff_hot, the divider is back
+to two taps, and the margin at ss_cold is 71.7 degrees again.
+
+A run switch of 2 and 4 um between the resistor and the bias rectified the
+resistor's ripple, which moved the gates' mean 21 mV above the bias at tt and
+20 to 40 mV below it at ss_cold, where neither half has overdrive at
+mid-rail. It is now 24 and 48 um, and the offset is gone (``lo_chain`` block
+runs while designing).
+
+Gap over the corners with the AC-coupled drive
+----------------------------------------------
+
+With the pulse centred on the threshold, the gap is set by the bias shift,
+the gate's edge and the chain's width at mid-swing, and these move
+differently over the corners. A vdd-proportional shift alone gave 1.9, 8.0
+and 6.2 ps at tt, ss_cold and ff_hot (``lo_timing``, front end with the drawn
+core, ``signoff sim`` runs while designing): tt sits about 3 ps below the
+line through the other two, so no single shift holds all three within 3 to
+6 ps. The gap also moves less with the bias than a straight edge predicts,
+0.062, 0.10 and 0.046 ps per mV, because the edges are steepest at
+mid-swing. The first stage's pull-up is the strong knob: 0.15 um less in
+each of its eight instances narrows the gap by 4.4, 7.4 and 2.9 ps. With
+8.0 um of pull-up against 7.6 um of pull-down and a shift that falls by 0.295
+of the threshold, commit a01936d gives 2.9, 6.9 and 6.4 ps, and 2.3 to 7.3 ps
+at the four crossings. ``lo_dead`` is met at every corner and crossing.
+
+Settling after the hold is released
+-----------------------------------
+
+On hold each coupling capacitor holds no charge, and once released it must
+take Cc (bias - mean drive), about 0.15 V a gate at tt and 0.23 V at
+ss_cold, from the common bias, whose amplifier has about 300 ohm of
+closed-loop output resistance. The bias dips by 41 and 71 mV at tt and
+ss_cold, and the gap settles to within 0.1 ps of its final value 13.8 and
+22.1 ns after the release (``lo_chain`` block runs while designing). The
+first pulses are narrower than the settled ones, so the release never
+overlaps. ``lo_timing`` therefore reads after 25 ns instead of 3 ns, and one
+run takes about 84 to 100 CPU-s against 17 s before. A charge injector that
+precharges the capacitors at release was sketched and not built, because
+the charge moves with the corner.
+
+Transient operating point under mismatch at ss_cold
+---------------------------------------------------
+
+Sample 10 of ``lo_timing`` at ss_cold on the AC-coupled drive found no
+operating point: gmin and source stepping failed and the transient fallback
+stopped at the LNA's input node. A plain ``op`` of the same netlist converged
+by source stepping, and only the start of the transient failed, also with
+starting values for the bias core. Samples 2 and 10 of ``zero_if`` at
+ss_cold failed the same way, the fallback stopping at ``lo_hold``, and
+samples 4 and 6 converged only through the fallback (short runs of the
+assembled decks of commit a01936d while designing). With 1 TOhm from every
+node to ground (``rshunt``) in the options that every front-end deck
+includes, every sample converges, most without the fallback, and the
+fallback of the ``lo_timing`` sample lands within 0.4 mV of the plain
+``op``. It costs about a quarter more CPU in a zero-IF deck (20 ns of
+``zero_if`` at ss_cold, 43.8 against 34.4 s).
+
+The noise deck's pulse-width window
+-----------------------------------
+
+The ``noise`` deck reads the switch pulse width from a short transient after
+the hold is released. Its window end was a vector of the results plot, which
+the transient's own plot cannot see, so every measurement of the window
+failed and the bench gave no figure (a ``signoff sim`` run at tt while
+designing). The end is now a string variable set before the transient.
