@@ -5,7 +5,7 @@ IMPAQ LO timing at the switch gates
 .include spice/mixer.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 settle=25n periods=8 threshold_current=20u
+.param f_lo=2.44e9 settle=20n periods=8 threshold_current=20u
 
 vsupply vdd 0 {vdd}
 vrf src 0 0
@@ -13,6 +13,12 @@ xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
 xhold lo_hold 0 lo_release vhi={vdd}
 xbed src lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 .include bench/testbed_options.spice
+
+* 1 TOhm from every node to ground. without it the operating point of one of the 12 samples
+* at ss_cold failed as the start of the transient, though a plain op
+* converged. it costs about a quarter more cpu, so the nominal decks go
+* without
+.option rshunt=1e12
 
 * switch threshold, one switch of a spare mixer at a constant current with its
 * source at the RF node's mean voltage. it runs in the transient, because an

@@ -3,7 +3,7 @@ IMPAQ cascade noise figure, estimate with the switches held in each LO phase
 .include spice/frontend.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 f_if=2e6 running_impedance=450 settle=20n
+.param f_lo=2.44e9 f_if=2e6 running_impedance=450 settle=10n
 .csparam f_lo={f_lo} f_if={f_if} supply={vdd} settle={settle}
 
 vsupply vdd 0 {vdd}
@@ -64,6 +64,12 @@ itest_270 xback.xcore.bb_270 0 dc 0 ac 0
 
 .control
 set filetype=binary
+
+* at ss_cold the operating point with phase 90 held needs ngspice's
+* transient fallback, whose default of a short ramp left the lna's bias
+* unsettled and gave 6 % more transconductance than with phase 0 held. 10 us
+* in 100 ns steps, as the loop-gain bench takes
+optran 0 0 1 100n 10u 0
 let boltzmann = 1.380649e-23
 setplot new
 set results = $curplot

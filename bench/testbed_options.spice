@@ -13,12 +13,6 @@
 + v(xbed.xfe.xback.xlo_0.rest)={vdd} v(xbed.xfe.xback.xlo_90.rest)=0
 + v(xbed.xfe.xback.xlo_180.rest)=0 v(xbed.xfe.xback.xlo_270.rest)=0
 
-* 1 TOhm from every node to ground. without it the operating point of two
-* zero-if samples and one lo_timing sample at ss_cold failed as the start of
-* the transient, though a plain op converged. it costs about a quarter more
-* cpu in the zero-if decks
-.option rshunt=1e12
-
 * klu, because the extracted core's coupling capacitors leave the default
 * solver factorising for most of the run
 .option klu

@@ -306,7 +306,7 @@ gives the runs that cover each finding on it.
        from the chain's levels, narrower than the settled ones.
      - No handover overlapped while settling in ``lo_chain`` block runs of
        the landed cut at the three corners (while designing), and
-       ``lo_timing`` reads the gap 25 ns after the release (design
+       ``lo_timing`` reads the gap 20 ns after the release (design
        failures, settling after the hold is released).
    * - 21
      - The gate levels of the plan imply a coupling ratio near 0.98, so the
@@ -364,7 +364,7 @@ gives the runs that cover each finding on it.
        ff_hot, but the bias dips by 71 mV at ss_cold when the capacitors
        take their charge, and the gap there settles in 22.1 ns (block runs
        while designing).
-     - ``lo_timing`` reads after 25 ns, at about five times the old cost
+     - ``lo_timing`` reads after 20 ns, at about five times the old cost
        (README, run times).
    * - 27
      - The held gate sits about 50 mV below vdd, so the held benches see

@@ -51,7 +51,10 @@ whose threshold is near vdd/2, and by mismatch. With a gap of 5.8 ps at
 ff_hot the chain leaves 9.1 ps at tt and 27.8 ps at ss_cold, so ``lo_dead``
 stays pending. The zero-IF gain at ss_cold is nevertheless 29.30 dB, 0.63 dB
 above the old chain, because the faster edges turn each switch fully on
-sooner after it crosses the threshold.
+sooner after it crosses the threshold. The fifth attempt, the AC-coupled
+drive of commit a01936d, centres the gate's swing on the threshold and meets
+the row at every corner and crossing (gap over the corners with the
+AC-coupled drive, below).
 
 Three attempts at a pulse width that follows the threshold failed, all on
 the ``lo_chain`` block bench, whose gaps lie within 1 ps of ``lo_timing``:
@@ -514,8 +517,11 @@ at the threshold, and the slow edges crossing a threshold high in the swing
 turn the chains' mismatch into up to 6 ps of width. A gate drive whose pulse
 at the threshold does not depend on the edge rate would serve both this and
 ``lo_dead``, and it is not built. The locked row now runs its samples at
-ss_cold, and the sign-off run of commit 02adf09 gave the same 29.41 dB, so the
-row stands on the pending list.
+ss_cold, and the sign-off run of commit 02adf09 gave the same 29.41 dB. The
+AC-coupled drive of commit a01936d centres each gate's swing on the
+threshold, which cuts the I less Q width to 1.73 ps at worst over the 12
+``lo_timing`` samples at ss_cold, and the 12 ``zero_if`` samples there then
+give @IRR@ dB or more (sign-off run of @RUN@).
 
 Duty-cycle loop around each chain
 ---------------------------------
@@ -610,8 +616,11 @@ sees 169 ohm at ss_cold against 80 ohm at tt, because the switches conduct
 with at most 0.26 V of overdrive at the tip of a triangular gate pulse there,
 and the node's swing modulates their resistance. The schematic core gives
 -13.8 dBm at ss_cold, the extracted core's slower gate edges the rest. A gate
-drive with a flat top well above the threshold is the fix, and it is not
-landed. The ``model`` row ``iip3_inband`` is not built.
+drive with a flat top well above the threshold is the fix. The AC-coupled
+drive of commit a01936d gives the gate a flat top 0.47 V above the threshold
+at ss_cold, and the same deck then gave -4.89 and -5.03 dBm at tt and -6.71
+and -3.52 dBm at ss_cold (README, linearity). The ``model`` row
+``iip3_inband`` is not built.
 
 LO timing read against the supply
 ---------------------------------
@@ -697,8 +706,11 @@ closed-loop output resistance. The bias dips by 41 and 71 mV at tt and
 ss_cold, and the gap settles to within 0.1 ps of its final value 13.8 and
 22.1 ns after the release (``lo_chain`` block runs while designing). The
 first pulses are narrower than the settled ones, so the release never
-overlaps. ``lo_timing`` therefore reads after 25 ns instead of 3 ns, and one
-run takes about 84 to 100 CPU-s against 17 s before. A charge injector that
+overlaps. ``lo_timing`` therefore reads 20 ns after the release instead of
+3 ns, where its gap at ss_cold lies 0.10 ps above the one read after 25 ns
+(7.02 ps in a ``signoff sim`` run while designing against 6.92 ps in the
+sign-off run of commit db3943a), and one run takes about 80 CPU-s against
+17 s before. A charge injector that
 precharges the capacitors at release was sketched and not built, because
 the charge moves with the corner.
 
@@ -726,4 +738,15 @@ The ``noise`` deck reads the switch pulse width from a short transient after
 the hold is released. Its window end was a vector of the results plot, which
 the transient's own plot cannot see, so every measurement of the window
 failed and the bench gave no figure (a ``signoff sim`` run at tt while
-designing). The end is now a string variable set before the transient.
+designing). The end is now a string variable set before the transient, and
+the transient reads the gate 10 ns after the release, where the width at the
+middle of the gate's own swing has settled.
+
+The deck's noise estimate at ss_cold then read 8.97 dB in the sign-off run of
+commit db3943a, against 7.02 and 7.40 dB at tt and ff_hot. With phase 90 held
+the operating point needed ngspice's transient fallback, whose default short
+ramp left the LNA's bias unsettled: the LNA gave 6 % more transconductance
+and the back end twice the noise of the run with phase 0 held. The deck now
+sets the fallback to 10 us in 100 ns steps, as the loop-gain bench does, and
+both phases agree within 0.1 % (6.95 dB at ss_cold in a ``signoff sim`` run
+while designing).

@@ -7,7 +7,10 @@ degenerated cascode LNA drives its RF current into a current-mode passive
 mixer of four NMOS switches, each on for a quarter of the LO period. The
 switches commutate the current into the virtual grounds of two transimpedance
 amplifiers, one for I and one for Q. Four inverter chains square up the four
-25 % LO phases, and a constant-gm bias feeds the LNA and both OTAs. The bias's
+25 % LO phases and drive the switch gates through coupling capacitors, whose
+DC level the bias sets from a replica switch so that the switch threshold
+lies near the middle of each gate's swing at every corner. A constant-gm bias
+feeds the LNA and both OTAs. The bias's
 gm device is one finger of the LNA's input transistor at its current density,
 so the LNA's transconductance follows the bias resistor, and the TIA's
 feedback resistor is made of the same rppd units, which holds the gain within
@@ -19,7 +22,8 @@ feedback resistor is made of the same rppd units, which holds the gain within
                   |            |
  rf_in --Cdc--Lg--+--[lna]--Ld-+        lo_0 lo_90 lo_180 lo_270
                   |    |  Cc               |    |    |     |
-                  Ls   |   |            [lo_buffer] x 4, one per phase
+                  Ls   |   |            [lo_buffer] x 4, one per phase, lo_hold
+                  |    |   |               | Cc to each gate, biased from lo_bias
                   |    |   +--rf--[mixer: 4 NMOS switches]
                  vss   |                   |bb_0 |bb_180   |bb_90 |bb_270
                        |                [tia I]           [tia Q]
@@ -39,6 +43,7 @@ pin amplitude, which is half the open-circuit voltage of the 50 ohm source.
 |---|---|---|
 | `rf_in` | in | RF input, 50 ohm |
 | `lo_0`, `lo_90`, `lo_180`, `lo_270` | in | 25 % LO phases, rail to rail |
+| `lo_hold` | in | High: each switch gate rests at its LO input's level, for a held LO. Low: the LO runs. Release it as the LO starts |
 | `if_i_p`, `if_i_n` | out | I channel, differential, common mode vdd/2 |
 | `if_q_p`, `if_q_n` | out | Q channel, differential, common mode vdd/2 |
 | `vdd`, `vss` | supply | 1.2 V nominal, 1.08 to 1.32 V |
@@ -87,46 +92,57 @@ off in the same run (DRC, LVS, extraction and its row). Supply power is a row
 at tt only; the chain gave 8.38 and 17.60 mW at ss_cold and ff_hot in the
 sign-off run of commit 4ba339e.
 
-### Image rejection and the gate drive
+### The gate drive
 
-At ss_cold sample 9 gives 29.41 dB of image rejection and sample 7 30.13 dB,
-the others 32.3 dB or more. The gain error of those two samples (0.58 and
--0.54 dB) follows the difference between the mean widths of the I and Q
-pulses at the switch threshold, about 0.1 dB for each ps, and that difference
-reaches 5.89 ps at ss_cold, 3.11 ps at tt and 2.57 ps at ff_hot over the
-samples. The gates swing from rail to rail, while the switch threshold lies at
-0.64 vdd at tt, 0.76 vdd at ss_cold and 0.53 vdd at ff_hot, so each pulse's
-width at the threshold depends on its edge rate, and the chains' delay
-mismatch turns into width there, most of all at ss_cold with its 57 ps edges
-(10 to 90 % of the gate's own swing). The same cause keeps the dead time
-above 8 ps at tt and ss_cold.
+Each LO chain drives its switch gate through 0.6 pF, and a 3.3 kOhm rppd
+resistor holds the gate's mean at `lo_bias`. The bias places `lo_bias` below
+the switch threshold, which a replica of one switch at 20 uA sets with its
+source at 0.28 vdd on rf units of its own, by a shift that follows vdd and
+falls with the threshold, so the threshold lies near the middle of the gate's
+swing. At ss_cold the gate now swings from about 0.25 to 1.29 V, a flat top
+0.47 V above the threshold, where the direct drive's triangular pulse peaked
+0.30 V above it. Every chain device is eight instances of its total width,
+because the kit draws one length error for each instance. With `lo_hold`
+high the far end of each gate's resistor moves from `lo_bias` to the chain's
+own output, so the held benches (`lna`, `noise`, `stability`) see one switch
+on and three off. The front end took @POWER@ mW at tt, 0.95 mW more than
+the direct drive.
 
-Two drives that hold the pulse at the threshold were tried and are not
-landed. A duty-cycle loop around each chain found no detector fast enough
-within the power row. AC-coupled gates centred on the threshold by a replica
-bias met the gap and dead time at every corner and crossing with nominal
-devices on the `lo_chain` block bench, at 1.12 mW more at tt, but their
-common bias spread by 10 to 12 mV over the samples, which overlapped 1 of 12
-samples at tt and 2 at ss_cold, and with the chains on hold the operating
-point of the `stability` and `zero_if` decks failed at ss_cold. Both are in
-`doc/failures.rst`, and the design review's gate-drive findings in
-`doc/design_review.rst` name what the next cut must change.
-`image_rejection`, `lo_dead`, `lo_width_iq_mismatch` and `gate_drive` stand on
-the pending list.
+In the sign-off run the I less Q pulse width at the switch threshold stays
+within @WIQ@ ps over the 12 samples at tt, ss_cold and ff_hot, the gap
+within @GAPM@ ps, and the image rejection over the 12 samples at ss_cold is
+at least @IRR@ dB. The dead time is @DEAD@ ps at tt, ss_cold and ff_hot, so
+`lo_dead` is met. When the hold is released, the coupling capacitors take
+their charge from `lo_bias`, which dips by up to 71 mV at ss_cold, and the
+gap settles within 22 ns there (design failures, settling after the hold is
+released). The first pulses are narrower than the settled ones, so the
+release never overlaps, and `lo_timing` reads the gates 20 ns after it.
 
 ### Linearity
 
 `make two-tone` runs the front end with two tones above the LO at tt and
-ss_cold, two levels each. Runs of its deck with tones 2.0 and 2.5 MHz above
-the LO on the circuit of commit f729db3 (`signoff sim ... two_tone --at
-f_two=2.5e6`, 1445 to 1744 CPU-s each) gave an in-band IIP3 of -6.97 and
--6.55 dBm at tt and -18.60 and -18.84 dBm at ss_cold at -40 and -34 dBm per
-tone, the products rising 2.86 and 2.99 dB per dB. At ss_cold 92 % of the
-third-order product comes from the switches, which conduct with at most
-0.26 V of overdrive at the tip of the gate pulse there, so the RF node's swing
-(169 ohm at ss_cold against 80 ohm at tt) modulates their resistance. The
-specification's row is judged on the model, which is not built. The record
-with the default tones, 2.0 and 2.2 MHz, has not been run.
+ss_cold, two levels each. Its deck with tones 2.0 and 2.5 MHz above the LO
+(`signoff sim ... two_tone --at f_two=2.5e6`) gave these in-band intercepts
+on the extracted core, the worse of the two products at each level:
+
+| Circuit | tt, -40 / -34 dBm per tone | ss_cold, -40 / -34 dBm per tone |
+|---|---|---|
+| Direct drive, commit f729db3, 1445 to 1744 CPU-s a run | -6.97 / -6.55 dBm | -18.60 / -18.84 dBm |
+| AC-coupled drive, commit a01936d, 50 to 56 minutes of wall time a run, four at a time on a loaded machine (CPU time not recorded) | -4.89 / -5.03 dBm | -6.71 / -3.52 dBm |
+
+With the direct drive 92 % of the third-order product at ss_cold came from the
+switches, which conducted with at most 0.26 V of overdrive at the tip of the
+gate pulse, so the RF node's swing (169 ohm at ss_cold against 80 ohm at tt)
+modulated their resistance. The coupled gate's flat top 0.47 V above the
+threshold removes most of it. On the AC-coupled drive the products at tt rise
+3.24 and 3.04 dB per dB from -40 to -34 dBm. At ss_cold they rise only 2.71
+and 1.94 dB per dB, so `two_tone_slope.tcl` reports the upper product at
+ss_cold as outside its 2.5 to 3.5 dB per dB and `make two-tone` ends with an
+error. At -40 dBm per tone the products are 31 and 53 uV at ss_cold and 30
+and 35 uV at tt, about 72 dB below the tones, so at that level something
+besides the third-order product, not traced, sets the upper one at ss_cold.
+The specification's row is judged on the model, which is not built. The
+record with the default tones, 2.0 and 2.2 MHz, has not been run.
 
 ### Schematic against drawn core
 
@@ -337,7 +353,7 @@ with `signoff sim` (`two_tone` also through `make two-tone`).
 
 | Folder | Content |
 |---|---|
-| `spice/` | One subcircuit per block: `frontend`, `coil`, `lna`, `lo_buffer`, `core`, `mixer`, `tia`, `ota`, `bias`, and `bleed` for the bias's bleed replica and dividers |
+| `spice/` | One subcircuit per block: `frontend`, `coil`, `lna`, `lo_buffer`, `core`, `mixer`, `tia`, `ota`, `bias`, `bleed` for the bias's bleed replica and dividers, and `lo_bias` for the bias of the coupled gates |
 | `bench/` | ngspice testbenches, their Tcl post scripts, the shared fixtures and the crossing corners (`crossings.toml`) |
 | `tcl/impaq/` | Measurement package: raw files, tones and sidebands, zero IF, power, settling, LO timing, two tones |
 | `tests/` | tcltest suite, hand-computed cases in `tests/cases/`, planted faults in `tests/faults/` |
