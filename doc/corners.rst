@@ -4,22 +4,19 @@ Corners, mismatch and crossings
 The sign-off run judges every row at tt, ss_cold and ff_hot, with the 12
 fixed-seed samples of ``zero_if`` at ss_cold, the worst corner for I and Q
 balance, and of ``lo_timing`` at every corner. This page records the runs made
-outside CI: the zero-IF samples at the other corners (``make mismatch``, now
-at tt and ff_hot) and each block's shortest bench at the crossings of the
-specification's ranges (``make crossings``). Failures are kept in the tables.
-Until commit cff1e62 the locked image-rejection row ran its samples at tt and
-``make mismatch`` ran them at ss_cold and ff_hot. The records below come from
-those runs, and ``make mismatch`` has not been run in its present form.
+outside CI: the zero-IF samples at the other corners (``make mismatch``) and
+each block's shortest bench at the crossings of the specification's ranges
+(``make crossings``). Failures are kept in the tables.
 
-The crossings come from the schematic, from ``make crossings`` on commit
-dfcde30 (21 December 2026). After its operating point search changed, the
-loop-gain bench was run again at the four crossings with ``signoff sim`` and
-the ``stability`` deck of commit 4ba339e, and every margin moved by less than
-0.2 degree. The mismatch samples come from the extracted core: ``zero_if`` at
-both corners and ``lo_timing`` at ff_hot from ``make mismatch`` on commit
-46bb246, and ``lo_timing`` at ss_cold from ``signoff sim`` of the same samples
-on commit 4ba339e, whose LO timing bench finds the operating point of every
-sample (design failures, LO timing operating point under mismatch at ss_cold).
+The records are of the AC-coupled gate drive. The zero-IF samples at tt and
+ff_hot come from ``signoff sim ... zero_if --samples 12`` at each corner, as
+``make mismatch`` runs it, on commit a01936d, whose zero-IF segments were 60 ns
+long; the decks of commit 6ea10c0 make the segments after the phase steps 72 ns
+long (design failures, settling after the hold is released, and README, run
+times). The samples at ss_cold and the ``lo_timing`` samples come from the
+sign-off run of commit 6ea10c0. The crossings were run with ``signoff sim
+bench/crossings.toml``: ``lo_timing`` on commit a01936d (read 25 ns after the
+release), ``lna``, ``stability`` and ``startup`` on commit db3943a.
 
 Crossing corners
 ----------------
@@ -82,149 +79,106 @@ Crossings
      - 3.25
    * - ``lo_timing`` gap (ps)
      - at least 0
-     - 9.98
-     - 8.71
-     - 25.78
-     - 5.58
+     - 2.25
+     - 6.51
+     - 7.27
+     - 7.19
    * - ``lo_timing`` dead time (ps)
      - at most 8
-     - 9.98, missed
-     - 8.71, missed
-     - 25.78, missed
-     - 5.58
-   * - ``lo_timing`` width at vdd/2 (%)
+     - 2.61
+     - 6.87
+     - 7.73
+     - 7.49
+   * - ``lo_timing`` I less Q width (ps)
+     - at most 2
+     - 0.03
+     - 0.04
+     - 0.06
+     - 0.03
+   * - ``lo_timing`` gate low and high (V)
      -
-     - 24.8
-     - 23.7
-     - 23.5
-     - 24.0
+     - 0.24, 1.53
+     - 0.09, 1.09
+     - 0.26, 1.27
+     - 0.01, 1.26
    * - ``stability`` TIA phase margin (deg)
      - at least 60
-     - 74.9
+     - no figure
      - 66.3
-     - 67.0
-     - 72.7
-   * - ``stability`` CMFB phase margin (deg)
-     - at least 45
-     - 76.9
-     - 96.2
-     - 80.0
-     - 87.3
-   * - ``stability`` bias replica loop margin (deg)
-     - at least 60
-     - 70.3
-     - 74.5
-     - 69.5
-     - 75.3
+     - 68.2
+     - 72.6
    * - ``startup`` settling (us)
      - at most 5
-     - 0.20
+     - 0.21
      - 0.22
      - 0.20
-     - 0.20
+     - 0.18
 
-The LNA, the LO chains, the TIAs and the bias meet their rows at the four
-crossings. The one exception is the dead time, which misses its 8 ps at three
-of them, as it does at tt and ss_cold, and stays on the pending list with
-``lo_dead``. ``make crossings`` therefore ends with an error. In an earlier
-run the ``stability`` bench gave no bias loop figure at ss_passives_bcs,
-because its copy of the bias replica loop was broken at DC by an inductor
-that the transient operating point never charged. The copy is now probed
-without a DC break (design failures, bias replica loop without a crossing),
-and every figure in the table comes from that bench. The expected bias
-currents of the ``startup`` bench at the crossings were taken from the 100 us
-ramp at each crossing.
+The LNA and the LO chains meet their rows at the four crossings, and the dead
+time is now within 8 ps at all of them. The gate reaches 1.53 V at
+ss_high_cold, 1.23 V above the switch's source, and no other device sees the
+coupled gate. The loop-gain bench is
+not settled at two crossings: at ss_high_cold it found no operating point for
+its held phases within signoff's 30-minute time-out, and at ss_passives_bcs
+the I and Q margins of one held phase differ by 5 degrees (80.3 against
+75.4), which a symmetric circuit would not give, so its transient fallback
+left the operating point unsettled there. That stands on the pending list as
+``crossings_stability``. The LO bias loop gave 67.7, 84.2 and 65.5 degrees at
+ff_low_hot, ss_passives_bcs and ff_passives_wcs, and the bias replica loop
+69.6, 63.6 and 71.2 degrees.
 
-Mismatch at ss_cold and ff_hot
-------------------------------
+Mismatch at every corner
+------------------------
 
 .. list-table::
    :header-rows: 1
 
    * - Bench and figure
      - Limit
+     - tt, 12 samples
      - ss_cold, 12 samples
      - ff_hot, 12 samples
-   * - ``lo_timing`` gap (ps)
-     - at least 0
-     - 26.59 to 35.71 (worst sample 3)
-     - 2.28 to 6.07 (worst sample 2)
-   * - ``lo_timing`` dead time (ps)
-     - at most 8
-     - 34.69 to 41.27, missed
-     - 7.06 to 10.26, missed in 6 samples
-   * - ``lo_timing`` width at vdd/2 (%)
-     -
-     - 20.9 to 22.4
-     - 22.9 to 24.6
    * - ``zero_if`` image rejection (dB)
      - at least 30
-     - 29.41 to 52.51, missed in sample 9
-     - 40.03 to 77.70 (worst sample 1)
+     - 47.77 to 69.63 (worst sample 3)
+     - 42.14 to 62.36 (worst sample 3)
+     - 48.38 to 69.45 (worst sample 3)
    * - ``zero_if`` gain (dB)
      -
-     - 29.48 to 30.16
-     - 30.87 to 31.23
+     - 30.49 to 31.68
+     - 30.19 to 31.73
+     - 30.47 to 31.32
    * - ``zero_if`` gain error (dB)
      -
-     - -0.54 to 0.58
-     - -0.05 to 0.17
+     - -0.03 to 0.07
+     - -0.05 to 0.13
+     - -0.05 to 0.07
    * - ``zero_if`` phase error (degrees)
      -
-     - -0.45 to 0.68
-     - -0.43 to 0.43
+     - -0.06 to 0.25
+     - -0.35 to 0.41
+     - -0.10 to 0.17
+   * - ``lo_timing`` gap (ps)
+     - at least 0
+     - 1.33 to 2.87 (worst sample 3)
+     - 4.34 to 7.47 (worst sample 2)
+     - 5.23 to 6.35 (worst sample 2)
+   * - ``lo_timing`` I less Q width, magnitude (ps)
+     - at most 2
+     - up to 1.14 (sample 3)
+     - up to 1.74 (sample 3)
+     - up to 0.90 (sample 3)
+   * - ``lo_timing`` dead time (ps), no row over the samples
+     -
+     - 2.38 to 5.57
+     - 6.76 to 10.62
+     - 5.93 to 8.22
 
-No LO chain overlaps its neighbour in any sample at either corner. At ff_hot
-every ``zero_if`` sample gives more than 40 dB of image rejection. At ss_cold
-sample 9 gives 29.41 dB, below the specification's 30 dB, and samples 7 and
-10 give 30.13 dB and 32.28 dB. The gain error dominates there, and it
-follows the difference between the mean widths of the I and Q pulses at the
-switch threshold, read from the raw files of the ``lo_timing`` samples:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Sample at ss_cold
-     - I width minus Q width (ps)
-     - Gain error (dB)
-   * - 9
-     - -5.82
-     - 0.58
-   * - 7
-     - 5.89
-     - -0.54
-   * - 10
-     - -5.33
-     - 0.42
-   * - 2
-     - -4.36
-     - 0.37
-   * - 4
-     - 0.37
-     - 0.00
-
-The gain error grows by about 0.1 dB for each ps of that difference. Each
-gate's pulse is about 65 ps wide at the threshold and moves by up to 6 ps from
-chain to chain, because the slow edges at ss_cold (50 ps) cross a threshold
-high in the swing. The same cause keeps ``lo_dead`` open. The locked row now
-runs these samples at ss_cold in CI, where the sign-off run of commit 02adf09
-gave the same 29.41 dB, and it stands on the pending list. The samples of the
-schematic at ss_cold, other draws, gave 31.98 dB at worst (commit 9397995).
-The ``lo_timing`` samples at both corners are those that ``lo_gap_mismatch``
-and ``lo_width_iq_mismatch`` now judge in the sign-off run. ``make mismatch`` ended with an error, because of sample
-9, the dead time and two ``lo_timing`` samples at ss_cold that found no
-operating point before the LO timing bench's repair.
-
-At ss_cold the ``zero_if`` samples run with the time step held to 1/64 of the
-LO period (``steps_per_period=64``). With the default step, whose pattern
-drifts against the LO, the outputs carry a numerical wobble of 0.1 to 0.2 %
-with a period of about 40 ns. It comes from the pulse width at the switch
-gates, which moves by about 0.2 ps from one window to the next and changes the
-mixer's conversion by as much. In the schematic's run of commit 9397995 five
-of the 12 samples then moved by 0.10 to 0.24 % between the halves of one
-window and gave no figure. With the step held to the LO period the pattern
-repeats every period, and the run costs about 10 % more CPU time. At tt and
-ff_hot the default step leaves every sample within the drift limit. Source
-stepping missed the operating point of samples 3 and 5 at ss_cold, which
-ngspice's transient fallback found, and their segments settled within the
-drift limit as the others did.
+No LO chain overlaps its neighbour in any sample at any corner, and every
+zero-IF sample gives more than 42 dB of image rejection. On the direct drive
+sample 9 at ss_cold gave 29.41 dB, because its I and Q pulses differed by
+5.8 ps at the switch threshold; with the gate's swing centred on the
+threshold the largest difference at ss_cold is 1.74 ps, and the
+gain error stays within 0.13 dB. The dead time over the samples
+exceeds 8 ps in some samples at ss_cold and ff_hot; the ``lo_dead`` row is
+judged on nominal devices.

@@ -271,8 +271,8 @@ gives the runs that cover each finding on it.
      - Both LO rows of the budget come from one sigma of 0.6 ps an edge, with
        2 ps of width difference (0.20 dB) and 0.8 degrees of delay.
      - ``lo_width_iq`` at every corner and ``lo_width_iq_mismatch`` over 12
-       samples at every corner, worst 1.14, 1.73 and 0.90 ps at tt, ss_cold
-       and ff_hot on the AC-coupled drive (@RUN@; 3.11, 5.89 and 2.57 ps on
+       samples at every corner, worst 1.14, 1.74 and 0.90 ps at tt, ss_cold
+       and ff_hot on the AC-coupled drive (sign-off run of commit 6ea10c0; 3.11, 5.89 and 2.57 ps on
        the direct drive in the sign-off run of commit 02adf09), and
        ``image_rejection`` over 12 samples at ss_cold.
    * - 17
@@ -283,7 +283,7 @@ gives the runs that cover each finding on it.
        the bias resistor's far end moves from the bias to the chain's own
        output, so each gate rests at its chain's level.
      - ``lna``, ``noise`` and ``stability`` assert the hold, and their rows
-       hold (@RUN@). A block run of the held chains (``lo_held`` copy
+       hold (sign-off run of commit 6ea10c0). A block run of the held chains (``lo_held`` copy
        while designing) put the held gate at vdd and the others within
        0.1 mV of ground at the three corners.
    * - 18
@@ -315,7 +315,7 @@ gives the runs that cover each finding on it.
      - None. The block bench carried the switches and 23 fF of wire, and the
        last inverter's output overshoots the rails, so the swing exceeds
        k vdd.
-     - ``supply_power`` at tt, 13.22 mW on the landed cut (@RUN@).
+     - ``supply_power`` at tt, 13.22 mW on the landed cut (sign-off run of commit 6ea10c0).
    * - 22
      - An NMOS pair that buffers the bias at 0.37 to 0.56 V leaves its tail
        a few tens of mV.
@@ -336,8 +336,8 @@ gives the runs that cover each finding on it.
        spread from 9.9 to 7.0 mV sigma at tt (block runs of the operating
        point while designing). The gap moves only about 0.06 ps per mV at
        tt.
-     - ``lo_gap_mismatch`` at every corner, worst 1.32, 4.15 and 5.23 ps at
-       tt, ss_cold and ff_hot (@RUN@).
+     - ``lo_gap_mismatch`` at every corner, worst 1.33, 4.34 and 5.23 ps at
+       tt, ss_cold and ff_hot (sign-off run of commit 6ea10c0).
    * - 24
      - Splitting devices into instances averages only their length error;
        the threshold term of small devices keeps the I less Q width above
@@ -345,7 +345,7 @@ gives the runs that cover each finding on it.
      - serious
      - Not held on the landed cut: with every chain device in eight
        instances of the same total width, the worst I less Q width at
-       ss_cold is 1.73 ps. The length error was the larger term.
+       ss_cold is 1.74 ps. The length error was the larger term.
      - ``lo_width_iq_mismatch``.
    * - 25
      - The bias amplifier is a feedback amplifier whose load current moves
@@ -355,7 +355,7 @@ gives the runs that cover each finding on it.
        hold and released, in the ``stability`` deck. On the landed cut the
        bias carries no current on hold, and its output capacitor is 2.9 pF.
      - ``lo_bias_phase_margin`` at every corner, 62.8, 74.1 and 62.6
-       degrees (@RUN@).
+       degrees (sign-off run of commit 6ea10c0).
    * - 26
      - With a 6.3 kOhm bias resistor the gates take about 31 ns to settle
        to 0.1 ps after release, against the 15 ns aimed at.
@@ -374,4 +374,4 @@ gives the runs that cover each finding on it.
        no current on hold. The held ``stability`` margins at ss_cold equal
        the direct drive's (71.7 degrees), and the 12 ``zero_if`` samples at
        ss_cold settle within the drift limit.
-     - ``tia_phase_margin`` and ``image_rejection`` (@RUN@).
+     - ``tia_phase_margin`` and ``image_rejection`` (sign-off run of commit 6ea10c0).

@@ -519,9 +519,9 @@ at the threshold does not depend on the edge rate would serve both this and
 ``lo_dead``, and it is not built. The locked row now runs its samples at
 ss_cold, and the sign-off run of commit 02adf09 gave the same 29.41 dB. The
 AC-coupled drive of commit a01936d centres each gate's swing on the
-threshold, which cuts the I less Q width to 1.73 ps at worst over the 12
+threshold, which cuts the I less Q width to 1.74 ps at worst over the 12
 ``lo_timing`` samples at ss_cold, and the 12 ``zero_if`` samples there then
-give @IRR@ dB or more (sign-off run of @RUN@).
+give 42.14 dB or more (sign-off run of commit 6ea10c0).
 
 Duty-cycle loop around each chain
 ---------------------------------
@@ -750,3 +750,15 @@ and the back end twice the noise of the run with phase 0 held. The deck now
 sets the fallback to 10 us in 100 ns steps, as the loop-gain bench does, and
 both phases agree within 0.1 % (6.95 dB at ss_cold in a ``signoff sim`` run
 while designing).
+
+Zero-IF settling after a phase step
+-----------------------------------
+
+With the AC-coupled drive two of the 12 ``zero_if`` samples at ss_cold gave
+no figure: the segment after the 90 degree step drifted by 0.12 % between
+the halves of its window, and the one after the 180 degree step by 0.10 %,
+against 0.1 % (a ``signoff sim`` run of commit a01936d while designing). The
+TIA output there settled with a time constant of about 4.5 to 7 ns, so 47 ns
+after a step left about 0.1 % to go. The segments after the phase steps are
+now 72 ns long, and every sample passes in the sign-off run of commit
+6ea10c0, at about 13 % more CPU.

@@ -54,43 +54,44 @@ common mode and 1 pF to `vss`.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a fresh clone of
-commit 02adf09 (21 December 2026), at the three corners of the specification
+commit 6ea10c0 (22 December 2026), at the three corners of the specification
 (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). In
 that run every bench that places the core simulates the drawn core as
 extracted from its layout (capacitance only), with the LNA, the LO chains and
 the bias from their schematics. `stability` and `startup` do not place the
 core, and their figures come from the schematic. Figures over mismatch are the
 worst of 12 fixed-seed samples: image rejection at ss_cold, and the LO gap and
-I less Q pulse width at each corner.
+I less Q pulse width at each corner. The direct gate drive's figures, from the
+sign-off run of commit 02adf09, stand beside them where they differ.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, lowest over supply and temperature | at least 24 dB | 30.56 | 29.70 | 30.61 | extracted core | met |
-| Gain spread over supply and temperature | at most 3 dB | 0.88 | 1.88 | 0.60 | extracted core | met |
+| Conversion gain, lowest over supply and temperature | at least 24 dB | 30.80 | 30.89 | 30.60 | extracted core | met |
+| Gain spread over supply and temperature | at most 3 dB | 0.56 | 0.70 | 0.48 | extracted core | met |
 | LNA noise figure at 2.44 GHz | at most 4.5 dB | 2.50 | 1.98 | 2.90 | schematic LNA, extracted core as its load | met |
 | S11, 2.40 to 2.48 GHz | at most -7 dB | -24.4 | -22.4 | -17.6 | schematic LNA, extracted core as its load | met |
-| Image rejection, untrimmed, 12 samples at ss_cold | at least 30 dB | | 29.41 | | extracted core | pending |
+| Image rejection, untrimmed, 12 samples at ss_cold | at least 30 dB | | 42.14 | | extracted core | met (direct drive 29.41) |
 | In-band IIP3 | at least -15 dBm | | | | model | not built |
-| Supply power | at most 14 mW at tt | 12.27 | | | extracted core | met |
-| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.13 | 29.88 | 31.11 | extracted core | met |
+| Supply power | at most 14 mW at tt | 13.22 | | | extracted core | met (direct drive 12.27) |
+| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.14 | 31.13 | 30.95 | extracted core | met |
 | TIA differential phase margin | at least 60 deg | 70.6 | 71.7 | 68.0 | schematic | met |
 | TIA common-mode phase margin | at least 45 deg | 83.7 | 83.4 | 85.8 | schematic | met |
 | Bias start-up settling | at most 5 us | 0.17 | 0.24 | 0.15 | schematic | met |
 | Model against transistors | at most 1 dB | | | | model | not built |
-| Cascade noise figure, estimate (stretch) | at most 7 dB | 7.12 | 7.39 | 7.47 | extracted core | missed |
-| Core transimpedance (configuration `core`) | at least 50 dBohm | 54.81 | 55.29 | 53.87 | extracted core | met |
-| LO gap at the switch threshold (project) | at least 0 ps | 11.97 | 35.67 | 6.62 | extracted core | met |
-| LO gap, 12 samples (project) | at least 0 ps | 6.47 | 26.59 | 2.28 | extracted core | met |
-| LO dead time (project) | at most 8 ps | 12.39 | 36.25 | 6.90 | extracted core | pending |
-| I less Q pulse width at the switch threshold (project) | at most 2 ps | 0.04 | 0.12 | 0.02 | extracted core | met |
-| I less Q pulse width, 12 samples (project) | at most 2 ps | 3.11 | 5.89 | 2.57 | extracted core | pending |
-| Bias replica loop phase margin (project) | at least 60 deg | 73.2 | 72.3 | 73.2 | schematic | met |
-| TIA input common mode from 0.28 vdd (project) | at most 20 mV | 2.5 | 7.6 | 1.3 | extracted core | met |
+| Cascade noise figure, estimate (stretch) | at most 7 dB | 7.02 | 6.95 | 7.40 | extracted core | missed at tt, ff_hot |
+| Core transimpedance (configuration `core`) | at least 50 dBohm | 54.73 | 55.61 | 53.90 | extracted core | met |
+| LO gap at the switch threshold (project) | at least 0 ps | 2.90 | 7.02 | 6.40 | extracted core | met |
+| LO gap, 12 samples (project) | at least 0 ps | 1.33 | 4.34 | 5.23 | extracted core | met |
+| LO dead time (project) | at most 8 ps | 3.29 | 7.61 | 6.70 | extracted core | met (direct drive 12.39 / 36.25 / 6.90) |
+| I less Q pulse width at the switch threshold (project) | at most 2 ps | 0.04 | 0.05 | 0.03 | extracted core | met |
+| I less Q pulse width, 12 samples (project) | at most 2 ps | 1.14 | 1.74 | 0.90 | extracted core | met (direct drive 3.11 / 5.89 / 2.57) |
+| LO bias loop phase margin (project) | at least 60 deg | 62.8 | 74.1 | 62.6 | schematic | met |
+| Bias replica loop phase margin (project) | at least 60 deg | 68.2 | 67.5 | 68.1 | schematic | met |
+| TIA input common mode from 0.28 vdd (project) | at most 20 mV | 2.3 | 7.2 | 1.2 | extracted core | met |
 
 The core's transimpedance comes from the configuration `core`, which signed
 off in the same run (DRC, LVS, extraction and its row). Supply power is a row
-at tt only; the chain gave 8.38 and 17.60 mW at ss_cold and ff_hot in the
-sign-off run of commit 4ba339e.
+at tt only; the chain gave 9.15 and 18.84 mW at ss_cold and ff_hot in the same run.
 
 ### The gate drive
 
@@ -105,14 +106,14 @@ swing. At ss_cold the gate now swings from about 0.25 to 1.29 V, a flat top
 because the kit draws one length error for each instance. With `lo_hold`
 high the far end of each gate's resistor moves from `lo_bias` to the chain's
 own output, so the held benches (`lna`, `noise`, `stability`) see one switch
-on and three off. The front end took @POWER@ mW at tt, 0.95 mW more than
+on and three off. The front end took 13.22 mW at tt, 0.95 mW more than
 the direct drive.
 
 In the sign-off run the I less Q pulse width at the switch threshold stays
-within @WIQ@ ps over the 12 samples at tt, ss_cold and ff_hot, the gap
-within @GAPM@ ps, and the image rejection over the 12 samples at ss_cold is
-at least @IRR@ dB. The dead time is @DEAD@ ps at tt, ss_cold and ff_hot, so
-`lo_dead` is met. When the hold is released, the coupling capacitors take
+within 1.14, 1.74, 0.90 ps over the 12 samples at tt, ss_cold and ff_hot, the least
+gap over them is 1.33, 4.34, 5.23 ps, and the image rejection over the 12 samples at
+ss_cold is at least 42.14 dB. The dead time is 3.29, 7.61, 6.70 ps at tt, ss_cold and
+ff_hot, so `lo_dead` is met. When the hold is released, the coupling capacitors take
 their charge from `lo_bias`, which dips by up to 71 mV at ss_cold, and the
 gap settles within 22 ns there (design failures, settling after the hold is
 released). The first pulses are narrower than the settled ones, so the
@@ -146,6 +147,7 @@ record with the default tones, 2.0 and 2.2 MHz, has not been run.
 
 ### Schematic against drawn core
 
+This comparison was made on the direct gate drive, before the AC-coupled one.
 The drawn core costs some gain and LO timing. The same rows on the schematic,
 with estimated wire loads, come from the sign-off run (`make signoff`) of
 commit dfcde30 on this machine, and the drawn core's from the sign-off run of
@@ -187,22 +189,23 @@ I and Q paths, far from the 30 dB limit.
 
 ### Other figures
 
-The planted faults were caught in the sign-off run of commit 02adf09: the
-quadrature swap took `function_typical` to -37.3 dB, and the short Rf segment
-failed the core's lvs (Rf of I drawn 4.56 um long against 18.25 um).
+The planted faults were caught in the sign-off run of commit 6ea10c0: the
+quadrature swap took `function_typical` to -20.9 dB, and the short Rf
+segment failed the core's lvs.
 
-In the same run the TIA inputs sit at 0.334, 0.295 and 0.371 V at tt, ss_cold
-and ff_hot, and the LO pulse at the switch gates is 24.0, 22.7 and 23.5 %
-wide at the middle of the gate's swing. The zero-IF offsets of the 12 samples
-at ss_cold lie within 9.6 mV, against about 35 mV of signal, and the 0 and 180
-degree segments remove them. signoff notes that an operating point of
-`zero_if` and one of `stability` converged only through ngspice's transient
-fallback, and their segments and loop gains passed their checks as the
-others did. The cascade noise figure is
-an estimate from `.noise` with the switches held in one LO phase, the mixer
-factor taken from the LO chains' own pulse in the same deck, and a noiseless
-450 ohm at each TIA input in place of the running-LO source impedance. It does
-not count harmonic folding.
+In the same run the TIA inputs sit at 0.334, 0.295, 0.371 V at tt, ss_cold and ff_hot, and
+the LO pulse at the switch gates is 24.7, 24.5, 24.0 % wide at the middle of the gate's
+swing. The zero-IF offsets of the 12 samples at ss_cold lie within 6.7 mV,
+against about 35 mV of signal, and the 0 and 180 degree segments remove them.
+signoff notes that operating points of `lna`, `noise`, `stability`,
+`zero_if` and `lo_timing` converged only through ngspice's transient
+fallback; their figures passed their own checks as the others did, and the
+two held phases of `noise` agree (design failures, the noise deck's
+pulse-width window). The cascade noise figure is an estimate from `.noise`
+with the switches held in one LO phase, the mixer factor taken from the LO
+chains' own pulse in the same deck, and a noiseless 450 ohm at each TIA input
+in place of the running-LO source impedance. It does not count harmonic
+folding.
 
 `gain_pvt` reads each of its five supply and temperature points from one
 65 ns segment with the RF tone on the LO, the gain of nominal devices, whose
@@ -211,18 +214,16 @@ Q is I turned by 90 degrees and whose outputs carry no offset. The nominal
 gave offsets of 0.25 mV or less against about 35 mV of signal, which would
 move that gain by under 0.07 dB.
 
-The dead time costs gain. At ss_cold the chain of the first cut, with 28.5 ps
-of it, gave 0.86 dB less zero-IF gain than a chain whose wider pulse leaves
-about 4 ps, and the chain of the schematic took back 0.63 dB of that with
-faster edges (`doc/failures.rst`). The pulse width cannot follow the switch
-threshold with the present gate drive, so `lo_dead` stays pending with its
-best figure after four recorded attempts.
+With the direct drive the dead time cost gain: at ss_cold it left 36 ps with
+no switch on and the zero-IF gain at 29.70 dB. The AC-coupled drive leaves
+7.61 ps there, and the lowest gain over supply and temperature at
+ss_cold rose to 30.89 dB.
 
 `signoff/pending` lists every row, part and planted fault that is not met or
 not built, with its reason. The real-number model with its rows and its
-planted fault, the TIA two-tone bench, the running-LO source impedance and the
-gate drive are among them. The records outside CI, the zero-IF samples at the
-corners that CI does not sample and the crossings of the ranges, are in
+planted fault, the TIA two-tone bench and the running-LO source impedance are
+among them. The records outside CI, the zero-IF samples at the corners that
+CI does not sample and the crossings of the ranges, are in
 `doc/corners.rst`.
 
 ## Layout
@@ -280,38 +281,43 @@ wire loads and does not see the layout.
 
 ## Run times
 
-CPU seconds of every simulation in the sign-off run of commit 02adf09, read
+CPU seconds of every simulation in the sign-off run of commit 6ea10c0, read
 from `/proc` by `bench/cputime.tcl` while the two configurations ran side by
 side on this machine's 8 cores (`build/cputime.txt`). Magic, netgen and
 KLayout are not in it.
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `zero_if` | 180 ns zero-IF transient per sample, 12 samples at ss_cold | | 95 to 114 s, 1245 s in all | |
-| `gain_pvt` | five 65 ns zero-IF transients, one per supply and temperature point | 208 s | 205 s | 220 s |
-| `core_gain` | 180 ns zero-IF transient of the core, fed by the LNA | 124 s | 109 s | 129 s |
-| `chain` | 290 ns transient of the front end | 170 s | 152 s | 195 s |
-| `lo_timing` | 6.3 ns transient, per corner or sample | 9 s, samples 9 to 12 s | 10 s, samples 10 to 17 s | 9 s, samples 8 to 15 s |
-| `stability` | 26 AC loop analyses | 4 s | 44 s | 6 s |
-| `startup` | four start-ups of up to 110 us | 26 s | 25 s | 24 s |
-| `noise` | a 2.5 ns transient, then `.noise` and AC points | 25 s | 29 s | 8 s |
-| `lna` | `.ac` and `.noise` | 4 s | 2 s | 1 s |
+| `zero_if` | 204 ns zero-IF transient per sample, 12 samples at ss_cold |  | 278 to 315 s, 3570 s in all |  |
+| `gain_pvt` | five 65 ns zero-IF transients, one per supply and temperature point | 535 s (95 to 115 s a point) | 511 s (95 to 109 s a point) | 588 s (96 to 139 s a point) |
+| `core_gain` | 180 ns zero-IF transient of the core, fed by the LNA | 300 s | 282 s | 319 s |
+| `chain` | 290 ns transient of the front end | 386 s | 356 s | 492 s |
+| `lo_timing` | 23.3 ns transient, per corner or sample | 76 s, samples 80 to 92 s | 83 s, samples 77 to 89 s | 78 s, samples 74 to 77 s |
+| `stability` | 30 AC loop analyses | 30 s | 177 s | 29 s |
+| `startup` | four start-ups of up to 110 us | 86 s | 87 s | 87 s |
+| `noise` | a 12.5 ns transient, then `.noise` and AC points | 82 s | 88 s | 79 s |
+| `lna` | `.ac` and `.noise` | 3 s | 24 s | 8 s |
 
-The planted fault's rerun of the chain took 156 s, and it starts only when
-every row is done. No simulation took more than 195 s. The whole of `.ci/run`
-took 10.7 minutes and 60.7 CPU minutes (user and system time of every
-process), within the project's budget of 30 minutes and 200 CPU minutes. The
-same decks took about 2.6 times as long in the sign-off run of commit 4ba339e
-(26.1 minutes and 140 CPU minutes, with the 12 zero-IF samples at tt), and
-the cause of that difference was not traced. CPU times also move by 10 to
-20 % between runs of the same decks an hour apart, so the slower record is
-the one to hold against the budget.
+The planted fault's rerun of the chain took 388 s, and it starts only when
+every row is done. No simulation took more than 492 s. The whole of `.ci/run`
+took 32.5 minutes and 196.3 CPU minutes (user and system time of every
+process). That is within the 200 CPU minutes but over the project's 30
+minutes of wall time, and it stands on the pending list as `ci_budget`. Two
+start-up runs of the crossings shared the machine for about four minutes of
+it. The AC-coupled drive costs most of the rise from the 10.7 minutes and
+60.7 CPU minutes of the direct drive's run of commit 02adf09: every chain
+device is eight instances, `lo_timing` reads 20 ns after the hold is
+released instead of 3 ns, and the zero-IF decks carry 1 TOhm from every node
+to ground (design failures, transient operating point under mismatch at
+ss_cold).
 
 Each zero-IF window is 32 LO periods, whose two halves may differ by at most
-0.1 % of the settled output. The segments are 60 ns long (65 ns in
-`gain_pvt`, whose point at 1.32 V and -40 C settles slowest). At the end of
-each segment the worst drift, recomputed with this window from the raw files
-of the run of commit e4b8bc4, is about half the limit.
+0.1 % of the settled output. In `zero_if` the first segment is 60 ns long and
+the two after the phase steps 72 ns (65 ns in `gain_pvt`, whose point at
+1.32 V and -40 C settles slowest). With the AC-coupled drive the TIA settled
+after a phase step with a time constant of about 4.5 to 7 ns at ss_cold, and
+with 60 ns segments two of the 12 samples drifted by 0.12 and 0.10 % (a
+``signoff sim`` run of commit a01936d while designing).
 
 The chain at ss_cold does not repeat to the last digit. With the same deck it
 gave 29.89 dB in the run of commit 46bb246, 29.87 dB in that of commit
