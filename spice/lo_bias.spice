@@ -34,15 +34,11 @@ xsr12 sr11 sr12 vss rppd w=4u l=18.25u
 xsr13 sr12 sr13 vss rppd w=4u l=18.25u
 xsr14 sr13 vss vss rppd w=4u l=18.25u
 
-* shift, a part that follows vdd less a share of the threshold, so that the threshold
-* sits at the middle of the coupled gates' swing. the vdd part is four
-* copies of the bleed replica's current, 0.22 vdd over four rf units, into a
-* string of a quarter of the resistance, so it follows vdd and the rppd
-* corner and averages the copies' mismatch. the threshold part lowers the
-* shift where the threshold is high, because the slow edges of ss_cold put
-* the middle of the swing lower against its mean than at tt. its string is
-* a fifth shorter than the first cut's, which brings the gap at ss_cold and
-* ff_hot down by about 5 and 2 ps against 3 ps at tt
+* shift, four copies of the bleed replica's current into an rppd string, so
+* that it follows vdd and the rppd corner, less what the threshold drives
+* through the second string to ground. the ratio of the strings makes the
+* shift fall by 0.295 of the threshold, which with the chains' first stage
+* holds the gap within 3 to 7 ps over the corners
 xss1 shifted pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xss2 shifted pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xss3 shifted pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2

@@ -3,7 +3,9 @@
 * eight length errors average. two fingers an instance keep the drain area,
 * and the power, of one wide device
 
-* first stage, 7.6 um against 8.4 um; the weak pull-up keeps the trip point low
+* first stage, 7.6 um against 8.0 um. its pull-up sets how the gap moves
+* over the corners: 0.15 um less an instance narrows it by 4.4, 7.4 and
+* 2.9 ps at tt, ss_cold and ff_hot
 xn1a n1 in vss vss sg13_lv_nmos w=0.95u l=0.13u ng=2
 xn1b n1 in vss vss sg13_lv_nmos w=0.95u l=0.13u ng=2
 xn1c n1 in vss vss sg13_lv_nmos w=0.95u l=0.13u ng=2
