@@ -14,11 +14,7 @@ xhold lo_hold 0 lo_release vhi={vdd}
 xbed src lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n vdd 0 testbed
 .include bench/testbed_options.spice
 
-* 1 TOhm from every node to ground. without it the operating point of one of the 12 samples
-* at ss_cold failed as the start of the transient, though a plain op
-* converged. it costs about a quarter more cpu, so the nominal decks go
-* without
-.option rshunt=1e12
+.include bench/mismatch_options.spice
 
 * switch threshold, one switch of a spare mixer at a constant current with its
 * source at the RF node's mean voltage. it runs in the transient, because an
@@ -38,7 +34,10 @@ rleak gate 0 1g
 
 .save v(xbed.xfe.xback.sw_0) v(xbed.xfe.xback.sw_90) v(xbed.xfe.xback.sw_180) v(xbed.xfe.xback.sw_270) v(xbed.xfe.rf)
 .save v(gate)
-.tran 1p {settle+periods/f_lo} 0 2p
+* 4 ps steps. read by cubic crossings, the gap and dead time lie within
+* 0.03 ps of a run with 1 ps steps at tt and ss_cold, in 0.6 of the cpu time
+* of 2 ps steps; 8 ps steps moved them by up to 0.26 ps
+.tran 1p {settle+periods/f_lo} 0 4p
 
 .control
 set filetype=binary

@@ -14,11 +14,7 @@ xbed src lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n vdd 0 test
 
 .include bench/testbed_options.spice
 
-* 1 TOhm from every node to ground. without it the operating point of two of the 12 samples
-* at ss_cold failed as the start of the transient, though a plain op
-* converged. it costs about a quarter more cpu, so the nominal decks go
-* without
-.option rshunt=1e12
+.include bench/mismatch_options.spice
 
 .save v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n)
 * the step is held to 1/64 of the LO period, so its pattern repeats every

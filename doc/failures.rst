@@ -714,6 +714,31 @@ sign-off run of commit db3943a), and one run takes about 80 CPU-s against
 precharges the capacitors at release was sketched and not built, because
 the charge moves with the corner.
 
+Transients of 100 ns on the ``lo_timing`` deck of the sign-off run of
+commit dbe1f0c at ss_cold, with 5 ps steps and straight-line crossings
+(runs while designing), show where the read after 20 ns stands. The gates
+settle within 0.01 ps by about 40 ns, at a gap of 6.91 ps and a dead time
+of 7.37 ps; after 20 ns they read 7.08 and 7.68 ps. The read is 0.16 ps
+high on the gap, which flatters its row, and 0.31 ps high on the dead time,
+which is the safe side of its row.
+
+Two ways to a cheaper ``lo_timing`` run, which took about 80 of the 199.5
+CPU minutes of the sign-off run of commit dbe1f0c (39 runs):
+
+- Releasing the hold at DC, with the LO starting at time zero, so that the
+  four capacitors' charges cancel at the bias. The operating point then has
+  every gate at the bias, at the switch threshold, and at ss_cold it put the
+  RF node at 0.67 V. The node fell back slowly, to 0.30 V after 100 ns,
+  and after 28 ns the gates read a gap of 8.98 ps and a dead time of 9.43 ps
+  against the settled 6.91 and 7.37 ps. Not used.
+- Longer time steps. The deck's steps were held to 2 ps, and nearly every
+  step was that long. With 4 ps steps and crossings read on the cubic
+  through four samples instead of a straight line, the gap and dead time at
+  tt and ss_cold lie within 0.03 ps of a run with 1 ps steps, and a run
+  takes 47 and 51 CPU-s, against 76 CPU-s with 2 ps steps at tt. With 8 ps
+  steps the state after 20 ns was itself off, by 0.18 ps of gap at tt and
+  0.26 ps at ss_cold, whatever the interpolation. Used, with 4 ps.
+
 Transient operating point under mismatch at ss_cold
 ---------------------------------------------------
 

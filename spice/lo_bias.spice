@@ -38,7 +38,8 @@ xsr14 sr13 vss vss rppd w=4u l=18.25u
 * that it follows vdd and the rppd corner, less what the threshold drives
 * through the second string to ground. the ratio of the strings makes the
 * shift fall by 0.295 of the threshold, which with the chains' first stage
-* holds the gap within 3 to 7 ps over the corners
+* holds the gap within 2.9 to 7.0 ps over the corners and 2.25 to 7.27 ps at
+* the crossings of the specification's ranges
 xss1 shifted pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xss2 shifted pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xss3 shifted pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
@@ -51,9 +52,10 @@ xv1 shifted v1 vss rppd w=2u l=87.7u
 xv2 v1 v2 vss rppd w=2u l=87.7u
 xv3 v2 v3 vss rppd w=2u l=87.7u
 xv4 v3 vss vss rppd w=2u l=87.7u
-* carries fast steps of out past the string to the amplifier. sized with the
-* pair's gate so that the string divides steps as it divides dc; a smaller
-* one leaves a slow tail of a few mV after hold release
+* carries fast steps of out past the string to the amplifier. 14, 18 and
+* 24 um gave loop margins within 1.5 degrees of each other, and 18 um was
+* kept; how it divides a step against the pair's gate was not worked out
+* again after the strings' ratio changed
 xsf shifted sense cap_cmim w=18u l=18u
 
 * amplifier, nmos pair at the threshold level, 40 uA tail

@@ -302,6 +302,31 @@ test startup-live "a start-up within 40 % of its expected value passes the check
 
 # LO timing
 
+test lo-crossings-cubic "a sine sampled every 5 ps crosses half its amplitude within 2 fs, both ways" -body {
+    # the rise falls mid-interval; a straight line between the samples reads
+    # the rise 28 fs late and the fall 17 fs early
+    set omega [expr {2 * acos(-1) / $period}]
+    set rise [expr {asin(0.5) / $omega}]
+    set fall [expr {$period / 2 - $rise}]
+    set t {}
+    set y {}
+    for {set k -10} {$k <= 50} {incr k} {
+        set time [expr {$rise - 2.5e-12 + $k * 5e-12}]
+        lappend t $time
+        lappend y [expr {sin($omega * $time)}]
+    }
+    lassign [impaq::timing::crossings $t $y 0.5] up down
+    list [lindex $up 1] [near [lindex $up 0] $rise 2e-15] [lindex $down 1] [near [lindex $down 0] $fall 2e-15]
+} -result {rise 1 fall 1}
+
+test lo-crossings-ends "a crossing in the first or last interval is read on a straight line" -body {
+    list [impaq::timing::crossings {0 1 2} {0 1 4} 0.5] [impaq::timing::crossings {0 1 2} {0 3 4} 3.5]
+} -result {{{0.5 rise}} {{1.5 rise}}}
+
+test lo-crossings-garbled "vectors of unequal length are refused" -body {
+    impaq::timing::crossings {0 1 2} {0 1} 0.5
+} -returnCodes error -result "time and value vectors differ in length"
+
 test lo-figures "width, edge, gap and dead time of four hand-made phases" -body {
     set tl [case_grid [expr {6 * $period}] 0.1e-12]
     set edge [expr {25e-12 / 0.8}]
