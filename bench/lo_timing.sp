@@ -34,9 +34,12 @@ rleak gate 0 1g
 
 .save v(xbed.xfe.xback.sw_0) v(xbed.xfe.xback.sw_90) v(xbed.xfe.xback.sw_180) v(xbed.xfe.xback.sw_270) v(xbed.xfe.rf)
 .save v(gate)
-* 4 ps steps. read by cubic crossings, the gap and dead time lie within
-* 0.03 ps of a run with 1 ps steps at tt and ss_cold, in 0.6 of the cpu time
-* of 2 ps steps; 8 ps steps moved them by up to 0.26 ps
+* trapezoidal steps of 4 ps. read by cubic crossings, the gap and dead time
+* lie within 0.06 ps of a run with 1 ps steps at tt, ss_cold and ff_hot, in
+* 0.6 of the cpu time of 2 ps steps. gear's 4 ps steps read them 0.24 ps high
+* at ff_hot, where the edges are fastest, and its 8 ps steps 0.18 and 0.26 ps
+* high at tt and ss_cold
+.option method=trap
 .tran 1p {settle+periods/f_lo} 0 4p
 
 .control

@@ -732,12 +732,18 @@ CPU minutes of the sign-off run of commit dbe1f0c (39 runs):
   and after 28 ns the gates read a gap of 8.98 ps and a dead time of 9.43 ps
   against the settled 6.91 and 7.37 ps. Not used.
 - Longer time steps. The deck's steps were held to 2 ps, and nearly every
-  step was that long. With 4 ps steps and crossings read on the cubic
+  step was that long. With gear's 4 ps steps and crossings read on the cubic
   through four samples instead of a straight line, the gap and dead time at
-  tt and ss_cold lie within 0.03 ps of a run with 1 ps steps, and a run
-  takes 47 and 51 CPU-s, against 76 CPU-s with 2 ps steps at tt. With 8 ps
-  steps the state after 20 ns was itself off, by 0.18 ps of gap at tt and
-  0.26 ps at ss_cold, whatever the interpolation. Used, with 4 ps.
+  tt and ss_cold lay within 0.03 ps of a run with 1 ps steps, and a run took
+  47 and 51 CPU-s, against 76 CPU-s with 2 ps steps at tt. With 8 ps steps
+  the state after 20 ns was itself off, by 0.18 ps of gap at tt and 0.26 ps
+  at ss_cold, whatever the interpolation. The sign-off run of commit fe8bd94,
+  with 4 ps steps, then read the gap at ff_hot 0.18 ps above the run of
+  commit dbe1f0c: there the edges are fastest, and gear's 4 ps steps read
+  the gap and dead time 0.24 ps high against 1 ps steps, 3 ps steps 0.12 ps.
+  Trapezoidal integration in 4 ps steps reads them within 0.06 ps of 1 ps
+  steps at all three corners, in the same CPU time, and every mismatch
+  sample at ss_cold and ff_hot converged with it. Used: trapezoidal, 4 ps.
 
 Transient operating point under mismatch at ss_cold
 ---------------------------------------------------
