@@ -471,7 +471,10 @@ left a wobble: the first window of a nominal ``zero_if`` run drifted by
 from 75 dB to about 46 dB below the wanted tone. The trapezoidal rule does
 not damp the ringing of the stiff nodes that the LO edges excite, and gear
 does. These figures come from runs of the decks of commit 46bb246 with
-``method=trap`` added. Every bench keeps gear, the configuration's method.
+``method=trap`` added. Every bench keeps gear, the configuration's method,
+except ``lo_timing``, which reads only the gates' crossings, and there
+trapezoidal steps of 4 ps agree with gear's 1 ps steps (settling after the
+hold is released).
 
 Loop-gain operating point options lost at reset
 -----------------------------------------------
@@ -742,8 +745,10 @@ CPU minutes of the sign-off run of commit dbe1f0c (39 runs):
   commit dbe1f0c: there the edges are fastest, and gear's 4 ps steps read
   the gap and dead time 0.24 ps high against 1 ps steps, 3 ps steps 0.12 ps.
   Trapezoidal integration in 4 ps steps reads them within 0.06 ps of 1 ps
-  steps at all three corners, in the same CPU time, and every mismatch
-  sample at ss_cold and ff_hot converged with it. Used: trapezoidal, 4 ps.
+  steps at all three corners, in the same CPU time, so the ringing that it
+  leaves undamped on the zero-IF decks (trapezoidal integration wobbles at
+  ff_hot) moves the crossings by no more. Every mismatch sample at ss_cold
+  and ff_hot converged with it. Used: trapezoidal, 4 ps.
 
 Transient operating point under mismatch at ss_cold
 ---------------------------------------------------

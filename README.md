@@ -54,7 +54,7 @@ common mode and 1 pF to `vss`.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a fresh clone of
-commit 6ea10c0 (22 December 2026), at the three corners of the specification
+commit 92fde28 (22 December 2026), at the three corners of the specification
 (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). In
 that run every bench that places the core simulates the drawn core as
 extracted from its layout (capacitance only), with the LNA, the LO chains and
@@ -73,25 +73,25 @@ sign-off run of commit 02adf09, stand beside them where they differ.
 | Image rejection, untrimmed, 12 samples at ss_cold | at least 30 dB | | 42.14 | | extracted core | met (direct drive 29.41) |
 | In-band IIP3 | at least -15 dBm | | | | model | not built |
 | Supply power | at most 14 mW at tt | 13.22 | | | extracted core | met (direct drive 12.27) |
-| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.14 | 31.13 | 30.95 | extracted core | met |
+| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.14 | 31.12 | 30.93 | extracted core | met |
 | TIA differential phase margin | at least 60 deg | 70.6 | 71.7 | 68.0 | schematic | met |
 | TIA common-mode phase margin | at least 45 deg | 83.7 | 83.4 | 85.8 | schematic | met |
 | Bias start-up settling | at most 5 us | 0.17 | 0.24 | 0.15 | schematic | met |
 | Model against transistors | at most 1 dB | | | | model | not built |
 | Cascade noise figure, estimate (stretch) | at most 7 dB | 7.02 | 6.95 | 7.40 | extracted core | missed at tt, ff_hot |
 | Core transimpedance (configuration `core`) | at least 50 dBohm | 54.73 | 55.61 | 53.90 | extracted core | met |
-| LO gap at the switch threshold (project) | at least 0 ps | 2.90 | 7.02 | 6.40 | extracted core | met |
-| LO gap, 12 samples (project) | at least 0 ps | 1.33 | 4.34 | 5.23 | extracted core | met |
-| LO dead time (project) | at most 8 ps | 3.29 | 7.61 | 6.70 | extracted core | met (direct drive 12.39 / 36.25 / 6.90) |
+| LO gap at the switch threshold (project) | at least 0 ps | 2.88 | 7.01 | 6.39 | extracted core | met |
+| LO gap, 12 samples (project) | at least 0 ps | 1.32 | 4.35 | 5.23 | extracted core | met |
+| LO dead time (project) | at most 8 ps | 3.27 | 7.59 | 6.69 | extracted core | met (direct drive 12.39 / 36.25 / 6.90) |
 | I less Q pulse width at the switch threshold (project) | at most 2 ps | 0.04 | 0.05 | 0.03 | extracted core | met |
-| I less Q pulse width, 12 samples (project) | at most 2 ps | 1.14 | 1.74 | 0.90 | extracted core | met (direct drive 3.11 / 5.89 / 2.57) |
+| I less Q pulse width, 12 samples (project) | at most 2 ps | 1.13 | 1.74 | 0.89 | extracted core | met (direct drive 3.11 / 5.89 / 2.57) |
 | LO bias loop phase margin (project) | at least 60 deg | 62.8 | 74.1 | 62.6 | schematic | met |
 | Bias replica loop phase margin (project) | at least 60 deg | 68.2 | 67.5 | 68.1 | schematic | met |
-| TIA input common mode from 0.28 vdd (project) | at most 20 mV | 2.3 | 7.2 | 1.2 | extracted core | met |
+| TIA input common mode from 0.28 vdd (project) | at most 20 mV | 2.3 | 7.2 | 1.3 | extracted core | met |
 
 The core's transimpedance comes from the configuration `core`, which signed
 off in the same run (DRC, LVS, extraction and its row). Supply power is a row
-at tt only; the chain gave 9.15 and 18.84 mW at ss_cold and ff_hot in the same run.
+at tt only; the chain gave 9.16 and 18.85 mW at ss_cold and ff_hot in the same run.
 
 ### The gate drive
 
@@ -110,9 +110,9 @@ on and three off. The front end took 13.22 mW at tt, 0.95 mW more than
 the direct drive.
 
 In the sign-off run the I less Q pulse width at the switch threshold stays
-within 1.14, 1.74, 0.90 ps over the 12 samples at tt, ss_cold and ff_hot, the least
-gap over them is 1.33, 4.34, 5.23 ps, and the image rejection over the 12 samples at
-ss_cold is at least 42.14 dB. The dead time is 3.29, 7.61, 6.70 ps at tt, ss_cold and
+within 1.13, 1.74, 0.89 ps over the 12 samples at tt, ss_cold and ff_hot, the least
+gap over them is 1.32, 4.35, 5.23 ps, and the image rejection over the 12 samples at
+ss_cold is at least 42.14 dB. The dead time is 3.27, 7.59, 6.69 ps at tt, ss_cold and
 ff_hot, so `lo_dead` is met. When the hold is released, the coupling capacitors take
 their charge from `lo_bias`, which dips by up to 71 mV at ss_cold, and the
 gap settles within 22 ns there (design failures, settling after the hold is
@@ -189,9 +189,12 @@ I and Q paths, far from the 30 dB limit.
 
 ### Other figures
 
-The planted faults were caught in the sign-off run of commit 6ea10c0: the
-quadrature swap took `function_typical` to -20.9 dB, and the short Rf
-segment failed the core's lvs.
+The planted faults were caught in the sign-off run of commit 92fde28: the
+quadrature swap took `function_typical` to -30.8 dB, and the short Rf
+segment failed the core's lvs. The swap leaves only the image sideband at
+the chain's output, which lies near the numerical floor of the transient:
+it read -20.9 dB in the run of commit 6ea10c0, before the chain's
+truncation tolerance was doubled.
 
 In the same run the TIA inputs sit at 0.334, 0.295, 0.371 V at tt, ss_cold and ff_hot, and
 the LO pulse at the switch gates is 24.7, 24.5, 24.0 % wide at the middle of the gate's
@@ -216,7 +219,7 @@ move that gain by under 0.07 dB.
 
 With the direct drive the dead time cost gain: at ss_cold it left 36 ps with
 no switch on and the zero-IF gain at 29.70 dB. The AC-coupled drive leaves
-7.61 ps there, and the lowest gain over supply and temperature at
+7.59 ps there, and the lowest gain over supply and temperature at
 ss_cold rose to 30.89 dB.
 
 `signoff/pending` lists every row, part and planted fault that is not met or
@@ -281,35 +284,43 @@ wire loads and does not see the layout.
 
 ## Run times
 
-CPU seconds of every simulation in the sign-off run of commit 6ea10c0, read
+CPU seconds of every simulation in the sign-off run of commit 92fde28, read
 from `/proc` by `bench/cputime.tcl` while the two configurations ran side by
 side on this machine's 8 cores (`build/cputime.txt`). Magic, netgen and
 KLayout are not in it.
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `zero_if` | 204 ns zero-IF transient per sample, 12 samples at ss_cold |  | 278 to 315 s, 3570 s in all |  |
-| `gain_pvt` | five 65 ns zero-IF transients, one per supply and temperature point | 535 s (95 to 115 s a point) | 511 s (95 to 109 s a point) | 588 s (96 to 139 s a point) |
-| `core_gain` | 180 ns zero-IF transient of the core, fed by the LNA | 300 s | 282 s | 319 s |
-| `chain` | 290 ns transient of the front end | 386 s | 356 s | 492 s |
-| `lo_timing` | 23.3 ns transient, per corner or sample | 76 s, samples 80 to 92 s | 83 s, samples 77 to 89 s | 78 s, samples 74 to 77 s |
-| `stability` | 30 AC loop analyses | 30 s | 177 s | 29 s |
-| `startup` | four start-ups of up to 110 us | 86 s | 87 s | 87 s |
-| `noise` | a 12.5 ns transient, then `.noise` and AC points | 82 s | 88 s | 79 s |
-| `lna` | `.ac` and `.noise` | 3 s | 24 s | 8 s |
+| `zero_if` | 204 ns zero-IF transient per sample, 12 samples at ss_cold |  | 294 to 306 s, 3590 s in all |  |
+| `gain_pvt` | five 65 ns zero-IF transients, one per supply and temperature point | 537 s (92 to 124 s a point) | 503 s (89 to 112 s a point) | 587 s (95 to 143 s a point) |
+| `core_gain` | 180 ns zero-IF transient of the core, fed by the LNA | 289 s | 267 s | 306 s |
+| `chain` | 290 ns transient of the front end | 340 s | 314 s | 437 s |
+| `lo_timing` | 23.3 ns transient, per corner or sample | 52 s, samples 47 to 52 s | 58 s, samples 47 to 80 s | 52 s, samples 48 to 60 s |
+| `stability` | 30 AC loop analyses | 34 s | 202 s | 32 s |
+| `startup` | four start-ups of up to 110 us | 88 s | 90 s | 94 s |
+| `noise` | a 12.5 ns transient, then `.noise` and AC points | 89 s | 98 s | 87 s |
+| `lna` | `.ac` and `.noise` | 2 s | 20 s | 5 s |
 
-The planted fault's rerun of the chain took 388 s, and it starts only when
-every row is done. No simulation took more than 492 s. The whole of `.ci/run`
-took 32.5 minutes and 196.3 CPU minutes (user and system time of every
-process). That is within the 200 CPU minutes but over the project's 30
-minutes of wall time, and it stands on the pending list as `ci_budget`. Two
-start-up runs of the crossings shared the machine for about four minutes of
-it. The AC-coupled drive costs most of the rise from the 10.7 minutes and
-60.7 CPU minutes of the direct drive's run of commit 02adf09: every chain
-device is eight instances, `lo_timing` reads 20 ns after the hold is
-released instead of 3 ns, and the zero-IF decks carry 1 TOhm from every node
-to ground (design failures, transient operating point under mismatch at
-ss_cold).
+The planted fault's rerun of the chain took 362 s, and it starts only when
+every row is done. No simulation took more than 437 s. The whole of `.ci/run`
+took 28.1 minutes and 177.6 CPU minutes (user and system time of every
+process), within the project's 30 minutes and 200 CPU minutes. The run of
+commit fe8bd94 before it, whose decks differ only in the integration method
+of `lo_timing`, took 26.2 minutes and 167.4 CPU minutes: the same decks ran
+4 to 15 % slower from one run to the next on this machine, the chain's
+fault rerun 314 against 362 CPU-s.
+
+Against the 31.6 minutes and 199.5 CPU minutes of the run of commit dbe1f0c,
+`lo_timing` integrates in 4 ps steps instead of 2 ps and reads its crossings
+on a cubic (design failures, settling after the hold is released), which
+took its 39 runs from 3291 to 2132 CPU-s, and the chain runs at twice
+ngspice's default truncation tolerance, which took its three runs from 1326
+to 1091 CPU-s and the fault's rerun from 375 to 362 CPU-s. The rise from the 10.7 minutes and
+60.7 CPU minutes of the direct drive's run of commit 02adf09 is the
+AC-coupled drive's: every chain device is eight instances, `lo_timing`
+reads 20 ns after the hold is released instead of 3 ns, and the zero-IF
+decks carry 1 TOhm from every node to ground (design failures, transient
+operating point under mismatch at ss_cold).
 
 Each zero-IF window is 32 LO periods, whose two halves may differ by at most
 0.1 % of the settled output. In `zero_if` the first segment is 60 ns long and
