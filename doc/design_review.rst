@@ -364,8 +364,8 @@ gives the runs that cover each finding on it.
        ff_hot, but the bias dips by 71 mV at ss_cold when the capacitors
        take their charge, and the gap there settles in 22.1 ns (block runs
        while designing).
-     - ``lo_timing`` reads after 20 ns, at about five times the old cost
-       (README, run times).
+     - ``lo_timing`` reads after 20 ns, at about three times the old cost
+       (about 50 against 17 CPU-s a run; README, run times).
    * - 27
      - The held gate sits about 50 mV below vdd, so the held benches see
        about half the running overdrive at ss_cold.

@@ -712,8 +712,8 @@ first pulses are narrower than the settled ones, so the release never
 overlaps. ``lo_timing`` therefore reads 20 ns after the release instead of
 3 ns, where its gap at ss_cold lies 0.10 ps above the one read after 25 ns
 (7.02 ps in a ``signoff sim`` run while designing against 6.92 ps in the
-sign-off run of commit db3943a), and one run takes about 80 CPU-s against
-17 s before. A charge injector that
+sign-off run of commit db3943a), and one run took about 80 CPU-s against
+17 s before, about 50 CPU-s since the time steps below. A charge injector that
 precharges the capacitors at release was sketched and not built, because
 the charge moves with the corner.
 
@@ -775,8 +775,12 @@ the hold is released. Its window end was a vector of the results plot, which
 the transient's own plot cannot see, so every measurement of the window
 failed and the bench gave no figure (a ``signoff sim`` run at tt while
 designing). The end is now a string variable set before the transient, and
-the transient reads the gate 10 ns after the release, where the width at the
-middle of the gate's own swing has settled.
+the transient reads the gate 10 ns after the release. There the width at the
+middle of the gate's own swing is not quite settled: in the ``lo_timing`` raw
+files of the sign-off run of commit dbe1f0c it reads 24.74 and 24.65 % of the
+period 10 ns after the release at tt and ss_cold, against 24.70 and 24.48 %
+after 20 ns, so the mixer factor of the noise estimate takes a pulse up to
+0.17 % of the period wide of the settled one.
 
 The deck's noise estimate at ss_cold then read 8.97 dB in the sign-off run of
 commit db3943a, against 7.02 and 7.40 dB at tt and ff_hot. With phase 90 held

@@ -115,9 +115,12 @@ gap over them is 1.32, 4.35, 5.23 ps, and the image rejection over the 12 sample
 ss_cold is at least 42.14 dB. The dead time is 3.27, 7.59, 6.69 ps at tt, ss_cold and
 ff_hot, so `lo_dead` is met. When the hold is released, the coupling capacitors take
 their charge from `lo_bias`, which dips by up to 71 mV at ss_cold, and the
-gap settles within 22 ns there (design failures, settling after the hold is
-released). The first pulses are narrower than the settled ones, so the
-release never overlaps, and `lo_timing` reads the gates 20 ns after it.
+gap settles within 0.1 ps 22 ns after the release there (design failures,
+settling after the hold is released). The first pulses are narrower than the
+settled ones, so the release never overlaps, and `lo_timing` reads the gates
+20 ns after it. At ss_cold that read lies 0.16 ps above the settled gap and
+0.31 ps above the settled dead time (100 ns transients of the deck of commit
+dbe1f0c while designing).
 
 ### Linearity
 
@@ -328,7 +331,7 @@ the two after the phase steps 72 ns (65 ns in `gain_pvt`, whose point at
 1.32 V and -40 C settles slowest). With the AC-coupled drive the TIA settled
 after a phase step with a time constant of about 4.5 to 7 ns at ss_cold, and
 with 60 ns segments two of the 12 samples drifted by 0.12 and 0.10 % (a
-``signoff sim`` run of commit a01936d while designing).
+`signoff sim` run of commit a01936d while designing).
 
 The chain at ss_cold does not repeat to the last digit. With the same deck it
 gave 29.89 dB in the run of commit 46bb246, 29.87 dB in that of commit
