@@ -1,14 +1,13 @@
-* four 25 % phases, 25 ps edges from 10 to 90 %, each behind 100 ohm.
-* phase 0 is centred on t = 0 and starts high, so the operating point holds
-* one switch on and ties the rf node to a tia input. with every switch off it
-* floated to about 0.8 V, and the charge of the lna's coupling capacitor then
-* kicked the tia input common mode by 30 mV when the lo started
+* four 25 % phases, 25 ps edges from 10 to 90 %, each behind 100 ohm. every
+* phase is low at the operating point, and phase 0 starts to rise at t = 0,
+* as the hold is released, so each coupling capacitor starts from the charge
+* that the hold gave it
 .subckt lo_phases lo_0 lo_90 lo_180 lo_270 vss f_lo=2.44e9 vhi=1.2
 .param period={1/f_lo} edge={25p/0.8} width={period/4-edge}
-v0 s0 vss pulse({vhi} 0 {width/2} {edge} {edge} {period-width-2*edge} {period})
-v90 s90 vss pulse(0 {vhi} {period/8-edge/2} {edge} {edge} {width} {period})
-v180 s180 vss pulse(0 {vhi} {3*period/8-edge/2} {edge} {edge} {width} {period})
-v270 s270 vss pulse(0 {vhi} {5*period/8-edge/2} {edge} {edge} {width} {period})
+v0 s0 vss pulse(0 {vhi} 0 {edge} {edge} {width} {period})
+v90 s90 vss pulse(0 {vhi} {period/4} {edge} {edge} {width} {period})
+v180 s180 vss pulse(0 {vhi} {period/2} {edge} {edge} {width} {period})
+v270 s270 vss pulse(0 {vhi} {3*period/4} {edge} {edge} {width} {period})
 r0 s0 lo_0 100
 r90 s90 lo_90 100
 r180 s180 lo_180 100

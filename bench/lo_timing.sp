@@ -33,7 +33,7 @@ xreplica source gate 0 0 0 gate source source source 0 mixer
 rleak gate 0 1g
 
 .save v(xbed.xfe.xback.sw_0) v(xbed.xfe.xback.sw_90) v(xbed.xfe.xback.sw_180) v(xbed.xfe.xback.sw_270) v(xbed.xfe.rf)
-.save v(gate)
+.save v(gate) v(xbed.xfe.xback.lo_bias) v(xbed.xfe.xback.lo_low)
 * trapezoidal steps of 4 ps. read by cubic crossings, the gap and dead time
 * lie within 0.06 ps of a run with 1 ps steps at tt, ss_cold and ff_hot, in
 * 0.6 of the cpu time of 2 ps steps. gear's 4 ps steps read them 0.24 ps high
@@ -50,7 +50,9 @@ let gate_90 = v(xbed.xfe.xback.sw_90)
 let gate_180 = v(xbed.xfe.xback.sw_180)
 let gate_270 = v(xbed.xfe.xback.sw_270)
 let rf = v(xbed.xfe.rf)
-write lo_timing.raw gate_0 gate_90 gate_180 gate_270 rf
+let lo_bias = v(xbed.xfe.xback.lo_bias)
+let lo_low = v(xbed.xfe.xback.lo_low)
+write lo_timing.raw gate_0 gate_90 gate_180 gate_270 rf lo_bias lo_low
 let threshold = v(gate)[length(v(gate)) - 1]
 write lo_threshold.raw threshold
 .endc

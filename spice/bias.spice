@@ -40,12 +40,12 @@ xc2 pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=2u
 xc3 ncas pgate vdd vdd sg13_lv_pmos w=2u l=1u
 xc4 ncas ncas vss vss sg13_lv_nmos w=0.5u l=4u
 .ends bias_reference
-.subckt bias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias vdd vss
+.subckt bias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_low rf_rest vdd vss
 xref pgate pcas ngate ncas vdd vss bias_reference
 xdiv vcm_out ref vdd vss bias_divider
 xamp ref sense gate pgate vdd vss bias_replica_amp
 xbleed gate sense pcas ibleed_i ibleed_q pb vdd vss bias_bleed
-xlo lo_bias lo_bias pcas pb nref vdd vss bias_lo
+xlo lo_bias lo_bias lo_low rf_rest pcas pb nref vdd vss bias_lo
 
 * lna, three times xp2, for the three fingers of the lna's replica
 * no cascode, because the lna's bias node sits near 0.84 v, 0.24 v below vdd at ss_cold

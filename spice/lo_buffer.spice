@@ -1,4 +1,4 @@
-.subckt lo_buffer in out bias hold vdd vss
+.subckt lo_buffer in out bias low hold vdd vss
 * every chain device is eight separate instances of two fingers, so that
 * eight length errors average. two fingers an instance keep the drain area,
 * and the power, of one wide device
@@ -88,15 +88,20 @@ xc drive out cap_cmim w=20u l=20u
 * currents cancel at the bias while the lo runs
 xr out rest vss rppd w=1u l=12.4u
 
-* hold. the resistor's far end moves from the bias to the chain's own drive,
-* so on hold each gate takes its chain's dc level as a direct drive would,
-* and nothing but the resistor touches the gate. every hold device sits
-* between rail levels, and the bias carries no current on hold
+* hold. the resistor's far end leaves the bias. a chain held low ties it to
+* low, the gate's running level just before its pulse, so its coupling
+* capacitor keeps its running charge and the release needs no settling from
+* the hold. a chain held high ties it to its drive at vdd, for the switch
+* that the held benches need on. every hold device sits between rail levels,
+* and the bias carries no current on hold
 xhn hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xhp hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* in series with 3.3 kOhm at dc only, so minimum devices serve
-xhold_n rest hold drive vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xhold_p rest hold_b drive vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* in series with 3.3 kOhm at dc only, so small devices serve. the pair to
+* low conducts only with the drive low, and the long pmos to the drive leaks
+* little into low
+xlow_a rest hold low_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlow_b low_mid n3 low vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xhigh rest hold_b drive vdd sg13_lv_pmos w=0.5u l=1u ng=1
 * in series with the resistor while the lo runs, with up to 0.2 mA of gate
 * current through it. wide, because the bias sits mid-rail, where neither
 * half has much overdrive at ss_cold. a narrow pair rectifies the rest
