@@ -117,10 +117,46 @@ xw_lo_copy270 lo_copy_sw_270 0 cparasitic c=23f
 
 * the copy's beta multiplier starts away from its zero-current state, which
 * the transient operating point at ss_cold otherwise keeps
-.nodeset v(replica_pgate)={0.51*vdd} v(replica_ngate)={0.48*vdd} v(replica_pcas)={0.22*vdd}
-+ v(xreplica_reference.core_cas)={0.68*vdd}
+.nodeset v(replica_pgate)={0.43*vdd} v(replica_ngate)={0.60*vdd} v(replica_pcas)={0.19*vdd}
++ v(replica_ncas)={0.62*vdd} v(xreplica_reference.core_cas)={0.77*vdd}
 
-* starting values, because the operating point at ss_cold needs source stepping
+* starting values for newton, from the operating point at ss_cold as
+* fractions of vdd. without them newton, gmin and source stepping all failed
+* there with phase 90 or 180 held: the beta multiplier's pgate swung between
+* -15 and 1.7 V, and the held chains, the bias loops and the ota tails each
+* kept newton from converging when the others were set
+.nodeset v(xbias.pgate)={0.43*vdd} v(xbias.ngate)={0.60*vdd} v(xbias.pcas)={0.19*vdd}
++ v(xbias.ncas)={0.62*vdd} v(xbias.gate)={0.41*vdd} v(xbias.pb)={0.42*vdd} v(xbias.sense)={0.22*vdd}
++ v(xbias.xamp.ma)={0.40*vdd} v(xbias.xamp.st)={0.73*vdd} v(xbias.nref)={0.47*vdd}
++ v(ibias_lna)={0.78*vdd} v(ibias_i)={0.43*vdd} v(ibias_q)={0.43*vdd}
++ v(ibleed_i)={0.51*vdd} v(ibleed_q)={0.51*vdd} v(tail_i)={0.71*vdd} v(tail_q)={0.71*vdd}
++ v(cmfb_gate_i)={0.39*vdd} v(cmfb_gate_q)={0.39*vdd} v(cmfb_i)={0.39*vdd} v(cmfb_q)={0.39*vdd}
++ v(replica_gate)={0.41*vdd} v(replica_out)={0.41*vdd} v(replica_pb)={0.42*vdd}
++ v(replica_ref)={0.22*vdd} v(replica_sense)={0.22*vdd} v(replica_vcm)={0.50*vdd}
+.nodeset v(lo_bias)={0.52*vdd} v(xbias.xlo.shifted)={0.76*vdd} v(xbias.xlo.replica)={0.76*vdd}
++ v(xbias.xlo.left)={0.42*vdd} v(xbias.xlo.right)={0.41*vdd} v(xbias.xlo.tail)={0.36*vdd}
++ v(xbias.xlo.turn)={0.48*vdd} v(lo_copy_out)={0.52*vdd} v(xlo_copy.shifted)={0.76*vdd}
++ v(xlo_copy.replica)={0.76*vdd} v(xlo_copy.left)={0.42*vdd} v(xlo_copy.right)={0.41*vdd}
++ v(xlo_copy.tail)={0.36*vdd} v(xlo_copy.turn)={0.48*vdd}
+
+* held chains at their logic levels
+.nodeset v(xbuffer_0.n1)={phase == 0 ? 0 : vdd} v(xbuffer_0.n2)={phase == 0 ? vdd : 0}
++ v(xbuffer_0.n3)={phase == 0 ? 0 : vdd} v(xbuffer_0.drive)={phase == 0 ? vdd : 0} v(xbuffer_0.hold_b)=0
+.nodeset v(xlo_copy_0.n1)={phase == 0 ? 0 : vdd} v(xlo_copy_0.n2)={phase == 0 ? vdd : 0}
++ v(xlo_copy_0.n3)={phase == 0 ? 0 : vdd} v(xlo_copy_0.drive)={phase == 0 ? vdd : 0} v(xlo_copy_0.hold_b)=0
+.nodeset v(xbuffer_90.n1)={phase == 1 ? 0 : vdd} v(xbuffer_90.n2)={phase == 1 ? vdd : 0}
++ v(xbuffer_90.n3)={phase == 1 ? 0 : vdd} v(xbuffer_90.drive)={phase == 1 ? vdd : 0} v(xbuffer_90.hold_b)=0
+.nodeset v(xlo_copy_90.n1)={phase == 1 ? 0 : vdd} v(xlo_copy_90.n2)={phase == 1 ? vdd : 0}
++ v(xlo_copy_90.n3)={phase == 1 ? 0 : vdd} v(xlo_copy_90.drive)={phase == 1 ? vdd : 0} v(xlo_copy_90.hold_b)=0
+.nodeset v(xbuffer_180.n1)={phase == 2 ? 0 : vdd} v(xbuffer_180.n2)={phase == 2 ? vdd : 0}
++ v(xbuffer_180.n3)={phase == 2 ? 0 : vdd} v(xbuffer_180.drive)={phase == 2 ? vdd : 0} v(xbuffer_180.hold_b)=0
+.nodeset v(xlo_copy_180.n1)={phase == 2 ? 0 : vdd} v(xlo_copy_180.n2)={phase == 2 ? vdd : 0}
++ v(xlo_copy_180.n3)={phase == 2 ? 0 : vdd} v(xlo_copy_180.drive)={phase == 2 ? vdd : 0} v(xlo_copy_180.hold_b)=0
+.nodeset v(xbuffer_270.n1)={phase == 3 ? 0 : vdd} v(xbuffer_270.n2)={phase == 3 ? vdd : 0}
++ v(xbuffer_270.n3)={phase == 3 ? 0 : vdd} v(xbuffer_270.drive)={phase == 3 ? vdd : 0} v(xbuffer_270.hold_b)=0
+.nodeset v(xlo_copy_270.n1)={phase == 3 ? 0 : vdd} v(xlo_copy_270.n2)={phase == 3 ? vdd : 0}
++ v(xlo_copy_270.n3)={phase == 3 ? 0 : vdd} v(xlo_copy_270.drive)={phase == 3 ? vdd : 0} v(xlo_copy_270.hold_b)=0
+
 .nodeset v(sw_0)={phase == 0 ? vdd : 0} v(sw_90)={phase == 1 ? vdd : 0}
 + v(sw_180)={phase == 2 ? vdd : 0} v(sw_270)={phase == 3 ? vdd : 0}
 + v(rf)={0.28*vdd} v(bb_0)={0.28*vdd} v(bb_90)={0.28*vdd} v(bb_180)={0.28*vdd} v(bb_270)={0.28*vdd}
@@ -145,11 +181,10 @@ foreach held 0 1 2 3
   alterparam phase = $held
   reset
 
-  * the first newton run and gmin stepping fail at tt and ss_cold and cost 5 s
-  * per analysis, so source stepping starts at once. at ss_cold it often
-  * misses too, and a transient of 10 us in 100 ns steps finds the operating
-  * point. reset restores the defaults, so this follows each one
-  optran 0 0 1 100n 10u 0
+  * newton from the node sets first. the transient of 10 us in 100 ns steps
+  * stays as the last resort, and reset restores the defaults, so this
+  * follows each one
+  optran 1 1 1 100n 10u 0
 
   foreach side 0 1
     if $side = 0
@@ -231,7 +266,7 @@ end
 * bias replica loop, with the lo held in phase 0
 alterparam phase = 0
 reset
-optran 0 0 1 100n 10u 0
+optran 1 1 1 100n 10u 0
 alter @vreplica_probe[acmag] 1
 ac dec 25 10 10g
 let voltage_ratio = -v(replica_out)/v(replica_gate)

@@ -492,6 +492,28 @@ bench took 7 s at tt and 113 s at ss_cold in the run of commit 4ba339e,
 against 202 s and 378 s in the run of commit e4b8bc4, with margins within 0.05
 degree of that run's.
 
+Held operating points without Newton at ss_cold
+-----------------------------------------------
+
+With the LO held, plain Newton failed at every corner in ``lna``, ``noise``
+and ``stability``, and at ss_cold gmin and source stepping failed as well, so
+the transient fallback gave the point. On the bias reference alone the
+beta multiplier's ``pgate`` swung between -15 and 1.7 V from one iteration to
+the next, and in the whole deck such steps drove ``lo_hold`` to -3e7 V and
+the rppd strings of the LO bias past the model's vmax before every node went
+to NaN (Newton-only runs of the assembled ``lna`` deck at ss_cold). Starting
+values at every node of a converged point let Newton finish in 5 iterations,
+but none of the held chains' inner nodes, the two bias loops or the OTA tails
+and bleed references was enough alone. The ``stability`` deck now sets the
+held chains at their logic levels and the bias and OTA nodes at fractions of
+vdd read at ss_cold, and tries Newton first. It took 32, 25 and 89 CPU-s at
+ss_cold, tt and ff_hot without the fallback, against 222, 38 and 39 CPU-s
+before (``signoff sim`` runs while designing), with the same margins within
+0.1 degree. At ff_hot Newton still misses and gmin stepping finds the point.
+The ``lna`` and ``noise`` decks also need the extracted core's inner nodes
+(OTA tails, common-mode and bleed nodes), which carry no schematic names, and
+are open.
+
 LO timing operating point under mismatch at ss_cold
 ---------------------------------------------------
 
