@@ -99,11 +99,12 @@ xreplica_sink_q replica_bleed_q replica_bleed_q 0 0 sg13_lv_nmos w=10u l=1u ng=2
 * references, with a probe between its output and the foot of its shift
 * string. it drives four chains of its own, on hold with the lo held as the
 * others are, or released with their gates resting at the bias
-xlo_copy lo_copy_out lo_copy_sense lo_copy_low lo_copy_source xbias.pcas xbias.pb xbias.nref vdd 0 bias_lo
+xlo_copy lo_copy_out lo_copy_sense lo_copy_source xbias.pcas xbias.pb xbias.nref vdd 0 bias_lo
 vlo_probe lo_copy_sense lo_copy_out dc 0 ac 0
 ilo_probe 0 lo_copy_sense dc 0 ac 0
 vlo_copy_hold lo_copy_hold 0 {vdd}
 rlo_copy_hold lo_copy_hold lo_copy_hold_in 100
+xlo_copy_low lo_copy_low lo_copy_out xbias.pb vdd 0 bias_low
 xlo_copy_0 lo_0 lo_copy_sw_0 lo_copy_out lo_copy_low lo_copy_hold_in vdd 0 lo_buffer
 xlo_copy_90 lo_90 lo_copy_sw_90 lo_copy_out lo_copy_low lo_copy_hold_in vdd 0 lo_buffer
 xlo_copy_180 lo_180 lo_copy_sw_180 lo_copy_out lo_copy_low lo_copy_hold_in vdd 0 lo_buffer

@@ -45,7 +45,7 @@ xref pgate pcas ngate ncas vdd vss bias_reference
 xdiv vcm_out ref vdd vss bias_divider
 xamp ref sense gate pgate vdd vss bias_replica_amp
 xbleed gate sense pcas ibleed_i ibleed_q pb vdd vss bias_bleed
-xlo lo_bias lo_bias lo_low rf_rest pcas pb nref vdd vss bias_lo
+xlo lo_bias lo_bias rf_rest pcas pb nref vdd vss bias_lo
 
 * lna, three times xp2, for the three fingers of the lna's replica
 * no cascode, because the lna's bias node sits near 0.84 v, 0.24 v below vdd at ss_cold
@@ -60,4 +60,8 @@ xi di nref vss vss sg13_lv_nmos w=4u l=2u ng=4
 xic ibias_i ncas di vss sg13_lv_nmos w=4u l=2u ng=4
 xq dq nref vss vss sg13_lv_nmos w=4u l=2u ng=4
 xqc ibias_q ncas dq vss sg13_lv_nmos w=4u l=2u ng=4
+
+* held level of the lo chains, last, so that the mismatch draws of the
+* devices above keep their order
+xlow lo_low lo_bias pb vdd vss bias_low
 .ends bias

@@ -1,4 +1,4 @@
-.subckt bias_lo out sense low source pcas pb nref vdd vss
+.subckt bias_lo out sense source pcas pb nref vdd vss
 * replica switch, one switch's eight 3 um fingers as separate instances, at
 * 20 uA as the threshold is defined
 xrep1 replica replica source vss sg13_lv_nmos w=3u l=0.13u ng=1
@@ -85,12 +85,15 @@ xn out turn vss vss sg13_lv_nmos w=16u l=0.5u ng=8
 * released; 1.9 pF gave 58.8
 xcd out vss cap_cmim w=44u l=44u
 
+.ends bias_lo
+
+
+.subckt bias_low low bias pb vdd vss
 * held level, the bias less about 0.19 vdd from one copy of the bleed
 * replica's current through rppd, so it follows vdd and the rppd corner
 xlt mirror pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xld mirror mirror vss vss sg13_lv_nmos w=8u l=1u ng=2
 xls low mirror vss vss sg13_lv_nmos w=8u l=1u ng=2
-xl1 out l1 vss rppd w=2u l=92u
+xl1 bias l1 vss rppd w=2u l=92u
 xl2 l1 low vss rppd w=2u l=92u
-.ends bias_lo
-
+.ends bias_low

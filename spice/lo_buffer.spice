@@ -96,12 +96,11 @@ xr out rest vss rppd w=1u l=12.4u
 * and the bias carries no current on hold
 xhn hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xhp hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* in series with 3.3 kOhm at dc only, so small devices serve. the pair to
-* low conducts only with the drive low, and the long pmos to the drive leaks
-* little into low
-xlow_a rest hold low_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xlow_b low_mid n3 low vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xhigh rest hold_b drive vdd sg13_lv_pmos w=0.5u l=1u ng=1
+* in series with 3.3 kOhm at dc only. a chain held high has both on, so the
+* long nmos gives way to the pmos and sinks about 1 uA into low, and the
+* long pmos leaks little into low from a chain held low
+xhold_n rest hold low vss sg13_lv_nmos w=0.5u l=10u ng=1
+xhold_p rest hold_b drive vdd sg13_lv_pmos w=1u l=1u ng=1
 * in series with the resistor while the lo runs, with up to 0.2 mA of gate
 * current through it. wide, because the bias sits mid-rail, where neither
 * half has much overdrive at ss_cold. a narrow pair rectifies the rest
