@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 TWO_TONE_AT ?=
 
-.PHONY: all chain bench unit layout picture signoff test lock mismatch crossings two-tone clean
+.PHONY: all chain bench unit layout picture signoff test lock mismatch crossings wakeup two-tone clean
 
 all: chain
 
@@ -69,6 +69,12 @@ crossings: layout
 			--corner ss_high_cold,ff_low_hot,ss_passives_bcs,ff_passives_wcs \
 			--out build/signoff/crossings.$$bench || status=1; \
 	done; exit $$status
+
+# outside CI: the time from the release of hold until every gap between the
+# switch gates lies within 0.1 ps of its settled value, from 40 ns records
+wakeup: layout
+	signoff sim signoff/frontend.toml wakeup --corner tt,ss_cold,ff_hot --samples 0 \
+		--at settle=40e-9 --out build/signoff/wakeup
 
 # outside CI: two tones 2.0 and 2.2 MHz above the LO at tt and ss_cold, two
 # levels each. every run simulates 5 us, about an hour of CPU, so two run at

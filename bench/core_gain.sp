@@ -22,14 +22,14 @@ vprobe lna_out rf 0
 
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
 xhold lo_hold 0 lo_release vhi={vdd}
-xbuffer_0 lo_0 sw_0 lo_bias lo_low lo_hold vdd 0 lo_buffer
-xbuffer_90 lo_90 sw_90 lo_bias lo_low lo_hold vdd 0 lo_buffer
-xbuffer_180 lo_180 sw_180 lo_bias lo_low lo_hold vdd 0 lo_buffer
-xbuffer_270 lo_270 sw_270 lo_bias lo_low lo_hold vdd 0 lo_buffer
+xbuffer_0 lo_0 sw_0 lo_bias lo_level lo_hold vdd 0 lo_buffer
+xbuffer_90 lo_90 sw_90 lo_bias lo_level lo_hold vdd 0 lo_buffer
+xbuffer_180 lo_180 sw_180 lo_bias lo_level lo_hold vdd 0 lo_buffer
+xbuffer_270 lo_270 sw_270 lo_bias lo_level lo_hold vdd 0 lo_buffer
 
 xrf_rest rf rf_rest 0 rppd w=0.5u l=380u
 xcore rf sw_0 sw_90 sw_180 sw_270 if_i_p if_i_n if_q_p if_q_n vcm_out ibias_i ibias_q ibleed_i ibleed_q vdd 0 core
-xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_low rf_rest vdd 0 bias
+xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_level lo_hold rf_rest vdd 0 bias
 
 xcm vcm vdd 0 filter_cm
 xload_ip if_i_p vcm 0 if_load

@@ -9,13 +9,13 @@ vsupply_bias vdd_bias 0 {vdd}
 xlo lo_0 lo_90 lo_180 lo_270 0 lo_phases f_lo={f_lo} vhi={vdd}
 xhold hold 0 lo_release vhi={vdd}
 
-xchain_0 lo_0 sw_0 lo_bias lo_low hold vdd 0 lo_buffer
-xchain_90 lo_90 sw_90 lo_bias lo_low hold vdd 0 lo_buffer
-xchain_180 lo_180 sw_180 lo_bias lo_low hold vdd 0 lo_buffer
-xchain_270 lo_270 sw_270 lo_bias lo_low hold vdd 0 lo_buffer
+xchain_0 lo_0 sw_0 lo_bias lo_level hold vdd 0 lo_buffer
+xchain_90 lo_90 sw_90 lo_bias lo_level hold vdd 0 lo_buffer
+xchain_180 lo_180 sw_180 lo_bias lo_level hold vdd 0 lo_buffer
+xchain_270 lo_270 sw_270 lo_bias lo_level hold vdd 0 lo_buffer
 
 * bias with its outputs on resistors at their usual voltages
-xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_low rf_rest vdd_bias 0 bias
+xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_level hold rf_rest vdd_bias 0 bias
 rlna ibias_lna 0 9k
 rsink_i vdd_bias ibias_i 30k
 rsink_q vdd_bias ibias_q 30k

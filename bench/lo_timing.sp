@@ -5,7 +5,7 @@ IMPAQ LO timing at the switch gates
 .include spice/mixer.spice
 .include bench/fixtures.spice
 
-.param f_lo=2.44e9 settle=20n periods=8 threshold_current=20u
+.param f_lo=2.44e9 settle=12n periods=8 threshold_current=20u
 
 vsupply vdd 0 {vdd}
 vrf src 0 0
@@ -33,7 +33,7 @@ xreplica source gate 0 0 0 gate source source source 0 mixer
 rleak gate 0 1g
 
 .save v(xbed.xfe.xback.sw_0) v(xbed.xfe.xback.sw_90) v(xbed.xfe.xback.sw_180) v(xbed.xfe.xback.sw_270) v(xbed.xfe.rf)
-.save v(gate) v(xbed.xfe.xback.lo_bias) v(xbed.xfe.xback.lo_low)
+.save v(gate)
 * trapezoidal steps of 4 ps. read by cubic crossings, the gap and dead time
 * lie within 0.06 ps of a run with 1 ps steps at tt, ss_cold and ff_hot, in
 * 0.6 of the cpu time of 2 ps steps. gear's 4 ps steps read them 0.24 ps high
@@ -50,9 +50,7 @@ let gate_90 = v(xbed.xfe.xback.sw_90)
 let gate_180 = v(xbed.xfe.xback.sw_180)
 let gate_270 = v(xbed.xfe.xback.sw_270)
 let rf = v(xbed.xfe.rf)
-let lo_bias = v(xbed.xfe.xback.lo_bias)
-let lo_low = v(xbed.xfe.xback.lo_low)
-write lo_timing.raw gate_0 gate_90 gate_180 gate_270 rf lo_bias lo_low
+write lo_timing.raw gate_0 gate_90 gate_180 gate_270 rf
 let threshold = v(gate)[length(v(gate)) - 1]
 write lo_threshold.raw threshold
 .endc

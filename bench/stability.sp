@@ -15,7 +15,7 @@ rport rf_in 0 50
 xpad rf_in 0 cparasitic c=80f
 xinput rf_in rf ibias_lna vdd 0 frontend_input
 
-xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_low rf_rest vdd 0 bias
+xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_level lo_hold rf_rest vdd 0 bias
 
 * held lo, one phase high, the chains on hold
 vhold_0 hold_0 0 {phase == 0 ? vdd : 0}
@@ -28,10 +28,10 @@ rhold_180 hold_180 lo_180 100
 rhold_270 hold_270 lo_270 100
 vhold_chains hold_chains 0 {vdd}
 rhold_chains hold_chains lo_hold 100
-xbuffer_0 lo_0 sw_0 lo_bias lo_low lo_hold vdd 0 lo_buffer
-xbuffer_90 lo_90 sw_90 lo_bias lo_low lo_hold vdd 0 lo_buffer
-xbuffer_180 lo_180 sw_180 lo_bias lo_low lo_hold vdd 0 lo_buffer
-xbuffer_270 lo_270 sw_270 lo_bias lo_low lo_hold vdd 0 lo_buffer
+xbuffer_0 lo_0 sw_0 lo_bias lo_level lo_hold vdd 0 lo_buffer
+xbuffer_90 lo_90 sw_90 lo_bias lo_level lo_hold vdd 0 lo_buffer
+xbuffer_180 lo_180 sw_180 lo_bias lo_level lo_hold vdd 0 lo_buffer
+xbuffer_270 lo_270 sw_270 lo_bias lo_level lo_hold vdd 0 lo_buffer
 
 * core from its parts, connected as in core
 xmixer rf sw_0 sw_90 sw_180 sw_270 bb_0 bb_90 bb_180 bb_270 0 mixer
@@ -104,11 +104,11 @@ vlo_probe lo_copy_sense lo_copy_out dc 0 ac 0
 ilo_probe 0 lo_copy_sense dc 0 ac 0
 vlo_copy_hold lo_copy_hold 0 {vdd}
 rlo_copy_hold lo_copy_hold lo_copy_hold_in 100
-xlo_copy_low lo_copy_low lo_copy_out xbias.pb vdd 0 bias_low
-xlo_copy_0 lo_0 lo_copy_sw_0 lo_copy_out lo_copy_low lo_copy_hold_in vdd 0 lo_buffer
-xlo_copy_90 lo_90 lo_copy_sw_90 lo_copy_out lo_copy_low lo_copy_hold_in vdd 0 lo_buffer
-xlo_copy_180 lo_180 lo_copy_sw_180 lo_copy_out lo_copy_low lo_copy_hold_in vdd 0 lo_buffer
-xlo_copy_270 lo_270 lo_copy_sw_270 lo_copy_out lo_copy_low lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_low lo_copy_level lo_copy_out xbias.pb lo_copy_hold_in vdd 0 bias_low
+xlo_copy_0 lo_0 lo_copy_sw_0 lo_copy_out lo_copy_level lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_90 lo_90 lo_copy_sw_90 lo_copy_out lo_copy_level lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_180 lo_180 lo_copy_sw_180 lo_copy_out lo_copy_level lo_copy_hold_in vdd 0 lo_buffer
+xlo_copy_270 lo_270 lo_copy_sw_270 lo_copy_out lo_copy_level lo_copy_hold_in vdd 0 lo_buffer
 xlo_copy_mixer lo_copy_rf lo_copy_sw_0 lo_copy_sw_90 lo_copy_sw_180 lo_copy_sw_270
 + lo_copy_rf lo_copy_rf lo_copy_rf lo_copy_rf 0 mixer
 rlo_copy_rf lo_copy_rf rf_rest 1k

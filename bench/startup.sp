@@ -8,7 +8,7 @@ IMPAQ bias start-up with its loads
 .param tramp=100n vstart=0 vhold=0
 vsup vdd 0 pwl(0 {vstart*vdd} {tramp} {vdd})
 
-xbias lna_bias ota_i ota_q bleed_i bleed_q vcm_out lo_bias lo_low rf_rest vdd 0 bias
+xbias lna_bias ota_i ota_q bleed_i bleed_q vcm_out lo_bias lo_level lo_hold rf_rest vdd 0 bias
 
 * ammeters, each positive in the direction of its output
 vlna lna_bias lna_ibias 0
@@ -27,10 +27,10 @@ rrf rf 0 1meg
 * gates rest at lo_bias, each into one switch of a mixer at ground
 rlo lo_in 0 100
 rhold lo_hold 0 100
-xlo_0 lo_in sw_0 lo_bias lo_low lo_hold vdd 0 lo_buffer
-xlo_90 lo_in sw_90 lo_bias lo_low lo_hold vdd 0 lo_buffer
-xlo_180 lo_in sw_180 lo_bias lo_low lo_hold vdd 0 lo_buffer
-xlo_270 lo_in sw_270 lo_bias lo_low lo_hold vdd 0 lo_buffer
+xlo_0 lo_in sw_0 lo_bias lo_level lo_hold vdd 0 lo_buffer
+xlo_90 lo_in sw_90 lo_bias lo_level lo_hold vdd 0 lo_buffer
+xlo_180 lo_in sw_180 lo_bias lo_level lo_hold vdd 0 lo_buffer
+xlo_270 lo_in sw_270 lo_bias lo_level lo_hold vdd 0 lo_buffer
 xmixer 0 sw_0 sw_90 sw_180 sw_270 0 0 0 0 0 mixer
 
 * both tias with their filter loads

@@ -6,7 +6,8 @@ IMPAQ TIA step response with the bias, source impedance and IF load
 .param istep=25u tstep=200n
 
 vsupply vdd 0 {vdd}
-xbias lna_bias ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_low rf_rest vdd 0 bias
+xbias lna_bias ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_level lo_hold rf_rest vdd 0 bias
+rhold lo_hold vdd 100
 rlna vdd lna_bias 1k
 
 * running-lo source impedance, 450 ohm per side to the floating rf node

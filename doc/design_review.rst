@@ -375,3 +375,82 @@ gives the runs that cover each finding on it.
        the direct drive's (71.7 degrees), and the 12 ``zero_if`` samples at
        ss_cold settle within the drift limit.
      - ``tia_phase_margin`` and ``image_rejection`` (sign-off run of commit 6ea10c0).
+
+Wake-up from hold
+-----------------
+
+The plan of the hold at the running charge (design failures, hold at the
+running charge) went to one reviewer with the specification and the plan
+alone, who worked by hand calculation for about ten minutes and ran no
+simulation. The plan then held a chain's far end at a level of the bias
+less c vdd, made by a copied current through rppd into an NMOS sink, an
+inverter in each chain for that level, and a release at t = 0 for all four
+chains. Each finding was checked against ``lo_timing`` runs of 20 to 40 ns
+before the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - One c cannot meet the running low level at every corner: the gap
+       between the bias and the gate's low level is 0.243, 0.263 and 0.223
+       vdd at tt, ss_cold and ff_hot, so at ss_cold the held gates start
+       36 to 46 mV off and settle in about 12 ns.
+     - serious
+     - Held in part. The aim is the gate's level just before its pulse,
+       which sits 30 to 50 mV above its least level, and measured against
+       it one c of 0.19 to 0.21 served tt and ss_cold within about 3 mV in
+       runs with an ideal level. The level is ``lo_bias`` less about
+       0.19 vdd.
+     - ``make wakeup``: 6.58 and 10.32 ns at tt and ss_cold.
+   * - 36
+     - At ff_hot the level must sit near 0.03 to 0.07 V, where a 10 uA NMOS
+       sink at 105 C is out of saturation, so the level stands 36 to 50 mV
+       high and the gap takes about 10 ns.
+     - serious
+     - Not fixed. The level stands 25 mV above its aim at ff_hot, and the
+       wake-up there is 9.01 ns against 7.61 ns before. A level driven by
+       an amplifier, as the reviewer proposed, is not built.
+     - ``make wakeup`` at ff_hot.
+   * - 37
+     - Nothing aligns the release with the LO. Every 100 ps between release
+       and the first gate edge adds about 10 mV of error at ss_cold, and a
+       common level leaves phase 270 three quarters of a period of ramp
+       behind phase 0.
+     - serious
+     - A latch in each chain, set by its own LO input, was built and
+       settled within 3.4, 1.1 and 8.1 ns, but its devices cost 15 % of
+       every LO-running bench, and it was not kept. The benches release
+       hold as phase 0 starts, and the hold must be released with phase 0's
+       first edge.
+     - Not covered: no bench releases the hold away from the LO's start.
+   * - 38
+     - The level node has about 27 kOhm, so entering hold takes about 78 ns
+       to bring four gates to it.
+     - minor
+     - Not fixed. The hold must be asserted for about 0.5 us before a
+       release.
+     - Not covered: every bench starts from the operating point on hold.
+   * - 39
+     - The four level inverters toggle with the LO and inject about 20 uA
+       into the level, which then loads the bias.
+     - minor
+     - The cut has no level inverter. A 0.15 um NMOS per chain ties the far
+       end to the level while the drive is low, and a switch at the end of
+       the bias moves the level to ``lo_bias`` while the LO runs.
+     - ``lo_timing`` at every corner. The settled gap is 0.19 to 0.27 ps
+       wider than on the previous cut, a change whose cause was not traced.
+   * - 40
+     - The far ends' run switches carry about 50 fF each, which the release
+       steps by about 0.25 V from the bias, a dip of about 16 mV.
+     - minor
+     - Held: the bias dips by 13 to 15 mV over the first period. A 10 fF
+       capacitor from each chain's inverted hold removed the dip but raised
+       the dead time at ss_cold to 7.91 ps, and was not kept.
+     - ``make wakeup``; design failures, hold at the running charge.

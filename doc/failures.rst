@@ -824,3 +824,58 @@ TIA output there settled with a time constant of about 4.5 to 7 ns, so 47 ns
 after a step left about 0.1 % to go. The segments after the phase steps are
 now 72 ns long, and every sample passes in the sign-off run of commit
 6ea10c0, at about 13 % more CPU.
+
+Hold at the running charge
+--------------------------
+
+The release settled slowly because each coupling capacitor left the hold
+empty and had to take its running charge through the gate's 3.3 kOhm once
+the LO ran, while the bias dipped under the four capacitors' current. The
+hold now leaves every held-low gate at ``lo_level``, which the bias holds at
+the gate's running level just before its pulse (``lo_bias`` less about
+0.19 vdd), and the benches that run the LO hold every LO input low at the
+operating point. A 200 kOhm rppd ties the RF node to the replica switch's
+source, because with every switch off the node has no other DC path. The
+gap now settles within 0.1 ps 6.58, 10.32 and 9.01 ns after the release at
+tt, ss_cold and ff_hot, against 15.43, 25.42 and 7.61 ns before (``make
+wakeup`` on this cut and the same measurement of 40 ns ``lo_timing`` runs
+of the previous one). Four cuts came before it (``signoff sim`` runs of
+``lo_timing`` while designing).
+
+- A latch in each chain, set by the chain's own LO input once hold is
+  released, moved the far end to the bias as that chain's gate rose, so
+  each gate met its first pulse with its held charge whenever the LO
+  started. It settled within 3.4, 1.1 and 8.1 ns. Its 16 more devices a
+  chain took 64 PSP devices onto the 433 of the front end, and a 23.3 ns
+  ``lo_timing`` run at tt took 63.3 CPU-s against 54.8. Every bench with the
+  LO running would have paid that 15 %, more than the shorter reads save,
+  so it was not kept.
+- One latch in the bias for all four chains, set by phase 0, switched the
+  four far ends at once and dipped the bias by 18 mV. It settled within
+  7.8, 9.7 and 9.1 ns.
+- A 10 fF capacitor from each chain's inverted hold to its far end supplied
+  the far end's charge at the release and removed the bias's dip of about
+  15 mV, but its own load on the far end raised the settled dead time at
+  ss_cold to 7.91 ps, close to the 8 ps of ``lo_dead``.
+- A seventh hold device in each chain shifted the order of the kit's
+  mismatch draws, so every sample after it was another circuit. Sample 3 at
+  ss_cold then read 2.27 ps of I less Q width, over the 2 ps of
+  ``lo_width_iq_mismatch``, though the running path had not changed. The
+  chain keeps its six hold devices in their old places, and the level
+  switch that needed the seventh sits at the end of the bias, after every
+  device whose draw the rows read. The same sample reads 1.74 ps, as before.
+
+A 10 um long hold NMOS to ``lo_level``, one of the six-device tries, coupled
+its gate's fall at the release into the level node and took it to -0.48 V,
+where the same device turned on again. The held-low path is now a 0.15 um
+NMOS whose gate is the last stage's input, so it conducts only while the
+drive is low, and the bias moves ``lo_level`` to ``lo_bias`` while the LO
+runs, where the device only parallels the run pair.
+
+What sets the wake-up now: at ss_cold the four far ends still take their
+charge from the bias at the release, which dips by about 13 mV and recovers
+with the bias amplifier's own settling. At ff_hot ``lo_level`` should sit at
+about 0.07 V, below the 0.13 V that its weak-inversion current sink needs at
+105 C, so it stands about 25 mV high and the gates start with narrow gaps. A
+level driven by an amplifier would remove the second, and a latch in each
+chain the first, at the CPU cost above.

@@ -40,7 +40,7 @@ xc2 pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=2u
 xc3 ncas pgate vdd vdd sg13_lv_pmos w=2u l=1u
 xc4 ncas ncas vss vss sg13_lv_nmos w=0.5u l=4u
 .ends bias_reference
-.subckt bias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_low rf_rest vdd vss
+.subckt bias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_level lo_hold rf_rest vdd vss
 xref pgate pcas ngate ncas vdd vss bias_reference
 xdiv vcm_out ref vdd vss bias_divider
 xamp ref sense gate pgate vdd vss bias_replica_amp
@@ -63,5 +63,5 @@ xqc ibias_q ncas dq vss sg13_lv_nmos w=4u l=2u ng=4
 
 * held level of the lo chains, last, so that the mismatch draws of the
 * devices above keep their order
-xlow lo_low lo_bias pb vdd vss bias_low
+xlow lo_level lo_bias pb lo_hold vdd vss bias_low
 .ends bias

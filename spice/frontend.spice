@@ -13,13 +13,13 @@ xw_rf rf vss cparasitic c=20f
 
 .subckt frontend_back rf lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n ibias_lna vdd vss
 * one separate chain for each phase
-xlo_0 lo_0 sw_0 lo_bias lo_low lo_hold vdd vss lo_buffer
-xlo_90 lo_90 sw_90 lo_bias lo_low lo_hold vdd vss lo_buffer
-xlo_180 lo_180 sw_180 lo_bias lo_low lo_hold vdd vss lo_buffer
-xlo_270 lo_270 sw_270 lo_bias lo_low lo_hold vdd vss lo_buffer
+xlo_0 lo_0 sw_0 lo_bias lo_level lo_hold vdd vss lo_buffer
+xlo_90 lo_90 sw_90 lo_bias lo_level lo_hold vdd vss lo_buffer
+xlo_180 lo_180 sw_180 lo_bias lo_level lo_hold vdd vss lo_buffer
+xlo_270 lo_270 sw_270 lo_bias lo_level lo_hold vdd vss lo_buffer
 
 xcore rf sw_0 sw_90 sw_180 sw_270 if_i_p if_i_n if_q_p if_q_n vcm_out ibias_i ibias_q ibleed_i ibleed_q vdd vss core
-xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_low rf_rest vdd vss bias
+xbias ibias_lna ibias_i ibias_q ibleed_i ibleed_q vcm_out lo_bias lo_level lo_hold rf_rest vdd vss bias
 
 * dc return of the rf node while every switch is held off, about 200 kOhm
 xrf_rest rf rf_rest vss rppd w=0.5u l=380u

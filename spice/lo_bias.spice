@@ -88,7 +88,7 @@ xcd out vss cap_cmim w=44u l=44u
 .ends bias_lo
 
 
-.subckt bias_low low bias pb vdd vss
+.subckt bias_low level bias pb hold vdd vss
 * held level, the bias less about 0.19 vdd from one copy of the bleed
 * replica's current through rppd, so it follows vdd and the rppd corner
 xlt mirror pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
@@ -96,4 +96,12 @@ xld mirror mirror vss vss sg13_lv_nmos w=8u l=1u ng=2
 xls low mirror vss vss sg13_lv_nmos w=8u l=1u ng=2
 xl1 bias l1 vss rppd w=2u l=92u
 xl2 l1 low vss rppd w=2u l=92u
+
+* the chains' level, low on hold and the bias while the lo runs
+xhn hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xhp hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xln level hold low vss sg13_lv_nmos w=1u l=0.13u ng=1
+xlp level hold_b low vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xrn level hold_b bias vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrp level hold bias vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends bias_low

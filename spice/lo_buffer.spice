@@ -1,4 +1,4 @@
-.subckt lo_buffer in out bias low hold vdd vss
+.subckt lo_buffer in out bias level hold vdd vss
 * every chain device is eight separate instances of two fingers, so that
 * eight length errors average. two fingers an instance keep the drain area,
 * and the power, of one wide device
@@ -89,18 +89,18 @@ xc drive out cap_cmim w=20u l=20u
 xr out rest vss rppd w=1u l=12.4u
 
 * hold. the resistor's far end leaves the bias. a chain held low ties it to
-* low, the gate's running level just before its pulse, so its coupling
-* capacitor keeps its running charge and the release needs no settling from
-* the hold. a chain held high ties it to its drive at vdd, for the switch
-* that the held benches need on. every hold device sits between rail levels,
-* and the bias carries no current on hold
+* level, which the bias holds at the gate's running level just before its
+* pulse, so its coupling capacitor keeps its running charge and the release
+* needs no settling from the hold. a chain held high ties it to its drive at
+* vdd, for the switch that the held benches need on. every hold device sits
+* between rail levels, and the bias carries no current on hold
 xhn hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xhp hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* in series with 3.3 kOhm at dc only. a chain held high has both on, so the
-* long nmos gives way to the pmos and sinks about 1 uA into low, and the
-* long pmos leaks little into low from a chain held low
-xhold_n rest hold low vss sg13_lv_nmos w=0.5u l=10u ng=1
-xhold_p rest hold_b drive vdd sg13_lv_pmos w=1u l=1u ng=1
+* on whenever the drive is low. while the lo runs the bias puts level at
+* lo_bias, so this only parallels the run pair. narrow, to load the last
+* stage's input as little as it can
+xhold_n rest n3 level vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xhold_p rest hold_b drive vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * in series with the resistor while the lo runs, with up to 0.2 mA of gate
 * current through it. wide, because the bias sits mid-rail, where neither
 * half has much overdrive at ss_cold. a narrow pair rectifies the rest

@@ -28,8 +28,9 @@ test make-bench "one bench draws the core before it runs" -constraints make -bod
 } -result 1
 
 test make-records "the records outside CI draw the core first" -constraints make -body {
-    list [draw_then_simulate mismatch] [draw_then_simulate crossings] [draw_then_simulate two-tone]
-} -result {1 1 1}
+    list [draw_then_simulate mismatch] [draw_then_simulate crossings] [draw_then_simulate wakeup] \
+        [draw_then_simulate two-tone]
+} -result {1 1 1 1}
 
 test make-unknown "a target with no simulation is refused by the check" -constraints make -body {
     draw_then_simulate lock

@@ -412,4 +412,32 @@ test lo-overlap "an overlapping phase gives a negative gap, skew in either phase
 } -result {1 1 1 1}
 
 
+test lo-settling "a gate offset that ends at eight periods settles at the last phase's next pulse end" -body {
+    set tl [case_grid [expr {20 * $period}] 0.1e-12]
+    set edge [expr {25e-12 / 0.8}]
+    set width [expr {0.24 * $period}]
+    set gates {}
+    foreach k {0 1 2 3} {
+        set clean [case_pulses $tl $period [expr {$k * $period / 4 + 0.5 * $edge}] $width $edge 1.2]
+        lappend gates [lmap time $tl value $clean {expr {$time < 8 * $period ? $value + 0.05 : $value}}]
+    }
+    # phase 180's first fall at half swing after the offset ends is the latest
+    set expected [expr {8 * $period + $period / 2 + $width + $edge}]
+    # with a loose tolerance it is phase 270's first fall, which the offset delays
+    set first [expr {3 * $period / 4 + 0.5 * $edge + $width + $edge * (1 - 0.55 / 1.2)}]
+    list [near [impaq::timing::settling $tl $gates 0.6 0.1e-12] $expected 0.01e-12] \
+        [near [impaq::timing::settling $tl $gates 0.6 5e-12] $first 0.01e-12]
+} -result {1 1}
+
+test lo-settling-short "a record with one handover of a phase gives no settling time" -body {
+    set tl [case_grid [expr {1.2 * $period}] 0.1e-12]
+    set edge [expr {25e-12 / 0.8}]
+    set gates {}
+    foreach k {0 1 2 3} {
+        lappend gates [case_pulses $tl $period [expr {$k * $period / 4 + 0.5 * $edge}] [expr {0.24 * $period}] $edge 1.2]
+    }
+    impaq::timing::settling $tl $gates 0.6 0.1e-12
+} -returnCodes error -match glob -result "fewer than two handovers after phase *"
+
+
 cleanupTests

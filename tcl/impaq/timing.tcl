@@ -1,5 +1,5 @@
 namespace eval ::impaq::timing {
-    namespace export crossings pulses handovers width_iq levels lo
+    namespace export crossings pulses handovers width_iq levels lo settling
 }
 
 # Times at which y crosses level, as {time direction} with direction rise or
@@ -203,4 +203,44 @@ proc ::impaq::timing::lo {t gates threshold period t0 {target 24.0}} {
         gap [::impaq::worst $gaps min] \
         dead [::impaq::worst $gaps max] \
         width_iq [width_iq $at_threshold]]
+}
+
+# Time from which every handover's gap at the threshold stays within
+# tolerance of its own last value, the first pulse end of each phase after
+# its last gap outside. The four gates are in phase order and the record
+# should run well past the settling, since its last gaps are taken as final.
+proc ::impaq::timing::settling {t gates threshold tolerance} {
+    if {[llength $gates] != 4} {
+        error "four gates expected, [llength $gates] given"
+    }
+    set pulse_lists [lmap gate $gates {pulses $t $gate $threshold [lindex $t 0]}]
+    set settled [lindex $t 0]
+    for {set phase 0} {$phase < 4} {incr phase} {
+        set next [lindex $pulse_lists [expr {($phase + 1) % 4}]]
+        set record {}
+        foreach pulse [lindex $pulse_lists $phase] {
+            set end [lindex $pulse 1]
+            set middle [expr {([lindex $pulse 0] + $end) / 2.0}]
+            foreach candidate $next {
+                if {([lindex $candidate 0] + [lindex $candidate 1]) / 2.0 > $middle} {
+                    lappend record [list $end [expr {[lindex $candidate 0] - $end}]]
+                    break
+                }
+            }
+        }
+        if {[llength $record] < 2} {
+            error "fewer than two handovers after phase [expr {90 * $phase}]"
+        }
+        set final [lindex $record end 1]
+        set from [lindex $record 0 0]
+        for {set index 0} {$index < [llength $record] - 1} {incr index} {
+            if {abs([lindex $record $index 1] - $final) > $tolerance} {
+                set from [lindex $record [expr {$index + 1}] 0]
+            }
+        }
+        if {$from > $settled} {
+            set settled $from
+        }
+    }
+    return $settled
 }

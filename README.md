@@ -43,7 +43,7 @@ pin amplitude, which is half the open-circuit voltage of the 50 ohm source.
 |---|---|---|
 | `rf_in` | in | RF input, 50 ohm |
 | `lo_0`, `lo_90`, `lo_180`, `lo_270` | in | 25 % LO phases, rail to rail |
-| `lo_hold` | in | High: each switch gate rests at its LO input's level, for a held LO. Low: the LO runs. Release it as the LO starts |
+| `lo_hold` | in | High: a switch gate whose LO input is high rests at vdd, and any other at its running level just before its pulse. Low: the LO runs. Assert it with every LO input low, and release it as phase 0's first pulse starts |
 | `if_i_p`, `if_i_n` | out | I channel, differential, common mode vdd/2 |
 | `if_q_p`, `if_q_n` | out | Q channel, differential, common mode vdd/2 |
 | `vdd`, `vss` | supply | 1.2 V nominal, 1.08 to 1.32 V |
@@ -104,23 +104,45 @@ swing. At ss_cold the gate now swings from about 0.25 to 1.29 V, a flat top
 0.47 V above the threshold, where the direct drive's triangular pulse peaked
 0.30 V above it. Every chain device is eight instances of its total width,
 because the kit draws one length error for each instance. With `lo_hold`
-high the far end of each gate's resistor moves from `lo_bias` to the chain's
-own output, so the held benches (`lna`, `noise`, `stability`) see one switch
-on and three off. The front end took 13.22 mW at tt, 0.95 mW more than
-the direct drive.
+high the far end of each gate's resistor leaves `lo_bias`. A chain whose LO
+input is high ties it to its own output at vdd, so the held benches (`lna`,
+`noise`, `stability`) see one switch on and three off. Any other chain ties
+it to `lo_level`, which the bias holds at `lo_bias` less about 0.19 vdd, the
+gate's running level just before its pulse, so its coupling capacitor keeps
+the charge that it carries while the LO runs. While the LO runs the bias
+moves `lo_level` to `lo_bias`. A 200 kOhm rppd returns the RF node to the
+replica switch's source, because on hold with every LO input low no switch
+conducts. The front end took 13.23 mW at tt, 0.96 mW more than the direct
+drive.
 
 In the sign-off run the I less Q pulse width at the switch threshold stays
 within 1.13, 1.74, 0.89 ps over the 12 samples at tt, ss_cold and ff_hot, the least
 gap over them is 1.32, 4.35, 5.23 ps, and the image rejection over the 12 samples at
 ss_cold is at least 42.14 dB. The dead time is 3.27, 7.59, 6.69 ps at tt, ss_cold and
-ff_hot, so `lo_dead` is met. When the hold is released, the coupling capacitors take
-their charge from `lo_bias`, which dips by up to 71 mV at ss_cold, and the
-gap settles within 0.1 ps 22 ns after the release there (design failures,
-settling after the hold is released). The first pulses are narrower than the
-settled ones, so the release never overlaps, and `lo_timing` reads the gates
-20 ns after it. At ss_cold that read lies 0.16 ps above the settled gap and
-0.31 ps above the settled dead time (100 ns transients of the deck of commit
-dbe1f0c while designing).
+ff_hot, so `lo_dead` is met.
+
+### Wake-up
+
+After the hold is released with every LO input low and phase 0 starting,
+every gap between the switch gates lies within 0.1 ps of its settled value
+after these times (`make wakeup`, 40 ns records read on a cubic at 4 ps
+steps):
+
+| Corner | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Hold at the running charge | 6.58 ns | 10.32 ns | 9.01 ns |
+| Hold at the chain's output level, commit b50ea19 | 15.43 ns | 25.42 ns | 7.61 ns |
+
+At ss_cold the four far ends take their charge from `lo_bias` at the
+release, which dips by about 13 mV. At ff_hot `lo_level` stands about 25 mV
+above its aim, because its current sink runs out of headroom near 0.07 V at
+105 C (design failures, hold at the running charge). While they settle the
+gaps are narrower than settled ones, the least 2.40, 6.32 and 4.61 ps at
+tt, ss_cold and ff_hot against settled 3.16, 7.09 and 6.61 ps (20 ns
+`lo_timing` runs of nominal devices while designing), and `lo_timing` reads
+the gates 12 ns after the release. The hold must be asserted long
+enough for `lo_level` to bring the four gates to it through about 27 kOhm,
+estimated at 0.5 us and not simulated.
 
 ### Linearity
 
@@ -359,6 +381,7 @@ list `signoff/pending`.
 | `make bench BENCH=zero_if CORNER=ss_cold` | Runs one bench at one corner |
 | `make mismatch` | Runs the 12 fixed-seed samples of `zero_if` at tt and ff_hot, outside CI |
 | `make crossings` | Runs `lna`, `lo_timing`, `stability` and `startup` at the crossings of the ranges, outside CI |
+| `make wakeup` | Runs 40 ns `lo_timing` records at tt, ss_cold and ff_hot and prints the wake-up time after the release of `lo_hold`, outside CI |
 | `make two-tone` | Runs the two-tone transient of the front end at tt and ss_cold at two levels and prints IIP3 and the slope of the products, outside CI (`TWO_TONE_AT="--at f_two=2.5e6"` for the 2 us pair) |
 | `make lock` | Copies the locked limit files from `../shared/lock/signoff/` into `signoff/` |
 | `make layout` | Draws the core into `build/layout/core.gds` (also run by `make test`) |
@@ -366,7 +389,7 @@ list `signoff/pending`.
 
 `.ci/run` installs the Debian packages that the tests use and runs
 `make test`. The block benches `lna_gm`, `lo_chain`, `tia_step` and
-`tia_swing` and the front end's `two_tone` have no rows and run only by name
+`tia_swing` and the front end's `two_tone` and `wakeup` have no rows and run only by name
 with `signoff sim` (`two_tone` also through `make two-tone`).
 
 ## Files
