@@ -89,13 +89,15 @@ xcd out vss cap_cmim w=44u l=44u
 
 
 .subckt bias_low level bias pb hold vdd vss
-* held level, the bias less about 0.19 vdd from one copy of the bleed
-* replica's current through rppd, so it follows vdd and the rppd corner
-xlt mirror pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-xld mirror mirror vss vss sg13_lv_nmos w=8u l=1u ng=2
-xls low mirror vss vss sg13_lv_nmos w=8u l=1u ng=2
-xl1 bias l1 vss rppd w=2u l=92u
-xl2 l1 low vss rppd w=2u l=92u
+* held level, the bias less about 0.19 vdd from a quarter of the bleed
+* replica's current through rppd, so it follows vdd and the rppd corner.
+* 2.5 uA, because the bias's own output resistance turns this load into a
+* shift of lo_bias: 10 uA moved it by 4 mV and the gap by 0.25 ps
+xlt mirror pb vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+xld mirror mirror vss vss sg13_lv_nmos w=2u l=1u ng=1
+xls low mirror vss vss sg13_lv_nmos w=2u l=1u ng=1
+xl1 bias l1 vss rppd w=1u l=184u
+xl2 l1 low vss rppd w=1u l=184u
 
 * the chains' level, low on hold and the bias while the lo runs
 xhn hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
