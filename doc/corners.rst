@@ -15,8 +15,8 @@ long; the decks of commit 6ea10c0 make the segments after the phase steps 72 ns
 long (design failures, settling after the hold is released, and README, run
 times). The samples at ss_cold and the ``lo_timing`` samples come from the
 sign-off run of commit 6ea10c0. The crossings were run with ``signoff sim
-bench/crossings.toml``: ``lo_timing`` on commit a01936d (read 25 ns after the
-release), ``lna``, ``stability`` and ``startup`` on commit db3943a.
+bench/crossings.toml`` on the hold at the running charge (commit 0ecd6e9 and
+its ``lo_timing`` deck, which reads 12 ns after the release).
 
 Crossing corners
 ----------------
@@ -79,34 +79,34 @@ Crossings
      - 3.25
    * - ``lo_timing`` gap (ps)
      - at least 0
-     - 2.25
-     - 6.51
-     - 7.27
-     - 7.19
+     - 2.33
+     - 6.81
+     - 7.39
+     - 7.07
    * - ``lo_timing`` dead time (ps)
      - at most 8
-     - 2.61
-     - 6.87
-     - 7.73
-     - 7.49
+     - 2.69
+     - 7.19
+     - 7.84
+     - 7.42
    * - ``lo_timing`` I less Q width (ps)
      - at most 2
-     - 0.03
+     - 0.04
      - 0.04
      - 0.06
      - 0.03
    * - ``lo_timing`` gate low and high (V)
      -
-     - 0.24, 1.53
-     - 0.09, 1.09
+     - 0.23, 1.53
+     - 0.08, 1.08
      - 0.26, 1.27
      - 0.01, 1.26
    * - ``stability`` TIA phase margin (deg)
      - at least 60
-     - no figure
+     - 74.9
      - 66.3
-     - 68.2
-     - 72.6
+     - 66.9
+     - 72.7
    * - ``startup`` settling (us)
      - at most 5
      - 0.21
@@ -115,17 +115,17 @@ Crossings
      - 0.18
 
 The LNA and the LO chains meet their rows at the four crossings, and the dead
-time is now within 8 ps at all of them. The gate reaches 1.53 V at
-ss_high_cold, 1.23 V above the switch's source, and no other device sees the
-coupled gate. The loop-gain bench is
-not settled at two crossings: at ss_high_cold it found no operating point for
-its held phases within signoff's 30-minute time-out, and at ss_passives_bcs
-the I and Q margins of one held phase differ by 5 degrees (80.3 against
-75.4), which a symmetric circuit would not give, so its transient fallback
-left the operating point unsettled there. That stands on the pending list as
-``crossings_stability``. The LO bias loop gave 67.7, 84.2 and 65.5 degrees at
-ff_low_hot, ss_passives_bcs and ff_passives_wcs, and the bias replica loop
-69.6, 63.6 and 71.2 degrees.
+time is within 8 ps at all of them. The gate reaches 1.53 V at ss_high_cold,
+1.23 V above the switch's source, and no other device sees the coupled gate.
+The loop-gain bench finds its operating points by Newton from its node sets,
+or by gmin stepping, at all four crossings, with no transient fallback, and
+at ss_passives_bcs the I and Q margins are now the same for every held phase
+(68.2 degrees for the channel whose switch is held on, 66.9 for the other).
+Before its node sets it found no operating point at ss_high_cold within
+signoff's 30-minute time-out, and its fallback left the point unsettled at
+ss_passives_bcs (design failures, held operating points without Newton at
+ss_cold). The LO bias loop gave 62.5, 68.2, 84.4 and 65.9 degrees at the four
+crossings, and the bias replica loop 65.1, 69.6, 63.6 and 71.2 degrees.
 
 Mismatch at every corner
 ------------------------

@@ -408,15 +408,15 @@ before the plan was changed.
        it one c of 0.19 to 0.21 served tt and ss_cold within about 3 mV in
        runs with an ideal level. The level is ``lo_bias`` less about
        0.19 vdd.
-     - ``make wakeup``: 6.58 and 10.32 ns at tt and ss_cold.
+     - ``make wakeup``: 5.97 and 7.45 ns at tt and ss_cold.
    * - 36
      - At ff_hot the level must sit near 0.03 to 0.07 V, where a 10 uA NMOS
        sink at 105 C is out of saturation, so the level stands 36 to 50 mV
        high and the gap takes about 10 ns.
      - serious
-     - Not fixed. The level stands 25 mV above its aim at ff_hot, and the
-       wake-up there is 9.01 ns against 7.61 ns before. A level driven by
-       an amplifier, as the reviewer proposed, is not built.
+     - Not fixed. The level stands about 25 mV above its aim at ff_hot, and
+       the wake-up there is 8.60 ns against 7.61 ns before. A level driven
+       by an amplifier, as the reviewer proposed, is not built.
      - ``make wakeup`` at ff_hot.
    * - 37
      - Nothing aligns the release with the LO. Every 100 ps between release
@@ -434,8 +434,9 @@ before the plan was changed.
      - The level node has about 27 kOhm, so entering hold takes about 78 ns
        to bring four gates to it.
      - minor
-     - Not fixed. The hold must be asserted for about 0.5 us before a
-       release.
+     - Not fixed, and at 2.5 uA the level's string is about 110 kOhm. The
+       hold must be asserted for about 2 us before a release, an estimate
+       from that resistance and the four gates, not simulated.
      - Not covered: every bench starts from the operating point on hold.
    * - 39
      - The four level inverters toggle with the LO and inject about 20 uA
@@ -444,8 +445,8 @@ before the plan was changed.
      - The cut has no level inverter. A 0.15 um NMOS per chain ties the far
        end to the level while the drive is low, and a switch at the end of
        the bias moves the level to ``lo_bias`` while the LO runs.
-     - ``lo_timing`` at every corner. The settled gap is 0.19 to 0.27 ps
-       wider than on the previous cut, a change whose cause was not traced.
+     - ``lo_timing`` at every corner. The settled gap is within 0.07 ps of
+       the previous cut's (``make wakeup``).
    * - 40
      - The far ends' run switches carry about 50 fF each, which the release
        steps by about 0.25 V from the bias, a dip of about 16 mV.

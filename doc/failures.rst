@@ -836,7 +836,7 @@ the gate's running level just before its pulse (``lo_bias`` less about
 0.19 vdd), and the benches that run the LO hold every LO input low at the
 operating point. A 200 kOhm rppd ties the RF node to the replica switch's
 source, because with every switch off the node has no other DC path. The
-gap now settles within 0.1 ps 6.58, 10.32 and 9.01 ns after the release at
+gap now settles within 0.1 ps 5.97, 7.45 and 8.60 ns after the release at
 tt, ss_cold and ff_hot, against 15.43, 25.42 and 7.61 ns before (``make
 wakeup`` on this cut and the same measurement of 40 ns ``lo_timing`` runs
 of the previous one). Four cuts came before it (``signoff sim`` runs of
@@ -871,6 +871,13 @@ where the same device turned on again. The held-low path is now a 0.15 um
 NMOS whose gate is the last stage's input, so it conducts only while the
 drive is low, and the bias moves ``lo_level`` to ``lo_bias`` while the LO
 runs, where the device only parallels the run pair.
+
+The level's string first took 10 uA from ``lo_bias``, whose loop has about
+400 ohm of output resistance, so ``lo_bias`` sat 4 mV lower and the settled
+gap 0.19 to 0.27 ps wider than on the previous cut, and the dead time at the
+ss_passives_bcs crossing read 8.08 ps. At 2.5 uA the settled gap is within
+0.07 ps of the previous cut's, that dead time is 7.84 ps, and the wake-up
+shortened from 6.58, 10.32 and 9.01 ns to the figures above.
 
 What sets the wake-up now: at ss_cold the four far ends still take their
 charge from the bias at the release, which dips by about 13 mV and recovers

@@ -87,7 +87,6 @@ xcd out vss cap_cmim w=44u l=44u
 
 .ends bias_lo
 
-
 .subckt bias_low level bias pb hold vdd vss
 * held level, the bias less about 0.19 vdd from a quarter of the bleed
 * replica's current through rppd, so it follows vdd and the rppd corner.

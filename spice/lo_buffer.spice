@@ -82,16 +82,14 @@ xp4h drive n3 vdd vdd sg13_lv_pmos w=1.875u l=0.13u ng=2
 * coupling
 * 0.6 pF against the switch gate and its 23 fF of wire, k near 0.88
 xc drive out cap_cmim w=20u l=20u
-* 3.3 kOhm with the gate node's 0.7 pF, 2.3 ns, aimed at settling within
-* 15 ns of release. the bias's own dip then sets it: the gap settles within
-* 0.1 ps 14 and 22 ns after release at tt and ss_cold. the four phases'
-* currents cancel at the bias while the lo runs
+* 3.3 kOhm with the gate node's 0.7 pF, 2.3 ns. the four phases' currents
+* cancel at the bias while the lo runs
 xr out rest vss rppd w=1u l=12.4u
 
 * hold. the resistor's far end leaves the bias. a chain held low ties it to
 * level, which the bias holds at the gate's running level just before its
-* pulse, so its coupling capacitor keeps its running charge and the release
-* needs no settling from the hold. a chain held high ties it to its drive at
+* pulse, so its coupling capacitor keeps its running charge and the gate
+* starts from it at the release. a chain held high ties it to its drive at
 * vdd, for the switch that the held benches need on. every hold device sits
 * between rail levels, and the bias carries no current on hold
 xhn hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -130,19 +130,18 @@ steps):
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Hold at the running charge | 6.58 ns | 10.32 ns | 9.01 ns |
+| Hold at the running charge | 5.97 ns | 7.45 ns | 8.60 ns |
 | Hold at the chain's output level, commit b50ea19 | 15.43 ns | 25.42 ns | 7.61 ns |
 
 At ss_cold the four far ends take their charge from `lo_bias` at the
 release, which dips by about 13 mV. At ff_hot `lo_level` stands about 25 mV
 above its aim, because its current sink runs out of headroom near 0.07 V at
 105 C (design failures, hold at the running charge). While they settle the
-gaps are narrower than settled ones, the least 2.40, 6.32 and 4.61 ps at
-tt, ss_cold and ff_hot against settled 3.16, 7.09 and 6.61 ps (20 ns
-`lo_timing` runs of nominal devices while designing), and `lo_timing` reads
-the gates 12 ns after the release. The hold must be asserted long
-enough for `lo_level` to bring the four gates to it through about 27 kOhm,
-estimated at 0.5 us and not simulated.
+gaps are narrower than settled ones, the least 2.68, 6.53 and 4.70 ps at
+tt, ss_cold and ff_hot against settled 2.97, 6.93 and 6.48 ps (the records
+of `make wakeup`), and `lo_timing` reads the gates 12 ns after the
+release. The hold must be asserted long enough for `lo_level` to bring the four gates
+to it through about 110 kOhm, estimated at 2 us and not simulated.
 
 ### Linearity
 
