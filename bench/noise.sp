@@ -4,13 +4,17 @@ IMPAQ cascade noise figure, estimate with the switches held in each LO phase
 .include bench/fixtures.spice
 
 .param f_lo=2.44e9 f_if=2e6 running_impedance=450 settle=10n
-.csparam f_lo={f_lo} f_if={f_if} supply={vdd} settle={settle}
+.csparam f_lo={f_lo} f_if={f_if} settle={settle}
+
+* the held phase, 0 for phase 0 and 1 for phase 90, and -1 with every phase
+* low as the running phases start
+.param phase=0
 
 vsupply vdd 0 {vdd}
 
 * held phases, each behind 100 ohm
-vhold_0 hold_0 0 {vdd}
-vhold_90 hold_90 0 0
+vhold_0 hold_0 0 {phase == 0 ? vdd : 0}
+vhold_90 hold_90 0 {phase == 1 ? vdd : 0}
 vhold_180 hold_180 0 0
 vhold_270 hold_270 0 0
 rlo_0 hold_0 lo_0 100
@@ -62,14 +66,62 @@ itest_180 xback.xcore.bb_180 0 dc 0 ac 0
 itest_90 0 xback.xcore.bb_90 dc 0 ac 0
 itest_270 xback.xcore.bb_270 0 dc 0 ac 0
 
+* starting values for newton, from the operating point at ss_cold as fractions
+* of vdd. plain newton, gmin and source stepping failed there with phase 90
+* held, and the transient fallback with phase 0 held gave the lna 6 % more
+* transconductance than the converged point
+.nodeset v(ibias_lna)={0.78*vdd} v(xback.ibias_i)={0.42*vdd} v(xback.ibias_q)={0.42*vdd}
++ v(xback.ibleed_i)={0.51*vdd} v(xback.ibleed_q)={0.51*vdd} v(xback.lo_bias)={0.52*vdd}
++ v(xback.lo_low)={0.35*vdd} v(xback.vcm_out)={0.50*vdd} v(xback.xbias.pgate)={0.43*vdd}
++ v(xback.xbias.ngate)={0.60*vdd} v(xback.xbias.pcas)={0.19*vdd}
++ v(xback.xbias.ncas)={0.61*vdd} v(xback.xbias.gate)={0.41*vdd} v(xback.xbias.pb)={0.42*vdd}
++ v(xback.xbias.sense)={0.22*vdd} v(xback.xbias.xamp.ma)={0.40*vdd}
++ v(xback.xbias.xamp.st)={0.73*vdd} v(xback.xbias.nref)={0.47*vdd}
++ v(xback.xbias.xref.core_cas)={0.77*vdd} v(xback.xbias.xlo.shifted)={0.75*vdd}
++ v(xback.xbias.xlo.replica)={0.76*vdd} v(xback.xbias.xlo.left)={0.42*vdd}
++ v(xback.xbias.xlo.right)={0.41*vdd} v(xback.xbias.xlo.tail)={0.36*vdd}
++ v(xback.xbias.xlo.turn)={0.48*vdd}
+.nodeset v(xback.xcore.tail_i)={0.71*vdd} v(xback.xcore.tail_q)={0.71*vdd}
++ v(xback.xcore.first_p_i)={0.39*vdd} v(xback.xcore.first_n_i)={0.39*vdd}
++ v(xback.xcore.first_p_q)={0.39*vdd} v(xback.xcore.first_n_q)={0.39*vdd}
++ v(xback.xcore.load_gate_i)={0.39*vdd} v(xback.xcore.load_gate_q)={0.39*vdd}
++ v(xback.xcore.push_p_i)={0.44*vdd} v(xback.xcore.push_n_i)={0.44*vdd}
++ v(xback.xcore.push_p_q)={0.44*vdd} v(xback.xcore.push_n_q)={0.44*vdd}
++ v(xback.xcore.cmfb_i)={0.39*vdd} v(xback.xcore.cmfb_q)={0.39*vdd}
++ v(xback.xcore.dummy_i)={0.41*vdd} v(xback.xcore.dummy_q)={0.41*vdd}
++ v(xback.xcore.sense_i)={0.49*vdd} v(xback.xcore.sense_q)={0.49*vdd}
++ v(xback.xcore.common_i)={0.15*vdd} v(xback.xcore.common_q)={0.15*vdd}
++ v(xback.xcore.replica_i)={0.15*vdd} v(xback.xcore.replica_q)={0.15*vdd}
++ v(xback.xcore.sink_gate_i)={0.32*vdd} v(xback.xcore.sink_gate_q)={0.32*vdd}
++ v(xback.xcore.ibleed_copy_i)={0.40*vdd} v(xback.xcore.ibleed_copy_q)={0.40*vdd}
++ v(xback.xcore.track_drain_i)={0.24*vdd} v(xback.xcore.track_drain_q)={0.24*vdd}
++ v(xback.xcore.bleed_drain_i)={0.26*vdd} v(xback.xcore.bleed_drain_q)={0.26*vdd}
++ v(rf)={0.27*vdd} v(xback.xcore.bb_0)={0.27*vdd} v(xback.xcore.bb_90)={0.27*vdd}
++ v(xback.xcore.bb_180)={0.27*vdd} v(xback.xcore.bb_270)={0.27*vdd} v(if_i_p)={0.49*vdd}
++ v(if_i_n)={0.49*vdd} v(if_q_p)={0.49*vdd} v(if_q_n)={0.49*vdd}
+
+* held chains at their logic levels, the switch gates at the held level
+.nodeset v(xback.xlo_0.n1)={phase == 0 ? 0 : vdd} v(xback.xlo_0.n2)={phase == 0 ? vdd : 0}
++ v(xback.xlo_0.n3)={phase == 0 ? 0 : vdd} v(xback.xlo_0.drive)={phase == 0 ? vdd : 0} v(xback.xlo_0.hold_b)=0
++ v(xback.sw_0)={phase == 0 ? 0.98*vdd : 0.35*vdd} v(xback.xlo_0.rest)={phase == 0 ? 0.98*vdd : 0.35*vdd}
+.nodeset v(xback.xlo_90.n1)={phase == 1 ? 0 : vdd} v(xback.xlo_90.n2)={phase == 1 ? vdd : 0}
++ v(xback.xlo_90.n3)={phase == 1 ? 0 : vdd} v(xback.xlo_90.drive)={phase == 1 ? vdd : 0} v(xback.xlo_90.hold_b)=0
++ v(xback.sw_90)={phase == 1 ? 0.98*vdd : 0.35*vdd} v(xback.xlo_90.rest)={phase == 1 ? 0.98*vdd : 0.35*vdd}
+.nodeset v(xback.xlo_180.n1)={phase == 2 ? 0 : vdd} v(xback.xlo_180.n2)={phase == 2 ? vdd : 0}
++ v(xback.xlo_180.n3)={phase == 2 ? 0 : vdd} v(xback.xlo_180.drive)={phase == 2 ? vdd : 0} v(xback.xlo_180.hold_b)=0
++ v(xback.sw_180)={phase == 2 ? 0.98*vdd : 0.35*vdd} v(xback.xlo_180.rest)={phase == 2 ? 0.98*vdd : 0.35*vdd}
+.nodeset v(xback.xlo_270.n1)={phase == 3 ? 0 : vdd} v(xback.xlo_270.n2)={phase == 3 ? vdd : 0}
++ v(xback.xlo_270.n3)={phase == 3 ? 0 : vdd} v(xback.xlo_270.drive)={phase == 3 ? vdd : 0} v(xback.xlo_270.hold_b)=0
++ v(xback.sw_270)={phase == 3 ? 0.98*vdd : 0.35*vdd} v(xback.xlo_270.rest)={phase == 3 ? 0.98*vdd : 0.35*vdd}
+
 .control
 set filetype=binary
 
-* at ss_cold the operating point with phase 90 held needs ngspice's
-* transient fallback, whose default of a short ramp left the lna's bias
-* unsettled and gave 6 % more transconductance than with phase 0 held. 10 us
-* in 100 ns steps, as the loop-gain bench takes
-optran 0 0 1 100n 10u 0
+* newton from the node sets first, and a transient of 10 us in 100 ns steps
+* only as the last resort. reset restores the defaults, so this follows each one
+alterparam phase = -1
+reset
+optran 1 1 1 100n 10u 0
 let boltzmann = 1.380649e-23
 setplot new
 set results = $curplot
@@ -98,12 +150,9 @@ let pulse = {$chain}.pulse_width
 setplot $chain
 destroy
 setplot $results
-foreach phase 0 90 180 270
-  alter rlo_$phase 100
-  alter rphase_$phase 1e12
-end
-alter rhold_chains 100
-alter rrelease 1e12
+alterparam phase = 0
+reset
+optran 1 1 1 100n 10u 0
 let mixer = 2 / pi * sin(pi * pulse)
 echo "pulse width $&pulse of the LO period, mixer factor $&mixer"
 
@@ -111,8 +160,9 @@ echo "pulse width $&pulse of the LO period, mixer factor $&mixer"
 let channel = 0
 while channel < 2
   if channel = 1
-    alter vhold_0 dc = 0
-    alter vhold_90 dc = $&supply
+    alterparam phase = 1
+    reset
+    optran 1 1 1 100n 10u 0
   end
 
   * LNA noise factor at the RF node

@@ -514,6 +514,58 @@ The ``lna`` and ``noise`` decks also need the extracted core's inner nodes
 (OTA tails, common-mode and bleed nodes), which carry no schematic names, and
 are open.
 
+Held operating points of the LNA and noise benches
+--------------------------------------------------
+
+The ``lna`` and ``noise`` decks place the extracted core, whose amplifier and
+bleed nets came out of the extraction named by layout coordinates, so no deck
+could give them starting values. The layout script now labels them in the
+core cell with their side (``tail_i``, ``first_p_q``, ``cmfb_i`` and so on),
+over the amplifiers' own tracks, because labels inside the amplifier cell
+would join the I and Q nets in the flattened extraction. Only the joints of
+each common-mode tail's degeneration string keep coordinate names. Both decks
+now set the bias, the LO bias generator, the amplifiers and the bleed
+references at fractions of vdd read at ss_cold, and the held chains at their
+logic levels. Newton then converges at every operating point of both decks at
+tt, ss_cold and ff_hot. The same starting values without the core's inner
+nets still leave Newton failing at ss_cold and ff_hot.
+
+Before, the ``lna`` deck needed source stepping at ss_cold and gmin stepping
+at the other corners. The ``noise`` deck skipped Newton and gmin stepping, and
+at ss_cold its source stepping failed with phase 0 held, so the 10 us
+transient fallback gave the point. That point gave the LNA 5.6 % more
+transconductance, a noise factor of 1.73 against 1.56, and 1.7 times the
+back-end noise of the converged point with phase 90 held, and the cascade
+figure read 8.48 dB. The deck now selects the held phase by a parameter and a
+``reset``, so that the chains' starting values follow it.
+
+============  =================  ============  ==================
+Corner        Figure             Before        After
+============  =================  ============  ==================
+tt            ``s11_max_db``     -25.031       -25.031
+ss_cold       ``s11_max_db``     -22.047       -22.048
+ff_hot        ``s11_max_db``     -17.862       -17.862
+tt            ``nf_db``          2.387         2.387
+ss_cold       ``nf_db``          1.933         1.933
+ff_hot        ``nf_db``          2.784         2.784
+tt            ``cascade_nf_db``  7.036         7.036
+ss_cold       ``cascade_nf_db``  8.478         6.920
+ff_hot        ``cascade_nf_db``  7.405         7.405
+============  =================  ============  ==================
+
+The ``lna`` bench took 6, 6 and 7 CPU-s at tt, ss_cold and ff_hot, against 9,
+12 and 6 CPU-s before, and the ``noise`` bench 120, 126 and 116 CPU-s against
+90, 113 and 89 CPU-s (``signoff sim`` runs while designing, three at a time).
+
+A transient of 20 us from a 1 us supply ramp with phase 0 held settles at the
+held operating point's LNA current, bias reference and ``vcm_out`` at every
+corner, but not at its TIA state. The TIA inputs settle at 0.071 V against
+0.295 V at ss_cold (0.089 against 0.334 V at tt, 0.106 against 0.371 V at
+ff_hot), the outputs about 0.11 V low with the common-mode loop out of
+regulation, and ``lo_bias`` 0.02 to 0.03 V low. The held front end thus has a
+second state, reached from the zero state, which the benches' operating
+points do not take. It is not resolved.
+
 LO timing operating point under mismatch at ss_cold
 ---------------------------------------------------
 

@@ -359,6 +359,7 @@ proc place_row {row offset lookup base direction} {
         lassign [device_size $device] width tall dx dy
         lassign $device id type size netlist
         set y [expr {$direction eq "up" ? $base + $dy : $base - $tall + $dy}]
+        set ::origin($id) [list [expr {$x + $dx}] $y]
         set pins [concat $pins [draw_$type $size $netlist [expr {$x + $dx}] $y]]
         set x [expr {$x + $width + 4.0}]
     }
@@ -729,6 +730,30 @@ foreach net {bb_0 bb_90 bb_180 bb_270} {
     set x [lindex [dict get $info spans $net] 0]
     box [snap [expr {$x - 0.15}]] [snap [expr {$y - 0.15}]] [snap [expr {$x + 0.15}]] [snap [expr {$y + 0.15}]]
     label $net c metal4
+}
+
+# inner nets named for the node sets of the benches that place the core. an
+# amplifier's nets are labelled in the core over its own tracks, each with its
+# side, because labels inside the amplifier cell would join the two sides
+foreach side {i q} {
+    foreach net {tail bleed_drain bleed_ref bleed_p bleed_n} {
+        set y [dict get $info track ${net}_$side]
+        set x [lindex [dict get $info spans ${net}_$side] 0]
+        box [snap [expr {$x - 0.15}]] [snap [expr {$y - 0.15}]] [snap [expr {$x + 0.15}]] [snap [expr {$y + 0.15}]]
+        label ${net}_$side c metal4
+    }
+}
+set amplifier $block_info(ota)
+foreach side {i q} {
+    lassign $origin(ota_$side) ox oy
+    dict for {net y} [dict get $amplifier track] {
+        if {$net in {in_p in_n out_p out_n vcm_out ibias ibleed tail vdd vss}} {
+            continue
+        }
+        set x [expr {$ox + [lindex [dict get $amplifier spans $net] 0]}]
+        rect metal4 [expr {$x - 0.15}] [expr {$oy + $y - 0.15}] [expr {$x + 0.15}] [expr {$oy + $y + 0.15}]
+        label ${net}_$side c metal4
+    }
 }
 
 gds write core.gds
