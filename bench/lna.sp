@@ -25,7 +25,7 @@ xbed src lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n vdd 0 test
 .nodeset v(xbed.xfe.ibias_lna)={0.78*vdd} v(xbed.xfe.xback.ibias_i)={0.42*vdd}
 + v(xbed.xfe.xback.ibias_q)={0.42*vdd} v(xbed.xfe.xback.ibleed_i)={0.51*vdd}
 + v(xbed.xfe.xback.ibleed_q)={0.51*vdd} v(xbed.xfe.xback.lo_bias)={0.52*vdd}
-+ v(xbed.xfe.xback.lo_low)={0.35*vdd} v(xbed.xfe.xback.vcm_out)={0.50*vdd}
++ v(xbed.xfe.xback.lo_level)={0.35*vdd} v(xbed.xfe.xback.vcm_out)={0.50*vdd}
 + v(xbed.xfe.xback.xbias.pgate)={0.43*vdd} v(xbed.xfe.xback.xbias.ngate)={0.60*vdd}
 + v(xbed.xfe.xback.xbias.pcas)={0.19*vdd} v(xbed.xfe.xback.xbias.ncas)={0.61*vdd}
 + v(xbed.xfe.xback.xbias.gate)={0.41*vdd} v(xbed.xfe.xback.xbias.pb)={0.42*vdd}

@@ -72,7 +72,7 @@ itest_270 xback.xcore.bb_270 0 dc 0 ac 0
 * transconductance than the converged point
 .nodeset v(ibias_lna)={0.78*vdd} v(xback.ibias_i)={0.42*vdd} v(xback.ibias_q)={0.42*vdd}
 + v(xback.ibleed_i)={0.51*vdd} v(xback.ibleed_q)={0.51*vdd} v(xback.lo_bias)={0.52*vdd}
-+ v(xback.lo_low)={0.35*vdd} v(xback.vcm_out)={0.50*vdd} v(xback.xbias.pgate)={0.43*vdd}
++ v(xback.lo_level)={0.35*vdd} v(xback.vcm_out)={0.50*vdd} v(xback.xbias.pgate)={0.43*vdd}
 + v(xback.xbias.ngate)={0.60*vdd} v(xback.xbias.pcas)={0.19*vdd}
 + v(xback.xbias.ncas)={0.61*vdd} v(xback.xbias.gate)={0.41*vdd} v(xback.xbias.pb)={0.42*vdd}
 + v(xback.xbias.sense)={0.22*vdd} v(xback.xbias.xamp.ma)={0.40*vdd}

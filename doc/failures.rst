@@ -555,7 +555,9 @@ ff_hot        ``cascade_nf_db``  7.405         7.405
 
 The ``lna`` bench took 6, 6 and 7 CPU-s at tt, ss_cold and ff_hot, against 9,
 12 and 6 CPU-s before, and the ``noise`` bench 120, 126 and 116 CPU-s against
-90, 113 and 89 CPU-s (``signoff sim`` runs while designing, three at a time).
+90, 113 and 89 CPU-s. The figures and times are of ``signoff sim`` runs of
+commit 4453fb3 while designing, three at a time, whose LO level generator
+still drew 10 uA from ``lo_bias``.
 
 A transient of 20 us from a 1 us supply ramp with phase 0 held settles at the
 held operating point's LNA current, bias reference and ``vcm_out`` at every
@@ -564,7 +566,9 @@ corner, but not at its TIA state. The TIA inputs settle at 0.071 V against
 ff_hot), the outputs about 0.11 V low with the common-mode loop out of
 regulation, and ``lo_bias`` 0.02 to 0.03 V low. The held front end thus has a
 second state, reached from the zero state, which the benches' operating
-points do not take. It is not resolved.
+points do not take. It is not resolved, and the same transient was not run
+on the hold of commit b50ea19, so whether that hold had it too is not known.
+It stands on the pending list as ``held_power_up``.
 
 LO timing operating point under mismatch at ss_cold
 ---------------------------------------------------
