@@ -291,7 +291,7 @@ Both configurations simulate the project's own extraction of the core,
 `build/layout/core_extracted.spice`, which the same script writes: a flat
 Magic extraction with the fingers of each transistor merged (signoff's own
 keeps every finger as a device, on which the core's bench reached its
-30 minute time-out), the baseband nets named after the schematic's, and every coupling capacitor
+30 minute time-out), the baseband nets and the amplifiers' inner nets named after the schematic's, and every coupling capacitor
 except those of resistor bodies, which the kit's rppd model already carries
 (4721 of Magic's 5280 fF, from `make layout` on commit e4b8bc4). The
 strings of 20 and 5 rppd segments that draw the OTAs' sense resistors become
