@@ -942,3 +942,20 @@ about 0.07 V, below the 0.13 V that its weak-inversion current sink needs at
 105 C, so it stands about 25 mV high and the gates start with narrow gaps. A
 level driven by an amplifier would remove the second, and a latch in each
 chain the first, at the CPU cost above.
+
+Operating point with every LO input held low
+--------------------------------------------
+
+The first sign-off run of the hold at the running charge (commit 8b167fa in a
+clean clone) gave no figure for ``lo_timing`` sample 11 at ss_cold: dynamic
+and true gmin stepping, source stepping and the transient fallback all
+failed, the last at a singular matrix inside the extracted core. The
+transient benches had kept the old starting values, the gates and far ends
+only, and now hold every chain low, so the chains' own nodes and the core's
+amplifiers started far from their point. They now include the held benches'
+starting values at the bias and the core's named nets, and the chains' nodes
+at their levels with every LO input low. Every one of the 13 ``lo_timing``
+runs at ss_cold then converged by Newton alone (a ``signoff sim`` run with 12
+samples while designing). The same run failed the planted quadrature swap,
+because its patch no longer matched the front end's lines, and the patch now
+carries them.

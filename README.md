@@ -54,7 +54,7 @@ common mode and 1 pF to `vss`.
 ## Results
 
 The figures below come from the sign-off run of `.ci/run` on a fresh clone of
-commit 92fde28 (22 December 2026), at the three corners of the specification
+commit 1671a8e (22 December 2026), at the three corners of the specification
 (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 105 C). In
 that run every bench that places the core simulates the drawn core as
 extracted from its layout (capacitance only), with the LNA, the LO chains and
@@ -66,32 +66,36 @@ sign-off run of commit 02adf09, stand beside them where they differ.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, lowest over supply and temperature | at least 24 dB | 30.80 | 30.89 | 30.60 | extracted core | met |
-| Gain spread over supply and temperature | at most 3 dB | 0.56 | 0.70 | 0.48 | extracted core | met |
+| Conversion gain, lowest over supply and temperature | at least 24 dB | 30.71 | 30.83 | 30.51 | extracted core | met |
+| Gain spread over supply and temperature | at most 3 dB | 0.56 | 0.65 | 0.49 | extracted core | met |
 | LNA noise figure at 2.44 GHz | at most 4.5 dB | 2.50 | 1.98 | 2.90 | schematic LNA, extracted core as its load | met |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -24.4 | -22.4 | -17.6 | schematic LNA, extracted core as its load | met |
-| Image rejection, untrimmed, 12 samples at ss_cold | at least 30 dB | | 42.14 | | extracted core | met (direct drive 29.41) |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -24.4 | -22.5 | -17.6 | schematic LNA, extracted core as its load | met |
+| Image rejection, untrimmed, 12 samples at ss_cold | at least 30 dB | | 43.02 | | extracted core | met (direct drive 29.41) |
 | In-band IIP3 | at least -15 dBm | | | | model | not built |
 | Supply power | at most 14 mW at tt | 13.22 | | | extracted core | met (direct drive 12.27) |
-| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.14 | 31.12 | 30.93 | extracted core | met |
+| Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.15 | 31.13 | 30.94 | extracted core | met |
 | TIA differential phase margin | at least 60 deg | 70.6 | 71.7 | 68.0 | schematic | met |
 | TIA common-mode phase margin | at least 45 deg | 83.7 | 83.4 | 85.8 | schematic | met |
 | Bias start-up settling | at most 5 us | 0.17 | 0.24 | 0.15 | schematic | met |
 | Model against transistors | at most 1 dB | | | | model | not built |
-| Cascade noise figure, estimate (stretch) | at most 7 dB | 7.02 | 6.95 | 7.40 | extracted core | missed at tt, ff_hot |
-| Core transimpedance (configuration `core`) | at least 50 dBohm | 54.73 | 55.61 | 53.90 | extracted core | met |
-| LO gap at the switch threshold (project) | at least 0 ps | 2.88 | 7.01 | 6.39 | extracted core | met |
-| LO gap, 12 samples (project) | at least 0 ps | 1.32 | 4.35 | 5.23 | extracted core | met |
-| LO dead time (project) | at most 8 ps | 3.27 | 7.59 | 6.69 | extracted core | met (direct drive 12.39 / 36.25 / 6.90) |
-| I less Q pulse width at the switch threshold (project) | at most 2 ps | 0.04 | 0.05 | 0.03 | extracted core | met |
-| I less Q pulse width, 12 samples (project) | at most 2 ps | 1.13 | 1.74 | 0.89 | extracted core | met (direct drive 3.11 / 5.89 / 2.57) |
-| LO bias loop phase margin (project) | at least 60 deg | 62.8 | 74.1 | 62.6 | schematic | met |
+| Cascade noise figure, estimate (stretch) | at most 7 dB | 7.01 | 6.88 | 7.40 | extracted core | missed at tt, ff_hot |
+| Core transimpedance (configuration `core`) | at least 50 dBohm | 54.72 | 55.60 | 53.88 | extracted core | met |
+| LO gap at the switch threshold (project) | at least 0 ps | 2.96 | 6.91 | 6.44 | extracted core | met |
+| LO gap, 12 samples (project) | at least 0 ps | 1.47 | 4.09 | 5.29 | extracted core | met |
+| LO dead time (project) | at most 8 ps | 3.34 | 7.36 | 6.74 | extracted core | met (direct drive 12.39 / 36.25 / 6.90) |
+| I less Q pulse width at the switch threshold (project) | at most 2 ps | 0.04 | 0.07 | 0.03 | extracted core | met |
+| I less Q pulse width, 12 samples (project) | at most 2 ps | 1.14 | 1.76 | 0.90 | extracted core | met (direct drive 3.11 / 5.89 / 2.57) |
+| LO bias loop phase margin (project) | at least 60 deg | 63.2 | 74.5 | 63.1 | schematic | met |
 | Bias replica loop phase margin (project) | at least 60 deg | 68.2 | 67.5 | 68.1 | schematic | met |
-| TIA input common mode from 0.28 vdd (project) | at most 20 mV | 2.3 | 7.2 | 1.3 | extracted core | met |
+| TIA input common mode from 0.28 vdd (project) | at most 20 mV | 2.2 | 7.2 | 1.3 | extracted core | met |
 
 The core's transimpedance comes from the configuration `core`, which signed
 off in the same run (DRC, LVS, extraction and its row). Supply power is a row
 at tt only; the chain gave 9.16 and 18.85 mW at ss_cold and ff_hot in the same run.
+Against the sign-off run of commit 92fde28, on the previous hold, the lowest
+conversion gain is 0.06 to 0.09 dB lower, at the point of 1.08 V and 105 C at
+each corner, while the chain gain at 1.2 V and 27 C is the same within 0.01
+dB. The cause was not traced.
 
 ### The gate drive
 
@@ -112,14 +116,17 @@ gate's running level just before its pulse, so its coupling capacitor keeps
 the charge that it carries while the LO runs. While the LO runs the bias
 moves `lo_level` to `lo_bias`. A 200 kOhm rppd returns the RF node to the
 replica switch's source, because on hold with every LO input low no switch
-conducts. The front end took 13.23 mW at tt, 0.96 mW more than the direct
+conducts. The front end took 13.22 mW at tt, 0.95 mW more than the direct
 drive.
 
 In the sign-off run the I less Q pulse width at the switch threshold stays
-within 1.13, 1.74, 0.89 ps over the 12 samples at tt, ss_cold and ff_hot, the least
-gap over them is 1.32, 4.35, 5.23 ps, and the image rejection over the 12 samples at
-ss_cold is at least 42.14 dB. The dead time is 3.27, 7.59, 6.69 ps at tt, ss_cold and
-ff_hot, so `lo_dead` is met.
+within 1.14, 1.76, 0.90 ps over the 12 samples at tt, ss_cold and ff_hot, the least
+gap over them is 1.47, 4.09, 5.29 ps, and the image rejection over the 12 samples at
+ss_cold is at least 43.02 dB. The dead time is 3.34, 7.36, 6.74 ps at tt, ss_cold and
+ff_hot, so `lo_dead` is met. The six hold devices of each chain keep the places of
+the previous hold's six, because the kit's mismatch draws follow the order of the
+devices, so the samples are the same circuits as before (design failures, hold at
+the running charge).
 
 ### Wake-up
 
@@ -213,8 +220,8 @@ I and Q paths, far from the 30 dB limit.
 
 ### Other figures
 
-The planted faults were caught in the sign-off run of commit 92fde28: the
-quadrature swap took `function_typical` to -30.8 dB, and the short Rf
+The planted faults were caught in the sign-off run of commit 1671a8e: the
+quadrature swap took `function_typical` to -33.3 dB, and the short Rf
 segment failed the core's lvs. The swap leaves only the image sideband at
 the chain's output, which lies near the numerical floor of the transient:
 it read -20.9 dB in the run of commit 6ea10c0, before the chain's
@@ -222,13 +229,18 @@ truncation tolerance was doubled.
 
 In the same run the TIA inputs sit at 0.334, 0.295, 0.371 V at tt, ss_cold and ff_hot, and
 the LO pulse at the switch gates is 24.7, 24.5, 24.0 % wide at the middle of the gate's
-swing. The zero-IF offsets of the 12 samples at ss_cold lie within 6.7 mV,
+swing. The zero-IF offsets of the 12 samples at ss_cold lie within 6.6 mV,
 against about 35 mV of signal, and the 0 and 180 degree segments remove them.
-signoff notes that operating points of `lna`, `noise`, `stability`,
-`zero_if` and `lo_timing` converged only through ngspice's transient
-fallback; their figures passed their own checks as the others did, and the
-two held phases of `noise` agree (design failures, the noise deck's
-pulse-width window). The cascade noise figure is an estimate from `.noise`
+signoff notes no operating point that converged only through ngspice's
+transient fallback. The held benches and the benches that run the LO start
+Newton from node sets at the bias, the chains and the core's amplifiers and
+bleed references, whose nets the core's extraction names after the
+schematic (design failures, held operating points without Newton at ss_cold,
+held operating points of the LNA and noise benches, and operating point with
+every LO input held low). Before, the `noise` deck's fallback point at
+ss_cold had put its estimate at 8.48 dB on the hold of commit 0df0a94. A
+transient from a supply ramp with the LO held settles the TIAs in a second
+state, which stands on the pending list as `held_power_up`. The cascade noise figure is an estimate from `.noise`
 with the switches held in one LO phase, the mixer factor taken from the LO
 chains' own pulse in the same deck, and a noiseless 450 ohm at each TIA input
 in place of the running-LO source impedance. It does not count harmonic
@@ -308,31 +320,49 @@ wire loads and does not see the layout.
 
 ## Run times
 
-CPU seconds of every simulation in the sign-off run of commit 92fde28, read
+CPU seconds of every simulation in the sign-off run of commit 1671a8e, read
 from `/proc` by `bench/cputime.tcl` while the two configurations ran side by
-side on this machine's 8 cores (`build/cputime.txt`). Magic, netgen and
-KLayout are not in it.
+side on this machine's 8 cores (`build/cputime.txt`), beside those of the
+sign-off run of commit 92fde28 on the previous hold. Magic, netgen and
+KLayout are not in them.
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `zero_if` | 204 ns zero-IF transient per sample, 12 samples at ss_cold |  | 294 to 306 s, 3590 s in all |  |
-| `gain_pvt` | five 65 ns zero-IF transients, one per supply and temperature point | 537 s (92 to 124 s a point) | 503 s (89 to 112 s a point) | 587 s (95 to 143 s a point) |
-| `core_gain` | 180 ns zero-IF transient of the core, fed by the LNA | 289 s | 267 s | 306 s |
-| `chain` | 290 ns transient of the front end | 340 s | 314 s | 437 s |
-| `lo_timing` | 23.3 ns transient, per corner or sample | 52 s, samples 47 to 52 s | 58 s, samples 47 to 80 s | 52 s, samples 48 to 60 s |
-| `stability` | 30 AC loop analyses | 34 s | 202 s | 32 s |
-| `startup` | four start-ups of up to 110 us | 88 s | 90 s | 94 s |
-| `noise` | a 12.5 ns transient, then `.noise` and AC points | 89 s | 98 s | 87 s |
-| `lna` | `.ac` and `.noise` | 2 s | 20 s | 5 s |
+| `zero_if` | 204 ns zero-IF transient per sample, 12 samples at ss_cold |  | 361 to 430 s, 4854 s in all (before 294 to 306 s, 3590 s) |  |
+| `gain_pvt` | five 65 ns zero-IF transients, one per supply and temperature point | 732 s (before 537 s) | 717 s (503 s) | 812 s (587 s) |
+| `core_gain` | 180 ns zero-IF transient of the core, fed by the LNA | 422 s (289 s) | 380 s (267 s) | 434 s (306 s) |
+| `chain` | 290 ns transient of the front end | 474 s (340 s) | 413 s (314 s) | 594 s (437 s) |
+| `lo_timing` | 15.3 ns transient (before 23.3 ns), per corner or sample | 39 s, samples 38 to 56 s (52 s, samples 47 to 52 s) | 45 s, samples 39 to 58 s (58 s, 47 to 80 s) | 42 s, samples 46 to 59 s (52 s, 48 to 60 s) |
+| `stability` | 30 AC loop analyses | 22 s (34 s) | 28 s (202 s) | 104 s (32 s) |
+| `startup` | four start-ups of up to 110 us | 124 s (88 s) | 123 s (90 s) | 135 s (94 s) |
+| `noise` | a 12.5 ns transient, then `.noise` and AC points | 106 s (89 s) | 116 s (98 s) | 106 s (87 s) |
+| `lna` | `.ac` and `.noise` | 2 s (2 s) | 2 s (20 s) | 1 s (5 s) |
 
-The planted fault's rerun of the chain took 362 s, and it starts only when
-every row is done. No simulation took more than 437 s. The whole of `.ci/run`
-took 28.1 minutes and 177.6 CPU minutes (user and system time of every
-process), within the project's 30 minutes and 200 CPU minutes. The run of
-commit fe8bd94 before it, whose decks differ only in the integration method
-of `lo_timing`, took 26.2 minutes and 167.4 CPU minutes: the same decks ran
-4 to 15 % slower from one run to the next on this machine, the chain's
-fault rerun 314 against 362 CPU-s.
+The planted fault's rerun of the chain took 436 s (before 362 s), and it
+starts only when every row is done. No simulation took more than 594 s. The
+whole of `.ci/run` took 34.5 minutes and 219.5 CPU minutes, over the
+project's 30 minutes and 200 CPU minutes, against 28.1 minutes and 177.6 CPU
+minutes for commit 92fde28.
+
+Most of that rise is this machine's, not the decks'. The run of commit
+8b167fa, started 38 minutes before it, whose decks differ from those of commit 1671a8e only
+in the starting values of the operating point, took 22.2 minutes and 172.2
+CPU minutes with one `lo_timing` sample failed and no fault rerun (design
+failures, operating point with every LO input held low), and it gave 289,
+263 and 315 s for `core_gain`, whose deck is the same in both runs, against
+422, 380 and 434 s. A `zero_if` sample of each of the two runs, run side by
+side on the idle machine afterwards, took the same CPU time to within a
+second after 347 s, and was stopped there. The lasting savings are in the
+decks: `lo_timing` simulates 15.3 ns instead of 23.3 ns, since the gates
+settle within 8.6 ns of the release instead of 25.4 ns (wake-up, above),
+and `stability` finds its operating points by Newton (28 against 202 CPU-s at
+ss_cold), while at ff_hot its node sets, read at ss_cold, leave it to gmin
+stepping (104 against 32 CPU-s). The zero-IF segments are set by the TIA's
+settling and were not shortened: at tt the first segment's window drifts by
+0.025 % at 60 ns and 0.083 % at 50 ns, and the segments after the phase
+steps by 0.057 and 0.047 % 52 ns after the step, against the limit of 0.1 %
+(the `zero_if` run at tt while designing), and at ss_cold the TIA settles
+more slowly.
 
 Against the 31.6 minutes and 199.5 CPU minutes of the run of commit dbe1f0c,
 `lo_timing` integrates in 4 ps steps instead of 2 ps and reads its crossings
