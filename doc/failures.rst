@@ -566,9 +566,11 @@ corner, but not at its TIA state. The TIA inputs settle at 0.071 V against
 ff_hot), the outputs about 0.11 V low with the common-mode loop out of
 regulation, and ``lo_bias`` 0.02 to 0.03 V low. The held front end thus has a
 second state, reached from the zero state, which the benches' operating
-points do not take. It is not resolved, and the same transient was not run
-on the hold of commit b50ea19, so whether that hold had it too is not known.
-It stands on the pending list as ``held_power_up``.
+points do not take. The same transient of the circuit of commit b50ea19, on
+the previous hold, settles in the same state at tt (TIA inputs at 0.089 V,
+outputs at 0.502 V), so the state is older than the hold at the running
+charge. It is not resolved, and it stands on the pending list as
+``held_power_up``.
 
 LO timing operating point under mismatch at ss_cold
 ---------------------------------------------------

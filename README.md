@@ -240,7 +240,10 @@ held operating points of the LNA and noise benches, and operating point with
 every LO input held low). Before, the `noise` deck's fallback point at
 ss_cold had put its estimate at 8.48 dB on the hold of commit 0df0a94. A
 transient from a supply ramp with the LO held settles the TIAs in a second
-state, which stands on the pending list as `held_power_up`. The cascade noise figure is an estimate from `.noise`
+state, on this hold and on the previous one, which stands on the pending list
+as `held_power_up`.
+
+The cascade noise figure is an estimate from `.noise`
 with the switches held in one LO phase, the mixer factor taken from the LO
 chains' own pulse in the same deck, and a noiseless 450 ohm at each TIA input
 in place of the running-LO source impedance. It does not count harmonic
