@@ -345,7 +345,10 @@ The planted fault's rerun of the chain took 436 s (before 362 s), and it
 starts only when every row is done. No simulation took more than 594 s. The
 whole of `.ci/run` took 34.5 minutes and 219.5 CPU minutes, over the
 project's 30 minutes and 200 CPU minutes, against 28.1 minutes and 177.6 CPU
-minutes for commit 92fde28.
+minutes for commit 92fde28. The run of commit 6280d8f after it, whose decks
+and circuits are those of commit 1671a8e, took 30.5 minutes and 194.5 CPU
+minutes, its 39 `lo_timing` runs 1315 CPU-s against 2132 CPU-s for commit
+92fde28, and no simulation over 469 s.
 
 Most of that rise is this machine's, not the decks'. The run of commit
 8b167fa, started 38 minutes before it, whose decks differ from those of commit 1671a8e only
