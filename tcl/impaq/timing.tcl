@@ -84,25 +84,39 @@ proc ::impaq::timing::pulses {t y level t0} {
 # Gaps between the end of each pulse of one phase and the start of the next
 # phase's following pulse. A negative gap is an overlap.
 proc ::impaq::timing::handovers {pulse_lists} {
-    set phases [llength $pulse_lists]
     set gaps {}
-    for {set phase 0} {$phase < $phases} {incr phase} {
-        set next [lindex $pulse_lists [expr {($phase + 1) % $phases}]]
-        foreach pulse [lindex $pulse_lists $phase] {
-            set end [lindex $pulse 1]
-            set middle [expr {([lindex $pulse 0] + $end) / 2.0}]
-            foreach candidate $next {
-                if {([lindex $candidate 0] + [lindex $candidate 1]) / 2.0 > $middle} {
-                    lappend gaps [expr {[lindex $candidate 0] - $end}]
-                    break
-                }
-            }
+    foreach record [Handovers $pulse_lists] {
+        foreach handover $record {
+            lappend gaps [lindex $handover 1]
         }
     }
     if {[llength $gaps] == 0} {
         error "no handover between phases found"
     }
     return $gaps
+}
+
+# For each phase, its handovers to the next phase as {end gap}, end being
+# the time the phase's pulse ends.
+proc ::impaq::timing::Handovers {pulse_lists} {
+    set phases [llength $pulse_lists]
+    set records {}
+    for {set phase 0} {$phase < $phases} {incr phase} {
+        set next [lindex $pulse_lists [expr {($phase + 1) % $phases}]]
+        set record {}
+        foreach pulse [lindex $pulse_lists $phase] {
+            set end [lindex $pulse 1]
+            set middle [expr {([lindex $pulse 0] + $end) / 2.0}]
+            foreach candidate $next {
+                if {([lindex $candidate 0] + [lindex $candidate 1]) / 2.0 > $middle} {
+                    lappend record [list $end [expr {[lindex $candidate 0] - $end}]]
+                    break
+                }
+            }
+        }
+        lappend records $record
+    }
+    return $records
 }
 
 # Mean width of the I pulses (phases 0 and 180) less that of the Q pulses (90
@@ -215,19 +229,8 @@ proc ::impaq::timing::settling {t gates threshold tolerance} {
     }
     set pulse_lists [lmap gate $gates {pulses $t $gate $threshold [lindex $t 0]}]
     set settled [lindex $t 0]
-    for {set phase 0} {$phase < 4} {incr phase} {
-        set next [lindex $pulse_lists [expr {($phase + 1) % 4}]]
-        set record {}
-        foreach pulse [lindex $pulse_lists $phase] {
-            set end [lindex $pulse 1]
-            set middle [expr {([lindex $pulse 0] + $end) / 2.0}]
-            foreach candidate $next {
-                if {([lindex $candidate 0] + [lindex $candidate 1]) / 2.0 > $middle} {
-                    lappend record [list $end [expr {[lindex $candidate 0] - $end}]]
-                    break
-                }
-            }
-        }
+    set phase 0
+    foreach record [Handovers $pulse_lists] {
         if {[llength $record] < 2} {
             error "fewer than two handovers after phase [expr {90 * $phase}]"
         }
@@ -241,6 +244,7 @@ proc ::impaq::timing::settling {t gates threshold tolerance} {
         if {$from > $settled} {
             set settled $from
         }
+        incr phase
     }
     return $settled
 }
