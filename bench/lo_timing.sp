@@ -6,7 +6,7 @@ IMPAQ LO timing at the switch gates
 .include bench/fixtures.spice
 
 * read 12 ns after the release, where every gap of nominal devices lies
-* within 0.1 ps of its settled value at tt, ss_cold and ff_hot (make wakeup)
+* within 0.1 ps of its settled value at tt, ss_cold and ff_hot (make wakeup on commit 0ecd6e9)
 .param f_lo=2.44e9 settle=12n periods=8 threshold_current=20u
 
 vsupply vdd 0 {vdd}

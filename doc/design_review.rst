@@ -408,7 +408,7 @@ before the plan was changed.
        it one c of 0.19 to 0.21 served tt and ss_cold within about 3 mV in
        runs with an ideal level. The level is ``lo_bias`` less about
        0.19 vdd.
-     - ``make wakeup``: 5.97 and 7.45 ns at tt and ss_cold.
+     - ``make wakeup`` on commit 0ecd6e9: 5.97 and 7.45 ns at tt and ss_cold.
    * - 36
      - At ff_hot the level must sit near 0.03 to 0.07 V, where a 10 uA NMOS
        sink at 105 C is out of saturation, so the level stands 36 to 50 mV
@@ -417,7 +417,7 @@ before the plan was changed.
      - Not fixed. The level stands about 25 mV above its aim at ff_hot, and
        the wake-up there is 8.60 ns against 7.61 ns before. A level driven
        by an amplifier, as the reviewer proposed, is not built.
-     - ``make wakeup`` at ff_hot.
+     - ``make wakeup`` on commit 0ecd6e9 at ff_hot, 8.60 ns.
    * - 37
      - Nothing aligns the release with the LO. Every 100 ps between release
        and the first gate edge adds about 10 mV of error at ss_cold, and a
@@ -446,7 +446,7 @@ before the plan was changed.
        end to the level while the drive is low, and a switch at the end of
        the bias moves the level to ``lo_bias`` while the LO runs.
      - ``lo_timing`` at every corner. The settled gap is within 0.07 ps of
-       the previous cut's (``make wakeup``).
+       the previous cut's (``make wakeup`` on commit 0ecd6e9).
    * - 40
      - The far ends' run switches carry about 50 fF each, which the release
        steps by about 0.25 V from the bias, a dip of about 16 mV.
@@ -454,4 +454,4 @@ before the plan was changed.
      - Held: the bias dips by 13 to 15 mV over the first period. A 10 fF
        capacitor from each chain's inverted hold removed the dip but raised
        the dead time at ss_cold to 7.91 ps, and was not kept.
-     - ``make wakeup``; design failures, hold at the running charge.
+     - ``make wakeup`` on commit 0ecd6e9; design failures, hold at the running charge.

@@ -896,7 +896,7 @@ operating point. A 200 kOhm rppd ties the RF node to the replica switch's
 source, because with every switch off the node has no other DC path. The
 gap now settles within 0.1 ps 5.97, 7.45 and 8.60 ns after the release at
 tt, ss_cold and ff_hot, against 15.43, 25.42 and 7.61 ns before (``make
-wakeup`` on this cut and the same measurement of 40 ns ``lo_timing`` runs
+wakeup`` on this cut, commit 0ecd6e9, and the same measurement of 40 ns ``lo_timing`` runs
 of the previous one). Four cuts came before it (``signoff sim`` runs of
 ``lo_timing`` while designing).
 

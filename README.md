@@ -132,7 +132,7 @@ the running charge).
 
 After the hold is released with every LO input low and phase 0 starting,
 every gap between the switch gates lies within 0.1 ps of its settled value
-after these times (`make wakeup`, 40 ns records read on a cubic at 4 ps
+after these times (the `wakeup` bench as `make wakeup` runs it, on commit 0ecd6e9, 40 ns records read on a cubic at 4 ps
 steps):
 
 | Corner | tt | ss_cold | ff_hot |
@@ -146,7 +146,7 @@ above its aim, because its current sink runs out of headroom near 0.07 V at
 105 C (design failures, hold at the running charge). While they settle the
 gaps are narrower than settled ones, the least 2.68, 6.53 and 4.70 ps at
 tt, ss_cold and ff_hot against settled 2.97, 6.93 and 6.48 ps (the records
-of `make wakeup`), and `lo_timing` reads the gates 12 ns after the
+of that run), and `lo_timing` reads the gates 12 ns after the
 release. The hold must be asserted long enough for `lo_level` to bring the four gates
 to it through about 110 kOhm, estimated at 2 us and not simulated.
 
