@@ -95,6 +95,11 @@ ireplica_probe 0 replica_gate dc 0 ac 0
 xreplica_sink_i replica_bleed_i replica_bleed_i 0 0 sg13_lv_nmos w=10u l=1u ng=2
 xreplica_sink_q replica_bleed_q replica_bleed_q 0 0 sg13_lv_nmos w=10u l=1u ng=2
 
+* every other gate on pb, as in the bias. without the lo bias generator's
+* and the held level's mirrors the copy read about 4 degrees high
+xreplica_lo replica_lo_bias replica_lo_bias replica_rf_rest replica_pcas replica_pb xbias.nref vdd 0 bias_lo
+xreplica_low replica_lo_level replica_lo_bias replica_pb lo_hold vdd 0 bias_low
+
 * lo bias loop, a copy of the bias's lo bias generator fed from the bias's own
 * references, with a probe between its output and the foot of its shift
 * string. it drives four chains of its own, on hold with the lo held as the
@@ -278,6 +283,7 @@ alter @ireplica_probe[acmag] 1
 ac dec 25 10 10g
 let current_ratio = i(vreplica_probe)/(1 - i(vreplica_probe))
 let voltage_ratio = {$voltage_plot}.voltage_ratio
+alter @ireplica_probe[acmag] 0
 let loop_gain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
 let loop_db = db(loop_gain)
 let loop_deg = 180/pi*cph(loop_gain)
