@@ -29,8 +29,9 @@ xla2 ma ma vss vss sg13_lv_nmos w=2u l=2u
 xlb1 out ma vss vss sg13_lv_nmos w=2u l=2u
 xlb2 out ma vss vss sg13_lv_nmos w=2u l=2u
 
-* dominant pole, 4 pF for the fourfold gm
-xcc out vss cap_cmim w=52u l=52u
+* dominant pole, 6 pF for the fourfold gm and for the pole at pb, which the
+* lo bias generator's and the held level's mirrors load as well
+xcc out vss cap_cmim w=64u l=64u
 .ends bias_replica_amp
 
 .subckt bias_bleed gate sense pcas out_i out_q pb vdd vss
