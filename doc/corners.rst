@@ -15,8 +15,9 @@ long; the decks of commit 6ea10c0 make the segments after the phase steps 72 ns
 long (design failures, settling after the hold is released, and README, run
 times). The samples at ss_cold and the ``lo_timing`` samples come from the
 sign-off run of commit 6ea10c0. The crossings were run with ``signoff sim
-bench/crossings.toml`` on the hold at the running charge (commit 0ecd6e9 and
-its ``lo_timing`` deck, which reads 12 ns after the release).
+bench/crossings.toml`` on the hold at the running charge, ``lna`` on commit
+0ecd6e9 and ``lo_timing``, ``stability`` and ``startup`` on commit 749a65a,
+whose ``lo_timing`` deck reads 12 ns after the release.
 
 Crossing corners
 ----------------
@@ -107,12 +108,24 @@ Crossings
      - 66.3
      - 66.9
      - 72.7
+   * - ``stability`` LO bias loop phase margin (deg)
+     - at least 60
+     - 62.5
+     - 68.2
+     - 84.4
+     - 65.9
+   * - ``stability`` bias replica loop phase margin (deg)
+     - at least 60
+     - 70.1
+     - 74.0
+     - 68.8
+     - 75.2
    * - ``startup`` settling (us)
      - at most 5
-     - 0.21
-     - 0.22
-     - 0.20
-     - 0.18
+     - 0.26
+     - 0.24
+     - 0.24
+     - 0.23
 
 The LNA and the LO chains meet their rows at the four crossings, and the dead
 time is within 8 ps at all of them. The gate reaches 1.53 V at ss_high_cold,
@@ -124,8 +137,9 @@ at ss_passives_bcs the I and Q margins are now the same for every held phase
 Before its node sets it found no operating point at ss_high_cold within
 signoff's 30-minute time-out, and its fallback left the point unsettled at
 ss_passives_bcs (design failures, held operating points without Newton at
-ss_cold). The LO bias loop gave 62.5, 68.2, 84.4 and 65.9 degrees at the four
-crossings, and the bias replica loop 65.1, 69.6, 63.6 and 71.2 degrees.
+ss_cold). The bias replica loop has its least margin at ss_passives_bcs,
+which the crossings configuration keeps as the row
+``bias_loop_phase_margin_passives_bcs``.
 
 Mismatch at every corner
 ------------------------

@@ -9,7 +9,8 @@ closing the corners and drawing the core went to one more reviewer, who
 worked from the measured run times and the circuit as built (findings 11 to
 15). The first table keeps each fault that held, its fix and the test or run
 that covers it. The second table keeps the repairs that the review of the
-first cut asked for. Where the covering run is not built yet, the item stands
+first cut asked for, and those of faults found later in the built circuit
+(R10). Where the covering run is not built yet, the item stands
 on the pending list (``signoff/pending``).
 
 .. list-table::
@@ -237,6 +238,12 @@ Repairs after the first cut
      - The tracking bias narrows the LNA current to 3.0 to 5.4 mA over the
        corners' own points.
      - ``chain`` prints power at every corner, and the README gives each.
+   * - R10
+     - The bias replica loop had 59.6 degrees at ss_passives_bcs once its
+       copy carried every gate on ``pb``.
+     - minor
+     - 6 pF of replica amplifier compensation instead of 4 pF.
+     - ``bias_loop_phase_margin`` at every corner and its crossings row.
 
 Gate drive
 ----------

@@ -961,3 +961,29 @@ runs at ss_cold then converged by Newton alone (a ``signoff sim`` run with 12
 samples while designing). The same run failed the planted quadrature swap,
 because its patch no longer matched the front end's lines, and the patch now
 carries them.
+
+Bias replica loop margin read on a light copy
+---------------------------------------------
+
+The ``stability`` bench measured the bias's bleed replica loop on a copy of
+its reference, divider, amplifier and bleed stage. In ``bias`` the node
+``pb`` also drives the mirrors of the LO bias generator and of the held
+level, about 25 um of 1 um PMOS gate beside the bleed's 78 um, and the copy
+left them out, so its second pole lay higher than in the bias. The copy gave
+68.2 and 63.6 degrees at tt and ss_passives_bcs, while the loop as built
+gave 64.9 and 59.6 degrees, under the 60 degree row at that crossing and
+61.5 degrees at ss_high_cold. At ff, 1.32 V and -40 C, which is no corner or
+crossing of the bench, it gave 55.1 degrees.
+
+The copy now carries both mirrors, and the replica amplifier's compensation
+grew from 4 to 6 pF, which moves the dominant pole at its output down
+against the pole at ``pb``. 5 pF gave 64.7 degrees at ss_passives_bcs. With
+6 pF the margin is 72.1 to 72.7 degrees at the corners, 68.8 to 75.2 at the
+crossings and 64.9 degrees at ff, 1.32 V and -40 C (``signoff sim`` runs
+and a scratch run of the bias loop on commit 749a65a). The operating point
+is unchanged, and the bias start-up settles 0.02 to 0.06 us later.
+
+Once the copy's LO bias generator shared ``nref`` with the LO bias loop's
+own copy, that loop read 372.8 degrees at tt, because the replica loop's
+current probe was left at 1 A after its measurement and drove the LO bias
+loop's copy through ``nref``. The probe is now reset after each use.

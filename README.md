@@ -76,7 +76,7 @@ sign-off run of commit 02adf09, stand beside them where they differ.
 | Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.15 | 31.13 | 30.94 | extracted core | met |
 | TIA differential phase margin | at least 60 deg | 70.6 | 71.7 | 68.0 | schematic | met |
 | TIA common-mode phase margin | at least 45 deg | 83.7 | 83.4 | 85.8 | schematic | met |
-| Bias start-up settling | at most 5 us | 0.17 | 0.24 | 0.15 | schematic | met |
+| Bias start-up settling | at most 5 us | 0.20 | 0.30 | 0.17 | schematic | met |
 | Model against transistors | at most 1 dB | | | | model | not built |
 | Cascade noise figure, estimate (stretch) | at most 7 dB | 7.01 | 6.88 | 7.40 | extracted core | missed at tt, ff_hot |
 | Core transimpedance (configuration `core`) | at least 50 dBohm | 54.72 | 55.60 | 53.88 | extracted core | met |
@@ -86,7 +86,7 @@ sign-off run of commit 02adf09, stand beside them where they differ.
 | I less Q pulse width at the switch threshold (project) | at most 2 ps | 0.04 | 0.07 | 0.03 | extracted core | met |
 | I less Q pulse width, 12 samples (project) | at most 2 ps | 1.14 | 1.76 | 0.90 | extracted core | met (direct drive 3.11 / 5.89 / 2.57) |
 | LO bias loop phase margin (project) | at least 60 deg | 63.2 | 74.5 | 63.1 | schematic | met |
-| Bias replica loop phase margin (project) | at least 60 deg | 68.2 | 67.5 | 68.1 | schematic | met |
+| Bias replica loop phase margin (project) | at least 60 deg | 72.7 | 72.1 | 72.7 | schematic | met |
 | TIA input common mode from 0.28 vdd (project) | at most 20 mV | 2.2 | 7.2 | 1.3 | extracted core | met |
 
 The core's transimpedance comes from the configuration `core`, which signed
@@ -96,6 +96,13 @@ Against the sign-off run of commit 92fde28, on the previous hold, the lowest
 conversion gain is 0.06 to 0.09 dB lower, at the point of 1.08 V and 105 C at
 each corner, while the chain gain at 1.2 V and 27 C is the same within 0.01
 dB. The cause was not traced.
+
+The bias replica loop's margins and the start-up settling come from
+`signoff sim` runs of commit 749a65a, whose replica amplifier has 6 pF of
+compensation. The `stability` bench measures the loop on a copy whose `pb`
+carries every gate that it carries in `bias`. The amplifier's capacitor does
+not move the operating point, and the LO timing of that commit is the same
+as in the sign-off run to the printed digit.
 
 ### The gate drive
 
