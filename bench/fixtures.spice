@@ -35,8 +35,10 @@ xr2 vcm vss vss rppd w=1u l=76u
 
 * the front end between its 50 ohm source and the filter's input
 .subckt testbed src lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n vdd vss
-* source resistor at 290 K wherever noise is read
-rsource src rf_in 50 temp=16.85
+* noiseless source. ngspice 45 gives a resistor with an instance temp of T
+* the thermal noise of T + 27 K, so each noise bench adds the source's
+* noise at 290 K itself
+rsource src rf_in 50 noisy=0
 xpad rf_in vss cap_cmim w=7.3u l=7.3u
 xfe rf_in lo_0 lo_90 lo_180 lo_270 lo_hold if_i_p if_i_n if_q_p if_q_n vdd vss frontend
 xcm vcm vdd vss filter_cm

@@ -51,9 +51,10 @@ setplot ac1
 let s11_db = db(2*v(xbed.rf_in) - 1)
 let s11_max = vecmax(s11_db)
 
-* inoise is referred to the source voltage
+* inoise is referred to the source voltage and holds the front end's noise
+* alone, because the source is noiseless
 setplot noise1
-let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 
 echo "s11_max_db = $&ac1.s11_max"
 echo "nf_db = $&nf_db"

@@ -34,9 +34,9 @@ rphase_270 phase_270 lo_270 1e12
 xrelease release 0 lo_release vhi={vdd}
 rrelease release lo_hold 1e12
 
-* 50 ohm source at 290 K and the pad
+* noiseless 50 ohm source, whose noise at 290 K the factor adds, and the pad
 vrf src 0 dc 0 ac 1
-rsource src rf_in 50 temp=16.85
+rsource src rf_in 50 noisy=0
 xpad rf_in 0 cap_cmim w=7.3u l=7.3u
 
 * the front end's two halves, with an ammeter between the LNA and the core
@@ -169,7 +169,7 @@ while channel < 2
   noise v(rf) vrf lin 1 $&f_lo $&f_lo
   set analysis = $curplot
   setplot $results
-  let lna_factor = {$analysis}.inoise_spectrum^2 / (4 * boltzmann * 290 * 50)
+  let lna_factor = 1 + {$analysis}.inoise_spectrum^2 / (4 * boltzmann * 290 * 50)
   setplot $analysis
   destroy
 

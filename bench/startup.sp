@@ -17,11 +17,11 @@ vota_q tia_q_ibias ota_q 0
 vbleed_i bleed_i tia_i_ibleed 0
 vbleed_q bleed_q tia_q_ibleed 0
 
-* lna with its coils, the rf node given a dc path
+* lna with its coils, the rf node returned to rf_rest as in the front end
 xls source 0 coil l=0.85n
 xld vdd drain coil l=8n
 xlna gate source drain rf lna_ibias vdd 0 lna
-rrf rf 0 1meg
+xrf_rest rf rf_rest 0 rppd w=0.5u l=380u
 
 * the four lo chains with the lo stopped low and hold released, so their
 * gates rest at lo_bias, each into one switch of a mixer at ground
