@@ -4,15 +4,8 @@ guarded {
     set plot [impaq::raw::plot [file join [run_folder] power_up.raw]]
     set t [impaq::raw::vector $plot time]
     set supply [impaq::raw::vector $plot vdd]
-
     set final_supply [lindex $supply end]
-    set ramp_end ""
-    foreach time $t value $supply {
-        if {$value >= 0.999 * $final_supply} {
-            set ramp_end $time
-            break
-        }
-    }
+    set ramp_end [impaq::ramp_end $t $supply]
 
     # a dead bias settles at once, so the levels must sit where the bias puts them
     set bias [lindex [impaq::raw::vector $plot lo_bias] end]

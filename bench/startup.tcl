@@ -23,16 +23,8 @@ guarded {
         set plot [impaq::raw::plot [file join [run_folder] startup_$case.raw]]
         set t [impaq::raw::vector $plot time]
         set supply [impaq::raw::vector $plot vdd]
-
-        # the ramp ends where the supply first reaches its final value
         set final_supply [lindex $supply end]
-        set ramp_end ""
-        foreach time $t value $supply {
-            if {$value >= 0.999 * $final_supply} {
-                set ramp_end $time
-                break
-            }
-        }
+        set ramp_end [impaq::ramp_end $t $supply]
 
         set finals {}
         set values {}

@@ -15,9 +15,9 @@ long; the decks of commit 6ea10c0 make the segments after the phase steps 72 ns
 long (design failures, settling after the hold is released, and README, run
 times). The samples at ss_cold and the ``lo_timing`` samples come from the
 sign-off run of commit 6ea10c0. The crossings were run with ``signoff sim
-bench/crossings.toml`` on the hold at the running charge, ``lna`` on commit
-0ecd6e9 and ``lo_timing``, ``stability`` and ``startup`` on commit 749a65a,
-whose ``lo_timing`` deck reads 12 ns after the release.
+bench/crossings.toml`` on the hold at the running charge, ``lo_timing`` and
+``stability`` on commit 749a65a, whose ``lo_timing`` deck reads 12 ns after
+the release, and ``lna``, ``startup`` and ``power_up`` on commit 89dd01d.
 
 Crossing corners
 ----------------
@@ -74,10 +74,10 @@ Crossings
      - -27.9
    * - ``lna`` noise figure (dB)
      - at most 4.5
-     - 2.32
-     - 2.69
-     - 1.78
-     - 3.25
+     - 2.08
+     - 2.47
+     - 1.50
+     - 3.06
    * - ``lo_timing`` gap (ps)
      - at least 0
      - 2.33
@@ -122,13 +122,27 @@ Crossings
      - 75.2
    * - ``startup`` settling (us)
      - at most 5
-     - 0.26
-     - 0.24
-     - 0.24
-     - 0.23
+     - 3.84
+     - 3.08
+     - 1.87
+     - 4.99
+   * - ``power_up`` ``lo_bias`` and ``lo_level`` on hold (us)
+     -
+     - 3.86, 4.96
+     - 3.02, 3.84
+     - 1.81, 2.42
+     - 5.09, 6.03
 
 The LNA and the LO chains meet their rows at the four crossings, and the dead
-time is within 8 ps at all of them. The gate reaches 1.53 V at ss_high_cold,
+time is within 8 ps at all of them.
+
+The start-up time at the crossings is that of ``lo_bias``, which follows the
+RF node as it discharges through its 200 kOhm return after the supply ramp.
+At ff_passives_wcs it reads 4.99 us against the value at the end of the
+bench's 10 us record, and 5.08 us against the value 20 us after the ramp in
+a scratch run of the bench's 100 ns ramp on commit 89dd01d, over the 5 us of
+``bias_startup``. The bias's currents settle within 0.23 us there. The case
+stands on the pending list as ``startup_passives_wcs``. The gate reaches 1.53 V at ss_high_cold,
 1.23 V above the switch's source, and no other device sees the coupled gate.
 The loop-gain bench finds its operating points by Newton from its node sets,
 or by gmin stepping, at all four crossings, with no transient fallback, and

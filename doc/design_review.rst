@@ -441,10 +441,13 @@ before the plan was changed.
      - The level node has about 27 kOhm, so entering hold takes about 78 ns
        to bring four gates to it.
      - minor
-     - Not fixed, and at 2.5 uA the level's string is about 110 kOhm. The
-       hold must be asserted for about 2 us before a release, an estimate
-       from that resistance and the four gates, not simulated.
-     - Not covered: every bench starts from the operating point on hold.
+     - Not fixed, and at 2.5 uA the level's string is about 110 kOhm. After
+       power-up the hold must stay asserted until ``lo_bias`` and
+       ``lo_level`` settle, which the RF node's discharge through its
+       200 kOhm return sets: 4.54 us at tt and 6.03 us at ff_passives_wcs
+       after a 100 ns ramp.
+     - ``power_up`` (no row) on commit 89dd01d at the corners and
+       crossings. Entering hold while the LO runs is not simulated.
    * - 39
      - The four level inverters toggle with the LO and inject about 20 uA
        into the level, which then loads the bias.

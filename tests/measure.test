@@ -289,6 +289,16 @@ test settle-exponential "settling to 2 % of an exponential" -body {
     near [impaq::settle $ts $y 1e-6 0.02] [expr {0.5e-6 * log(50)}] 2e-9
 } -result 1
 
+test ramp-end "a 100 ns ramp to 1.2 V ends at 100 ns, and a flat supply at once" -body {
+    set ts [case_grid 1e-6 1e-9]
+    set ramp [lmap time $ts {expr {min(1.2, 12e6 * $time)}}]
+    list [near [impaq::ramp_end $ts $ramp] 99.9e-9 1.1e-9] [impaq::ramp_end $ts [lrepeat [llength $ts] 1.2]]
+} -result {1 0.0}
+
+test ramp-end-garbled "time and supply of unequal length are refused" -body {
+    impaq::ramp_end {0 1e-9 2e-9} {0 1.2}
+} -returnCodes error -result "time and supply vectors differ in length or are empty"
+
 test startup-dead "a flat zero start-up trace gives no figure" -body {
     set ts [case_grid 10e-6 1e-8]
     set y [lrepeat [llength $ts] 0.0]

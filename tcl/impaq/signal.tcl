@@ -1,5 +1,5 @@
 namespace eval ::impaq {
-    namespace export tone sidebands fitted_sidebands mean power settle worst db
+    namespace export tone sidebands fitted_sidebands mean power ramp_end settle worst db
 }
 
 proc ::impaq::db {ratio} {
@@ -248,6 +248,21 @@ proc ::impaq::power {t i v t0 t1} {
         lappend product [expr {-$current * $voltage}]
     }
     return [mean $t $product $t0 $t1]
+}
+
+# Time at which a supply ramp ends, where the supply first reaches its last
+# value.
+proc ::impaq::ramp_end {t supply} {
+    if {[llength $t] != [llength $supply] || [llength $t] < 2} {
+        error "time and supply vectors differ in length or are empty"
+    }
+    set final [lindex $supply end]
+    foreach time $t value $supply {
+        if {$value >= 0.999 * $final} {
+            return $time
+        }
+    }
+    error "the supply never reaches its last value"
 }
 
 # Time from start until y stays within tolerance (a fraction) of its last

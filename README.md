@@ -49,7 +49,8 @@ pin amplitude, which is half the open-circuit voltage of the 50 ohm source.
 | `vdd`, `vss` | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
 Each output drives the input of the later complex filter, 20 kOhm to its
-common mode and 1 pF to `vss`.
+common mode and 1 pF to `vss`. The figures assume 80 fF at `rf_in`
+(cap_cmim 7.3 um square) for the pad and its ESD.
 
 ## Results
 
@@ -68,7 +69,7 @@ sign-off run of commit 02adf09, stand beside them where they differ.
 |---|---|---|---|---|---|---|
 | Conversion gain, lowest over supply and temperature | at least 24 dB | 30.71 | 30.83 | 30.51 | extracted core | met |
 | Gain spread over supply and temperature | at most 3 dB | 0.56 | 0.65 | 0.49 | extracted core | met |
-| LNA noise figure at 2.44 GHz | at most 4.5 dB | 2.50 | 1.98 | 2.90 | schematic LNA, extracted core as its load | met |
+| LNA noise figure at 2.44 GHz | at most 4.5 dB | 2.26 | 1.72 | 2.69 | schematic LNA, extracted core as its load | met |
 | S11, 2.40 to 2.48 GHz | at most -7 dB | -24.4 | -22.5 | -17.6 | schematic LNA, extracted core as its load | met |
 | Image rejection, untrimmed, 12 samples at ss_cold | at least 30 dB | | 43.02 | | extracted core | met (direct drive 29.41) |
 | In-band IIP3 | at least -15 dBm | | | | model | not built |
@@ -76,9 +77,9 @@ sign-off run of commit 02adf09, stand beside them where they differ.
 | Chain gain at 2 MHz IF (function_typical, function) | at least 24 dB | 31.15 | 31.13 | 30.94 | extracted core | met |
 | TIA differential phase margin | at least 60 deg | 70.6 | 71.7 | 68.0 | schematic | met |
 | TIA common-mode phase margin | at least 45 deg | 83.7 | 83.4 | 85.8 | schematic | met |
-| Bias start-up settling | at most 5 us | 0.20 | 0.30 | 0.17 | schematic | met |
+| Bias start-up settling | at most 5 us | 3.42 | 3.20 | 3.34 | schematic | met |
 | Model against transistors | at most 1 dB | | | | model | not built |
-| Cascade noise figure, estimate (stretch) | at most 7 dB | 7.01 | 6.88 | 7.40 | extracted core | missed at tt, ff_hot |
+| Cascade noise figure, estimate (stretch) | at most 7 dB | 6.93 | 6.80 | 7.32 | extracted core | missed at ff_hot |
 | Core transimpedance (configuration `core`) | at least 50 dBohm | 54.72 | 55.60 | 53.88 | extracted core | met |
 | LO gap at the switch threshold (project) | at least 0 ps | 2.96 | 6.91 | 6.44 | extracted core | met |
 | LO gap, 12 samples (project) | at least 0 ps | 1.47 | 4.09 | 5.29 | extracted core | met |
@@ -97,12 +98,17 @@ conversion gain is 0.06 to 0.09 dB lower, at the point of 1.08 V and 105 C at
 each corner, while the chain gain at 1.2 V and 27 C is the same within 0.01
 dB. The cause was not traced.
 
-The bias replica loop's margins and the start-up settling come from
-`signoff sim` runs of commit 749a65a, whose replica amplifier has 6 pF of
-compensation. The `stability` bench measures the loop on a copy whose `pb`
-carries every gate that it carries in `bias`. The amplifier's capacitor does
-not move the operating point, and the LO timing of that commit is the same
-as in the sign-off run to the printed digit.
+The bias replica loop's margins come from `signoff sim` runs of commit
+749a65a, whose replica amplifier has 6 pF of compensation. The `stability`
+bench measures the loop on a copy whose `pb` carries every gate that it
+carries in `bias`. The amplifier's capacitor does not move the operating
+point, and the LO timing of that commit is the same as in the sign-off run
+to the printed digit. The LNA and cascade noise figures and the start-up
+settling come from `signoff sim` runs of commit 89dd01d. The noise benches
+take the 50 ohm source as noiseless and add its noise at 290 K to the noise
+factor. The start-up time is that of `lo_bias`, which follows the RF node
+as it discharges after the supply ramp (wake-up, below), while the bias's
+currents settle within 0.30 us.
 
 ### The gate drive
 
@@ -154,8 +160,22 @@ above its aim, because its current sink runs out of headroom near 0.07 V at
 gaps are narrower than settled ones, the least 2.68, 6.53 and 4.70 ps at
 tt, ss_cold and ff_hot against settled 2.97, 6.93 and 6.48 ps (the records
 of that run), and `lo_timing` reads the gates 12 ns after the
-release. The hold must be asserted long enough for `lo_level` to bring the four gates
-to it through about 110 kOhm, estimated at 2 us and not simulated.
+release.
+
+After power-up the hold must stay asserted until `lo_bias` and `lo_level`
+have settled. The supply ramp lifts the RF node through the LNA's 7.3 pF
+output capacitor, and the node then discharges through its 200 kOhm return
+into the replica switch's source, which moves `lo_bias` and `lo_level` with
+it. The `power_up` bench ramps the supply of the whole front end in 100 ns
+with the hold asserted and every LO input low, and gives the time until each
+level lies within 2 % of its value 20 us after the ramp (`signoff sim` runs
+of commit 89dd01d):
+
+| Corner | tt | ss_cold | ff_hot | worst crossing, ff_passives_wcs |
+|---|---|---|---|---|
+| `lo_bias` | 3.39 us | 3.19 us | 3.30 us | 5.09 us |
+| `lo_level` | 4.54 us | 4.11 us | 3.96 us | 6.03 us |
+| slowest switch gate | 4.54 us | 4.12 us | 3.96 us | 6.03 us |
 
 ### Linearity
 
@@ -431,8 +451,9 @@ list `signoff/pending`.
 
 `.ci/run` installs the Debian packages that the tests use and runs
 `make test`. The block benches `lna_gm`, `lo_chain`, `tia_step` and
-`tia_swing` and the front end's `two_tone` and `wakeup` have no rows and run only by name
-with `signoff sim` (`two_tone` also through `make two-tone`).
+`tia_swing` and the front end's `two_tone`, `wakeup` and `power_up` have no rows and run only by name
+with `signoff sim` (`two_tone` also through `make two-tone`). `power_up`
+took 114 CPU-s at tt (`signoff sim` on commit 89dd01d).
 
 ## Files
 
