@@ -145,6 +145,9 @@ xw_lo_copy270 lo_copy_sw_270 0 cparasitic c=23f
 + v(xbias.xlo.turn)={0.48*vdd} v(lo_copy_out)={0.52*vdd} v(xlo_copy.shifted)={0.76*vdd}
 + v(xlo_copy.replica)={0.76*vdd} v(xlo_copy.left)={0.42*vdd} v(xlo_copy.right)={0.41*vdd}
 + v(xlo_copy.tail)={0.36*vdd} v(xlo_copy.turn)={0.48*vdd}
++ v(replica_lo_bias)={0.52*vdd} v(xreplica_lo.shifted)={0.76*vdd} v(xreplica_lo.replica)={0.76*vdd}
++ v(xreplica_lo.left)={0.42*vdd} v(xreplica_lo.right)={0.41*vdd} v(xreplica_lo.tail)={0.36*vdd}
++ v(xreplica_lo.turn)={0.48*vdd} v(replica_rf_rest)={0.28*vdd}
 
 * held chains at their logic levels
 .nodeset v(xbuffer_0.n1)={phase == 0 ? 0 : vdd} v(xbuffer_0.n2)={phase == 0 ? vdd : 0}
