@@ -377,6 +377,18 @@ and circuits are those of commit 1671a8e, took 30.5 minutes and 194.5 CPU
 minutes, its 39 `lo_timing` runs 1315 CPU-s against 2132 CPU-s for commit
 92fde28, and no simulation over 469 s.
 
+The sign-off run of commit f9d72d1 in a clean clone took 88.9 minutes and
+533 CPU minutes, 529 of them in its 85 ngspice runs, the longest the chain
+at ff_hot with 1308 s. The machine then ran unchanged decks 2.1 to 3.4 times
+slower than in the run of commit 1671a8e: `core_gain` took 913, 833 and
+1002 s against 422, 380 and 434 s, and the 13 `lo_timing` runs at tt of
+commits 361aaaf and f9d72d1, run side by side after it, took 1580 and
+1586 CPU-s, about 122 s a run against 38 to 56 s. In that run `stability`
+at tt took 194 s, because the bias replica copy's LO bias generator had no
+starting values and every held phase went by gmin stepping. With them
+(commit a913b1d) Newton converges at tt again, in 50 CPU-s on the same slow
+machine.
+
 Most of that rise is this machine's, not the decks'. The run of commit
 8b167fa, started 38 minutes before it, whose decks differ from those of commit 1671a8e only
 in the starting values of the operating point, took 22.2 minutes and 172.2
