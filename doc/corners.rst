@@ -151,9 +151,10 @@ at ss_passives_bcs the I and Q margins are now the same for every held phase
 Before its node sets it found no operating point at ss_high_cold within
 signoff's 30-minute time-out, and its fallback left the point unsettled at
 ss_passives_bcs (design failures, held operating points without Newton at
-ss_cold). The bias replica loop has its least margin at ss_passives_bcs,
-which the crossings configuration keeps as the row
-``bias_loop_phase_margin_passives_bcs``.
+ss_cold). The bias replica loop has its least margin at ss_passives_bcs.
+The crossings configuration includes the front end's rows, so ``make
+crossings`` judges ``bias_loop_phase_margin`` and every other row of its
+benches at each crossing.
 
 Mismatch at every corner
 ------------------------

@@ -243,7 +243,9 @@ Repairs after the first cut
        copy carried every gate on ``pb``.
      - minor
      - 6 pF of replica amplifier compensation instead of 4 pF.
-     - ``bias_loop_phase_margin`` at every corner and its crossings row.
+     - ``bias_loop_phase_margin`` at every corner and, by ``make
+       crossings``, at every crossing; the tcltest case
+       ``stability-replica-loads``.
 
 Gate drive
 ----------

@@ -981,7 +981,10 @@ against the pole at ``pb``. 5 pF gave 64.7 degrees at ss_passives_bcs. With
 6 pF the margin is 72.1 to 72.7 degrees at the corners, 68.8 to 75.2 at the
 crossings and 64.9 degrees at ff, 1.32 V and -40 C (``signoff sim`` runs
 and a scratch run of the bias loop on commit 749a65a). The operating point
-is unchanged, and the bias start-up settles 0.02 to 0.06 us later.
+is unchanged, and the bias start-up settles 0.02 to 0.06 us later. The
+tcltest case ``stability-replica-loads`` fails when a cell that the bias
+hangs on ``pb``, ``sense`` or ``gate`` is missing from the copy, as both
+mirrors were before.
 
 Once the copy's LO bias generator shared ``nref`` with the LO bias loop's
 own copy, that loop read 372.8 degrees at tt, because the replica loop's
