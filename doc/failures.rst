@@ -970,14 +970,17 @@ its reference, divider, amplifier and bleed stage. In ``bias`` the node
 ``pb`` also drives the mirrors of the LO bias generator and of the held
 level, about 25 um of 1 um PMOS gate beside the bleed's 78 um, and the copy
 left them out, so its second pole lay higher than in the bias. The copy gave
-68.2 and 63.6 degrees at tt and ss_passives_bcs, while the loop as built
-gave 64.9 and 59.6 degrees, under the 60 degree row at that crossing and
-61.5 degrees at ss_high_cold. At ff, 1.32 V and -40 C, which is no corner or
-crossing of the bench, it gave 55.1 degrees.
+68.2 and 63.6 degrees at tt and ss_passives_bcs (the sign-off run of commit
+1671a8e and the crossings record), while the copy with both mirrors gave
+64.9 and 59.6 degrees, under the 60 degree row at that crossing, and 61.5
+degrees at ss_high_cold (``signoff sim`` runs of commit 0a3384d). At ff,
+1.32 V and -40 C, which is no corner or crossing of the bench, a scratch run
+of the bias loop on that commit gave 55.1 degrees.
 
 The copy now carries both mirrors, and the replica amplifier's compensation
 grew from 4 to 6 pF, which moves the dominant pole at its output down
-against the pole at ``pb``. 5 pF gave 64.7 degrees at ss_passives_bcs. With
+against the pole at ``pb``. 5 pF gave 64.7 degrees at ss_passives_bcs in a
+scratch run of the bias loop on commit 0a3384d. With
 6 pF the margin is 72.1 to 72.7 degrees at the corners, 68.8 to 75.2 at the
 crossings and 64.9 degrees at ff, 1.32 V and -40 C (``signoff sim`` runs
 and a scratch run of the bias loop on commit 749a65a). The operating point
